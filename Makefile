@@ -1,0 +1,79 @@
+# ---------------------------------------------------------------------------
+#  Makefile   builds, tests and signs off valtank
+# ---------------------------------------------------------------------------
+
+PYTHON    ?= python3
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD     := build
+CELLS     := $(basename $(notdir $(wildcard xschem/vt_*.sch)))
+NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+STACK_ITF := $(PDK_ROOT)/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf
+RTL       := rtl/vt_sync.sv rtl/vt_counter.sv rtl/vt_search.sv rtl/vt_ctrl.sv
+
+export PDK := ihp-sg13g2
+
+.PHONY: all netlist coil rtl test check clean
+
+CPU_BUDGET_MIN := 93
+
+all: netlist coil rtl
+
+# ---------------------------------------------------------------------------
+#  Schematics
+# ---------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem, so make one first.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+# ---------------------------------------------------------------------------
+#  Coil
+# ---------------------------------------------------------------------------
+
+coil: $(BUILD)/coil/vt_coil.spice
+
+$(BUILD)/coil/vt_coil.spice: coil/vt_coil.toml coil/vt_coil.py $(STACK_ITF)
+	$(PYTHON) coil/vt_coil.py coil/vt_coil.toml -o $@ --stack $(STACK_ITF)
+
+# ---------------------------------------------------------------------------
+#  Logic
+# ---------------------------------------------------------------------------
+
+rtl: $(BUILD)/rtl/vt_ctrl_cosim.vvp
+
+# The wrapper goes first so that the RTL takes its timescale.
+$(BUILD)/rtl/vt_ctrl_cosim.vvp: rtl/vt_ctrl_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s vt_ctrl_cosim -o $@ $^
+
+# ---------------------------------------------------------------------------
+#  Tests
+# ---------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(PYTHON) benches/logic.py
+
+# ---------------------------------------------------------------------------
+#  Sign-off
+# ---------------------------------------------------------------------------
+
+# The whole run's CPU time, children included, is kept against the budget of
+# the simulation plan.
+check: test
+	@mkdir -p $(BUILD)
+	@status=0; \
+	/usr/bin/time -f '%U %S' -o $(BUILD)/signoff.cpu signoff run signoff/valtank.toml || status=$$?; \
+	echo "--- signoff/pending ---"; \
+	cat signoff/pending; \
+	awk '{ printf "signoff run CPU time: %.1f min of a %d min budget\n", ($$1 + $$2) / 60, $(CPU_BUDGET_MIN) }' $(BUILD)/signoff.cpu; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

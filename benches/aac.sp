@@ -1,0 +1,33 @@
+* aac: amplitude loop response to 10% steps of the reference current
+.include spice/valtank.spice
+.include benches/loads.inc
+.include benches/code.inc
+
+.param code=0
+
+* IREF steps up and back down with ATEST_EN low, then again with the tester
+* switched onto DET and REP, whose 10 pF hang on the loop's detector node.
+vdd    vdd    0  {vdd}
+vtu    vtsrc  0  {vdd/2}
+ven    en     0  {vdd}
+vaten  aten   0  pwl(0 0 260n 0 261n {vdd})
+vcten  cten   0  0
+iref   iref   0  pwl(0 100u 60n 100u 61n 110u 160n 110u 161n 100u
++                      320n 100u 321n 110u 420n 110u 421n 100u)
+xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten ctest valtank
+
+* Start near the regulated state. The loop's output lies near 0.46 V at
+* 1.08 V, falls by half the supply's rise, and sits higher at low codes.
+.param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
+.ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.outp)=0.8 v(xdut.outn)=0.3 v(vtune)={vdd/2}
+
+.control
+set num_threads=1
+altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
+altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
+save xdut.outp xdut.outn
+tran 5p 520n 0 5p
+let vd = v(xdut.outp) - v(xdut.outn)
+wrdata aac.txt vd
+.endc
+.end

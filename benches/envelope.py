@@ -1,0 +1,191 @@
+# ---------------------------------------------------------------------------
+#  envelope.py   tank envelope, start-up time and loop overshoot
+# ---------------------------------------------------------------------------
+"""Reads the differential tank voltage that a bench wrote with wrdata and
+prints figures of its envelope as "name = number" lines.
+
+    python3 envelope.py startup FILE
+    python3 envelope.py aac FILE --steps START:STOP ...
+    python3 envelope.py settled FILE --window T0 T1
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+BAND = 0.10             # start-up band around the settled amplitude
+SETTLED = 0.01          # envelope drift allowed over the last window
+LAST_WINDOW = 10e-9     # window that defines the settled amplitude
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+#  Input
+# ---------------------------------------------------------------------------
+
+def read_wave(path):
+    """Time and the first signal of an ngspice wrdata file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable line ({error})") from None
+    if data.shape[0] < 16 or data.shape[1] < 2:
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, too few to measure")
+    time, value = data[:, 0], data[:, 1]
+    if not np.all(np.isfinite(data[:, :2])):
+        raise MeasureError(f"{path}: a value is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, value
+
+
+# ---------------------------------------------------------------------------
+#  Envelope
+# ---------------------------------------------------------------------------
+
+def envelope(time, value):
+    """Peak of each half cycle, placed at its time: (times, peaks)."""
+    sign = np.signbit(value)
+    edges = np.flatnonzero(sign[1:] != sign[:-1]) + 1
+    if len(edges) < 4:
+        raise MeasureError("fewer than two cycles: the tank does not oscillate")
+    times, peaks = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        segment = np.abs(value[start:stop])
+        index = start + int(np.argmax(segment))
+        times.append(time[index])
+        peaks.append(float(segment.max()))
+    return np.array(times), np.array(peaks)
+
+
+def settled_level(times, peaks, end, window=LAST_WINDOW):
+    """Mean envelope over the window before end, after checking that it is still."""
+    inside = (times > end - window) & (times <= end)
+    if inside.sum() < 4:
+        raise MeasureError(f"fewer than four half cycles in the {window * 1e9:g} ns before {end * 1e9:g} ns")
+    level = float(peaks[inside].mean())
+    halves = np.array_split(peaks[inside], 2)
+    drift = abs(halves[1].mean() - halves[0].mean())
+    if level <= 0 or drift > SETTLED * level:
+        raise MeasureError(f"envelope not settled before {end * 1e9:g} ns: {drift * 1e3:.1f} mV drift on {level:.3f} V")
+    return level
+
+
+def final_level(times, peaks, start, stop):
+    """Settled envelope from three equal windows between start and stop.
+
+    A loop that is still closing in on its level as one exponential leaves
+    differences between the windows that shrink by a constant ratio, and the
+    level is extrapolated from them (Aitken). An envelope that moves by more
+    than SETTLED in the last window and does not close in that way fails."""
+    edges = np.linspace(start, stop, 4)
+    means = []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = (times > low) & (times <= high)
+        if inside.sum() < 4:
+            raise MeasureError(f"fewer than four half cycles between {low * 1e9:g} and {high * 1e9:g} ns")
+        means.append(float(peaks[inside].mean()))
+    first, second, last = means
+    step, change = second - first, last - second
+    if abs(change) <= SETTLED * abs(last) / 2:
+        return last, last
+    ratio = change / step if step else math.inf
+    if not 0 < ratio < 0.8:
+        raise MeasureError(f"envelope not settled before {stop * 1e9:g} ns: "
+                           f"{first:.4f}, {second:.4f}, {last:.4f} V in its last windows")
+    return last + change * ratio / (1 - ratio), last
+
+
+def start_up_time(times, peaks, end):
+    """Last time the envelope enters the band around its settled value."""
+    final = settled_level(times, peaks, end)
+    outside = np.abs(peaks - final) > BAND * final
+    if not outside.any():
+        raise MeasureError("the envelope never lies outside the band, so it has no start")
+    last = int(np.flatnonzero(outside)[-1])
+    if last + 1 >= len(times):
+        raise MeasureError("the envelope leaves the band at the end of the run")
+    return float(times[last + 1]), final
+
+
+def overshoot(times, peaks, step, end):
+    """Overshoot of one step, in percent of the step: (peak - final) / (final - initial)."""
+    initial = settled_level(times, peaks, step)
+    final = settled_level(times, peaks, end)
+    change = final - initial
+    if abs(change) < SETTLED * final:
+        raise MeasureError(f"the step at {step * 1e9:g} ns moved the envelope by {change * 1e3:.2f} mV only")
+    after = (times > step) & (times <= end)
+    extreme = peaks[after].max() if change > 0 else peaks[after].min()
+    return max(0.0, (extreme - final) / change * 100), initial, final
+
+
+# ---------------------------------------------------------------------------
+#  Command line
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("figure", choices=["startup", "aac", "settled"])
+    parser.add_argument("wave")
+    parser.add_argument("--steps", nargs="+", default=[])
+    parser.add_argument("--window", type=float, nargs=2)
+    parser.add_argument("--prefix", default="")
+    args = parser.parse_args(argv)
+
+    path = args.wave
+    if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+
+    try:
+        time, value = read_wave(path)
+        times, peaks = envelope(time, value)
+        end = float(time[-1])
+
+        if args.figure == "startup":
+            t90, final = start_up_time(times, peaks, end)
+            print(f"{args.prefix}t90_ns = {t90 * 1e9:.3f}")
+            print(f"{args.prefix}final_v = {final:.4f}")
+
+        elif args.figure == "aac":
+            if not args.steps:
+                raise MeasureError("aac needs the step times")
+            worst = -math.inf
+            for window in args.steps:
+                try:
+                    step, stop = (float(text) for text in window.split(":"))
+                except ValueError:
+                    raise MeasureError(f"step window '{window}' is not START:STOP") from None
+                if stop > end and stop - end < 1e-3 * end:
+                    stop = end
+                if not 0 < step < stop <= end:
+                    raise MeasureError(f"step window '{window}' lies outside the run")
+                percent, initial, final = overshoot(times, peaks, step, stop)
+                print(f"step {step * 1e9:g} ns: {initial:.4f} V to {final:.4f} V, overshoot {percent:.2f} %")
+                worst = max(worst, percent)
+            print(f"{args.prefix}overshoot_pct = {worst:.3f}")
+
+        else:
+            if not args.window:
+                raise MeasureError("settled needs a window")
+            start, stop = args.window
+            level, last = final_level(times, peaks, start, stop)
+            print(f"{args.prefix}amp_last_v = {last:.4f}")
+            print(f"{args.prefix}amp_v = {level:.4f}")
+
+    except MeasureError as error:
+        print(f"envelope: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,129 @@
+# ---------------------------------------------------------------------------
+#  figures.py   row figures from the values a bench printed
+# ---------------------------------------------------------------------------
+"""Reads the "name = number" lines of a bench's run.log and prints the
+figure of its row.
+
+    python3 figures.py detector [LOG]
+    python3 figures.py pushing [LOG]
+    python3 figures.py count [LOG]
+"""
+
+import math
+import os
+import re
+import sys
+
+DETECTOR_CODES = (0, 16, 31)
+PUSHING_STEP_V = 0.12
+WINDOW_CYCLES = 8
+REFERENCE_HZ = 40e6
+LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+
+
+class FigureError(Exception):
+    pass
+
+
+def read_values(path):
+    """Every "name = number" line; a name printed twice keeps its last value."""
+    if not os.path.isfile(path):
+        raise FigureError(f"{path}: no such file")
+    values = {}
+    with open(path, errors="replace") as log:
+        for line in log:
+            match = LINE.match(line)
+            if not match:
+                continue
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                continue
+    return values
+
+
+def need(values, name):
+    if name not in values:
+        raise FigureError(f"the bench printed no {name}")
+    value = values[name]
+    if not math.isfinite(value):
+        raise FigureError(f"{name} is {value}")
+    return value
+
+
+# ---------------------------------------------------------------------------
+#  Figures
+# ---------------------------------------------------------------------------
+
+def detector_error(values):
+    """Greatest deviation of (DET - DET0) / A from its mean over the codes, in percent.
+
+    DET is read inside and scaled by the test path's gain, so that DET and
+    DET0 are both the tester's readings."""
+    gain = need(values, "path_gain")
+    zero = need(values, "det0_tester")
+    ratios = []
+    for code in DETECTOR_CODES:
+        amplitude = need(values, f"amp_c{code}")
+        if amplitude <= 0:
+            raise FigureError(f"amp_c{code} is {amplitude}")
+        ratios.append((need(values, f"det_c{code}") * gain - zero) / amplitude)
+    mean = sum(ratios) / len(ratios)
+    if mean == 0:
+        raise FigureError("DET does not move with amplitude")
+    return max(abs(ratio - mean) for ratio in ratios) / abs(mean) * 100, ratios
+
+
+def pushing(values):
+    """Worst frequency change over the supply step, in MHz/V."""
+    worst = 0.0
+    for code in DETECTOR_CODES:
+        low = need(values, f"f_c{code}_low")
+        high = need(values, f"f_c{code}_high")
+        worst = max(worst, abs(high - low) / PUSHING_STEP_V / 1e6)
+    return worst
+
+
+def count_error(values):
+    """Counted edges against the simulated frequency over one window."""
+    count = need(values, "count")
+    frequency = need(values, "f_tank")
+    if frequency <= 0:
+        raise FigureError(f"f_tank is {frequency}")
+    expected = frequency / 8 * WINDOW_CYCLES / REFERENCE_HZ
+    return abs(count - expected), expected
+
+
+# ---------------------------------------------------------------------------
+#  Command line
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in ("detector", "pushing", "count"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    figure = argv[0]
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    try:
+        values = read_values(path)
+        if figure == "detector":
+            error, ratios = detector_error(values)
+            print("ratio per code: " + ", ".join(f"{ratio:.4f}" for ratio in ratios))
+            print(f"det0_v = {need(values, 'det0_tester'):.4f}")
+            print(f"rep_v = {need(values, 'rep_tester'):.4f}")
+            print(f"error_pct = {error:.3f}")
+        elif figure == "pushing":
+            print(f"pushing_mhz_v = {pushing(values):.3f}")
+        else:
+            error, expected = count_error(values)
+            print(f"expected_count = {expected:.3f}")
+            print(f"count_error = {error:.3f}")
+    except FigureError as error:
+        print(f"figures: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+* gm: pair negative conductance over the tank loss, at full tail current
+
+.param code=0
+
+* At the DC operating point the tank does not oscillate, so the loop amplifier
+* sees zero amplitude and holds the tail at its full current.
+.include benches/tank.inc
+.include benches/code.inc
+xaac   det rep nbias iref vctrl vdd 0       vt_aac
+xwc    vctrl  0  cparasitic c=10f
+
+.control
+set num_threads=1
+altermod xvar.xcv1:dsubw tlevc=1
+altermod xvar.xcv2:dsubw tlevc=1
+op
+let tail_vds = v(vdd) - v(tail)
+echo "tail_vds = $&tail_vds"
+setplot const
+let worst = 1e9
+let worst_code = -1
+let code_now = 0
+while code_now < 32
+  alterparam code = $&const.code_now
+  reset
+  ac lin 241 1.9g 3.1g
+  let vdiff = v(outp) - v(outn)
+  let ytot = 1 / vdiff
+  let ypair = (i(vpp) - i(vpn)) / 2 / vdiff
+  let yrest = ytot - ypair
+  let bim = imag(ytot)
+  meas ac fres when bim=0 cross=1
+  let gp = real(ypair)
+  let gr = real(yrest)
+  meas ac gpair find gp at=fres
+  meas ac grest find gr at=fres
+  let ratio = -gpair / grest
+  echo "code $&const.code_now: resonance $&fres Hz, pair $&gpair S, tank $&grest S, ratio $&ratio"
+  if ratio < const.worst
+    let const.worst = ratio
+    let const.worst_code = const.code_now
+  end
+  setplot const
+  destroy ac1
+  let code_now = code_now + 1
+end
+setplot const
+echo "gm_ratio = $&worst"
+echo "gm_worst_code = $&worst_code"
+.endc
+.end

@@ -1,0 +1,57 @@
+* pushing: frequency against supply with VTUNE held, at codes 0, 16 and 31
+.include spice/valtank.spice
+.include benches/loads.inc
+.include benches/code.inc
+
+.param code=0 supply={vdd - 0.06}
+
+vdd    vdd    0  {supply}
+vtu    vtsrc  0  0.6
+ven    en     0  {supply}
+vaten  aten   0  0
+vcten  cten   0  0
+iref   iref   0  100u
+xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten ctest valtank
+
+* Start near the regulated state. The loop's output lies near 0.46 V at
+* 1.08 V, falls by half the supply's rise, and sits higher at low codes.
+.param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
+.ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.outp)=0.8 v(xdut.outn)=0.3 v(vtune)=0.6
+
+.control
+set num_threads=1
+altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
+altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
+save xdut.outp xdut.outn vdd
+op
+setplot const
+let low = op1.v(vdd)
+let high = low + 0.12
+foreach point 0 16 31
+  foreach level low high
+    alterparam code = $point
+    if $level eq low
+      alterparam supply = $&const.low
+    else
+      alterparam supply = $&const.high
+    end
+    reset
+    tran 5p 70n 0 5p
+    let vd = v(xdut.outp) - v(xdut.outn)
+    meas tran early max vd from=40n to=50n
+    meas tran late max vd from=60n to=70n
+    meas tran ta when vd=0 rise=1 td=50n
+    meas tran tb when vd=0 rise=41 td=50n
+    let drift = abs(late - early) / late
+    if drift < 0.02
+      let f = 40 / (tb - ta)
+      echo "f_c{$point}_{$level} = $&f"
+    else
+      echo "pushing: amplitude still moving at code $point, supply $level ($&drift)"
+    end
+    let supply_now = v(vdd)[0]
+    echo "supply_{$level} = $&supply_now"
+  end
+end
+.endc
+.end

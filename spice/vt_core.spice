@@ -1,0 +1,34 @@
+* ---------------------------------------------------------------------------
+*  vt_core.spice   VCO core: tank, pair, tail, bias and amplitude loop
+* ---------------------------------------------------------------------------
+
+.include ../build/coil/vt_coil.spice
+
+.subckt vt_core OUTP OUTN VTUNE CODE0 CODE1 CODE2 CODE3 CODE4 EN IREF
++ ATEST_EN ATESTP ATESTN NBIAS VDD VSS
+
+* tank
+xcoil   OUTP OUTN VSS                                   vt_coil
+xbank   OUTP OUTN CODE0 CODE1 CODE2 CODE3 CODE4 VDD VSS vt_bank
+xvar    OUTP OUTN VTUNE VSS                             vt_varactor
+xpair   OUTP OUTN TAIL VSS                              vt_pair
+
+* bias and tail
+xtail   VDD IREF EN VCTRL TAIL VSS                      vt_tail
+xbias   VDD IREF NBIAS VB VSS                           vt_bias
+
+* amplitude loop
+xdet    OUTP OUTN VB IREF DET REP ATEST_EN ATESTP ATESTN VDD VSS vt_detector
+xaac    DET REP NBIAS IREF VCTRL VDD VSS                vt_aac
+
+* wire loads
+* The tank runs about 150 um between coil, pair and bank, the tail strap is
+* wide, and the bias nets cross the core.
+xwp     OUTP  VSS  cparasitic  c=20f
+xwn     OUTN  VSS  cparasitic  c=20f
+xwt     TAIL  VSS  cparasitic  c=40f
+xwi     IREF  VSS  cparasitic  c=30f
+xwb     NBIAS VSS  cparasitic  c=30f
+xwc     VCTRL VSS  cparasitic  c=10f
+xwd     DET   VSS  cparasitic  c=10f
+.ends vt_core
