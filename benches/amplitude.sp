@@ -15,6 +15,7 @@ xwc    vctrl  0  cparasitic c=10f
 
 .control
 set num_threads=1
+* The kit's varactor diode needs its linear temperature model above 100 C.
 altermod xvar.xcv1:dsubw tlevc=1
 altermod xvar.xcv2:dsubw tlevc=1
 save outp outn vctrl

@@ -36,6 +36,8 @@ xctrl  clk rst div8 lo lo lo hi hi hi hi lo hi lo lo hi hi hi lo lo lo lo
 .control
 set num_threads=1
 shell ln -sf $ROOT/build/rtl/vt_ctrl_cosim.vvp vt_ctrl_cosim.vvp
+* The kit's varactor diode needs its linear temperature model above 100 C,
+* again after every reset.
 altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
 altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
 save vdd xdut.outp xdut.outn div8 ctest code4 valid cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0

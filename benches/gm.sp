@@ -11,6 +11,7 @@ xwc    vctrl  0  cparasitic c=10f
 
 .control
 set num_threads=1
+* The kit's varactor diode needs its linear temperature model above 100 C.
 altermod xvar.xcv1:dsubw tlevc=1
 altermod xvar.xcv2:dsubw tlevc=1
 op
@@ -23,6 +24,8 @@ let code_now = 0
 while code_now < 32
   alterparam code = $&const.code_now
   reset
+  altermod xvar.xcv1:dsubw tlevc=1
+  altermod xvar.xcv2:dsubw tlevc=1
   ac lin 241 1.9g 3.1g
   let vdiff = v(outp) - v(outn)
   let ytot = 1 / vdiff

@@ -20,6 +20,8 @@ xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten c
 
 .control
 set num_threads=1
+* The kit's varactor diode needs its linear temperature model above 100 C,
+* again after every reset.
 altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
 altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
 save xdut.outp xdut.outn vdd vdd#branch

@@ -20,6 +20,8 @@ xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten c
 
 .control
 set num_threads=1
+* The kit's varactor diode needs its linear temperature model above 100 C,
+* again after every reset.
 altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
 altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
 save xdut.outp xdut.outn vdd
@@ -36,6 +38,8 @@ foreach point 0 16 31
       alterparam supply = $&const.high
     end
     reset
+    altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
+    altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
     tran 5p 70n 0 5p
     let vd = v(xdut.outp) - v(xdut.outn)
     meas tran early max vd from=40n to=50n

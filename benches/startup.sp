@@ -22,6 +22,8 @@ ikick  xdut.outn xdut.outp trrandom(2 10p 0 4.5u)
 
 .control
 set num_threads=1
+* The kit's varactor diode needs its linear temperature model above 100 C,
+* again after every reset.
 altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
 altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
 save xdut.outp xdut.outn

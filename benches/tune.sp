@@ -20,6 +20,8 @@ xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten c
 
 .control
 set num_threads=1
+* The kit's varactor diode needs its linear temperature model above 100 C,
+* again after every reset.
 altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
 altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
 
@@ -43,6 +45,8 @@ let vhigh = v(vdd)[0] - 0.1
 alterparam code = 31
 alterparam vtune_v = $&vhigh
 reset
+altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
+altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
 tran 5p 90n 0 5p
 let vd = v(xdut.outp) - v(xdut.outn)
 meas tran early max vd from=60n to=70n

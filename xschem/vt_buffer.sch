@@ -40,7 +40,7 @@ C {lab_pin.sym} 80 -1000 0 0 {name=l14 lab=VG}
 C {lab_pin.sym} 120 -970 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 120 -1000 0 1 {name=l16 lab=VSS}
 T {0.6 um at 0.13 um: one tenth of M1, so
-each pair device rests at about 100 uA} 160 -1020 0 0 0.2 0.2 {}
+each pair device rests at 110 to 160 uA} 160 -1020 0 0 0.2 0.2 {}
 T {Input coupling} 540 -1380 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -1250 0 0 {name=CIP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -1280 0 1 {name=l17 lab=OUTP}
@@ -64,7 +64,7 @@ C {sg13g2_pr/rppd.sym} 1600 -1250 0 0 {name=RBP w=0.5e-6 l=20e-6 model=rppd body
 C {lab_pin.sym} 1600 -1280 0 1 {name=l25 lab=GP}
 C {lab_pin.sym} 1600 -1220 0 1 {name=l26 lab=VG}
 T {20/0.5 um, 10 kOhm: high-pass near
-160 MHz, adds about 12 kOhm per side
+160 MHz, adds about 10 kOhm per side
 across the tank} 1640 -1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 -1000 0 0 {name=RBN w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -1030 0 1 {name=l27 lab=GN}
@@ -89,7 +89,7 @@ C {sg13g2_pr/rppd.sym} 1100 -750 0 0 {name=RLN w=1e-6 l=15e-6 model=rppd body=VS
 C {lab_pin.sym} 1100 -780 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1100 -720 0 1 {name=l38 lab=AN}
 T {15/1 um, 4 kOhm: enough gain for a 0.2 V
-input at slow_cold, rise time near 60 ps} 1140 -770 0 0 0.2 0.2 {}
+input at slow_cold, RC near 60 ps} 1140 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 -750 0 0 {name=RLP w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -780 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 1600 -720 0 1 {name=l40 lab=AP}
@@ -150,42 +150,51 @@ T {LON path, same sizes as the LOP path} -60 -280 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -150 0 0 {name=CAN model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -180 0 1 {name=l71 lab=AP}
 C {lab_pin.sym} 0 -120 0 1 {name=l72 lab=BN}
+T {same as CAP} 40 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 -150 0 0 {name=RFN w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -180 0 1 {name=l73 lab=CN}
 C {lab_pin.sym} 500 -120 0 1 {name=l74 lab=BN}
+T {same as RFP} 540 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -150 0 0 {name=MN1N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -180 0 1 {name=l75 lab=CN}
 C {lab_pin.sym} 980 -150 0 0 {name=l76 lab=BN}
 C {lab_pin.sym} 1020 -120 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1020 -150 0 1 {name=l78 lab=VSS}
+T {same as MN1P} 1060 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -150 0 0 {name=MP1N l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -180 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 1480 -150 0 0 {name=l80 lab=BN}
 C {lab_pin.sym} 1520 -120 0 1 {name=l81 lab=CN}
 C {lab_pin.sym} 1520 -150 0 1 {name=l82 lab=VDD}
+T {same as MP1P} 1560 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -150 0 0 {name=MN2N l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -180 0 1 {name=l83 lab=DN}
 C {lab_pin.sym} 1980 -150 0 0 {name=l84 lab=CN}
 C {lab_pin.sym} 2020 -120 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 2020 -150 0 1 {name=l86 lab=VSS}
+T {same as MN2P} 2060 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -150 0 0 {name=MP2N l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -180 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 2480 -150 0 0 {name=l88 lab=CN}
 C {lab_pin.sym} 2520 -120 0 1 {name=l89 lab=DN}
 C {lab_pin.sym} 2520 -150 0 1 {name=l90 lab=VDD}
+T {same as MP2P} 2560 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -150 0 0 {name=MN3N l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -180 0 1 {name=l91 lab=LON}
 C {lab_pin.sym} 2980 -150 0 0 {name=l92 lab=DN}
 C {lab_pin.sym} 3020 -120 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 3020 -150 0 1 {name=l94 lab=VSS}
+T {same as MN3P} 3060 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -150 0 0 {name=MP3N l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 -180 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 3480 -150 0 0 {name=l96 lab=DN}
 C {lab_pin.sym} 3520 -120 0 1 {name=l97 lab=LON}
 C {lab_pin.sym} 3520 -150 0 1 {name=l98 lab=VDD}
+T {same as MP3P} 3560 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4000 -150 0 0 {name=CWLN model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 4000 -180 0 1 {name=l99 lab=LON}
 C {lab_pin.sym} 4000 -120 0 1 {name=l100 lab=VSS}
+T {same as CWLP} 4040 -170 0 0 0.2 0.2 {}
 T {Cross-coupled pair on the predriver outputs} -60 20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MNLP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l101 lab=DN}

@@ -59,7 +59,7 @@ C {lab_pin.sym} 820 -630 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 780 -600 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 820 -570 0 1 {name=l27 lab=Q}
 C {lab_pin.sym} 820 -600 0 1 {name=l28 lab=VDD}
-T {0.15/10 um bleeder, about 1 uA at fast_cold.
+T {0.15/10 um bleeder, 0.3 to 1.1 uA over the corners.
 It gives the dynamic node Q one DC state (high),
 so CKO rests low with CKI low and the next stage
 and the operating point are defined. Q moves less
