@@ -5,8 +5,8 @@
 
 .param code=0
 
-* IREF steps up and back down with ATEST_EN low, then again with the tester
-* switched onto DET and REP, whose 10 pF hang on the loop's detector node.
+* IREF steps up and back down with ATEST_EN low, then again with the
+* detector's test copy switched onto the tester's 10 pF.
 vdd    vdd    0  {vdd}
 vtu    vtsrc  0  {vdd/2}
 ven    en     0  {vdd}
@@ -19,7 +19,10 @@ xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten c
 * Start near the regulated state. The loop's output lies near 0.46 V at
 * 1.08 V, falls by half the supply's rise, and sits higher at low codes.
 .param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
-.ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.outp)=0.8 v(xdut.outn)=0.3 v(vtune)={vdd/2}
+.ic v(xdut.xcore.vctrl)={vctrl_start} v(vtune)={vdd/2}
+
+* A 0.2 pC differential kick starts the oscillation near its final amplitude.
+ikick  xdut.outp xdut.outn pulse(0 2m 0 50p 50p 100p 1)
 
 .control
 set num_threads=1
@@ -28,7 +31,7 @@ set num_threads=1
 altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
 altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
 save xdut.outp xdut.outn
-tran 5p 520n 0 5p
+tran 10p 520n 0 10p
 let vd = v(xdut.outp) - v(xdut.outn)
 wrdata aac.txt vd
 .endc

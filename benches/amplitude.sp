@@ -11,7 +11,12 @@ xwc    vctrl  0  cparasitic c=10f
 * Start near the regulated state. The loop's output lies near 0.46 V at
 * 1.08 V, falls by half the supply's rise, and sits higher at low codes.
 .param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
-.ic v(vctrl)={vctrl_start} v(outp)=0.8 v(outn)=0.3
+.ic v(vctrl)={vctrl_start}
+
+* A 0.2 pC differential kick starts the oscillation near its final
+* amplitude. An initial condition across the tank would put its voltage
+* across the coil's few ohms and start far above it.
+ikick  outp outn pulse(0 2m 0 50p 50p 100p 1)
 
 .control
 set num_threads=1
@@ -19,7 +24,7 @@ set num_threads=1
 altermod xvar.xcv1:dsubw tlevc=1
 altermod xvar.xcv2:dsubw tlevc=1
 save outp outn vctrl
-tran 5p 60n 0 5p
+tran 10p 60n 0 10p
 let vd = v(outp) - v(outn)
 wrdata amplitude.txt vd v(vctrl)
 .endc

@@ -58,16 +58,14 @@ def need(values, name):
 def detector_error(values):
     """Greatest deviation of (DET - DET0) / A from its mean over the codes, in percent.
 
-    DET is read inside and scaled by the test path's gain, so that DET and
-    DET0 are both the tester's readings."""
-    gain = need(values, "path_gain")
+    DET and DET0 are both the tester's readings."""
     zero = need(values, "det0_tester")
     ratios = []
     for code in DETECTOR_CODES:
         amplitude = need(values, f"amp_c{code}")
         if amplitude <= 0:
             raise FigureError(f"amp_c{code} is {amplitude}")
-        ratios.append((need(values, f"det_c{code}") * gain - zero) / amplitude)
+        ratios.append((need(values, f"det_c{code}") - zero) / amplitude)
     mean = sum(ratios) / len(ratios)
     if mean == 0:
         raise FigureError("DET does not move with amplitude")

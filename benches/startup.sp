@@ -27,7 +27,7 @@ set num_threads=1
 altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
 altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
 save xdut.outp xdut.outn
-tran 5p 200n 0 5p
+tran 10p 160n 0 10p
 let vd = v(xdut.outp) - v(xdut.outn)
 wrdata startup.txt vd
 .endc

@@ -77,8 +77,11 @@ came from the first review, C1 to C3 from the second.
        gate, which moves the detector pole from about 80 MHz toward 7 MHz
        and can make the loop ring. No bench raised ATEST_EN.
      - risks aac_stability
-     - 20 kohm kit resistors in series with both test outputs. At the
-       loop's crossover DET then sees about 20 kohm in place of 1.6 kohm.
+     - A test copy of the followers, their hold capacitor and the replica
+       drives the tester, so DET and REP carry no test load. A first fix
+       with 20 kohm in series still let the tester's charging current
+       move the loop (design failure note "Test outputs loading the
+       amplitude loop").
      - aac bench steps IREF with ATEST_EN low and then high, with the
        tester's loads, and reports the worse overshoot
    * - C2

@@ -17,11 +17,11 @@ def log(tmp_path, text):
     return str(path)
 
 
-def detector_lines(ratios, gain=0.98, zero=0.47):
-    lines = [f"path_gain = {gain}", f"det0_tester = {zero}", "rep_tester = 0.468"]
+def detector_lines(ratios, zero=0.47):
+    lines = [f"det0_tester = {zero}", "rep_tester = 0.468"]
     for code, ratio in zip((0, 16, 31), ratios):
         amplitude = 0.65
-        lines += [f"det_c{code} = {(zero + ratio * amplitude) / gain}", f"amp_c{code} = {amplitude}"]
+        lines += [f"det_c{code} = {zero + ratio * amplitude}", f"amp_c{code} = {amplitude}"]
     return "\n".join(lines) + "\n"
 
 
@@ -45,7 +45,7 @@ def test_detector_error_takes_the_worst_code_in_either_order(tmp_path, ratios):
 
 
 def test_detector_uses_the_tester_zero_level(tmp_path):
-    # The same inside readings with a zero level 10 mV higher give other ratios.
+    # The same readings with a zero level 10 mV higher give other ratios.
     text = detector_lines([-0.27, -0.30, -0.33]).replace("det0_tester = 0.47", "det0_tester = 0.48")
     error, ratios = figures.detector_error(figures.read_values(log(tmp_path, text)))
     assert ratios[1] == pytest.approx(-0.30 - 0.01 / 0.65)

@@ -1,0 +1,68 @@
+# valtank
+
+valtank is a 2.4 GHz LC VCO for the radio of an industrial sensor node, on IHP SG13G2 sg13_lv devices. It runs from 1.08 V to 1.32 V over -40 C to 125 C, covers 2.30 GHz to 2.60 GHz at every corner, selects its own bank code against a 40 MHz reference, and has a test mode that forces the code and brings the detector voltage and the divided clock out to a production tester.
+
+A complementary cross-coupled pair, fed by a PMOS tail under an amplitude loop, drives a tank made of a two-turn 2.0 nH coil, a 5-bit binary cap_cmim bank and an accumulation-mode MOS varactor pair. A peak detector with a zero-amplitude replica feeds the loop and the test outputs. A buffer drives the LO outputs and three TSPC divide-by-2 stages, whose DIV8 clock is counted by the SystemVerilog logic.
+
+```
+ IREF --> vt_tail <-- VCTRL <-- vt_aac <-- DET, REP <-- vt_detector --> ATESTP, ATESTN
+            |  PBIAS --> vt_bias --> NBIAS, VB
+           TAIL
+            |
+        vt_pair (PMOS)
+ OUTP +------+---------+-------------+ OUTN     coil: coil/vt_coil.py -> vt_coil.spice
+      | coil | vt_bank | vt_varactor |
+      |      | CODE    | VTUNE       |
+        vt_pair (NMOS)
+
+ OUTP/OUTN --> vt_buffer --> LOP, LON
+                         --> vt_div2 x3 --> DIV8 --> vt_ctrl --> CODE, ATEST_EN, CTEST_EN
+                                                 --> vt_ctest --> CTEST
+```
+
+## 1 Results
+
+The table below gives the first cut's figures from one whole `signoff run signoff/valtank.toml`, on the schematic netlists with estimated wire loads (nothing is drawn or extracted yet). Each figure is the worst over the four corners unless a corner is named. The full list of rows and their state is in doc/datasheet.md, section 4.
+
+| Row | Limit | Figure (schematic) | State |
+|---|---|---|---|
+| coverage_low, f at code 0 | 2.30 GHz or less | @F_LOW@ | met |
+| coverage_high, f at code 31 | 2.60 GHz or more | @F_HIGH@ | met |
+| amplitude_min, amplitude_max | 0.4 V to 1.0 V | @AMP@ | met |
+| startup_margin, gm ratio | 2.5 or more | @GM@ | met |
+| startup_time, t90 | 150 ns or less | @T90@ | met |
+| aac_stability, loop overshoot | 20% or less | @OVS@ | @OVS_STATE@ |
+| detector_linearity | 10% or less | @DET@ | met |
+| pushing, typ | 50 MHz/V or less | @PUSH@ | met |
+| power, typ | 10 mW or less | @POWER@ | met |
+| count_typ, count | 1 count or less | @COUNT@ | @COUNT_STATE@ |
+| phase_noise (stretch, estimate) | -110 dBc/Hz or less | @PN@ | met |
+| logic_bench, logic_reset | 0 | 0 and 0 | met |
+
+The coil model gives 2.00 nH and a Q of 14.2 at 2.44 GHz and 25 C (doc/coil.md). The Verilog-A model, the calibration and code-overlap rows, the logic's OpenROAD flow and the drawn core are not built yet. They stand in signoff/pending with every other unmet item, and `make check` prints that list.
+
+## 2 Setup and test
+
+The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, xschem, Python 3 with NumPy and pytest, and the sign-off command `signoff`. Set up the Python packages and run every build, test and the whole sign-off with:
+
+```
+python3 -m pip install pytest numpy
+make check
+```
+
+`make check` builds the netlists, the coil model and the logic from source, runs the pytest suite and the logic testbenches, then runs `signoff run signoff/valtank.toml`, prints signoff/pending and the CPU time of the sign-off run. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs the same commands through `.ci/run`.
+
+## 3 Repository
+
+The folders are listed below.
+
+| Folder | Contents |
+|---|---|
+| coil/ | coil generator and its geometry |
+| xschem/ | leaf cells |
+| spice/ | vt_core and valtank subcircuits |
+| rtl/, tb/ | logic and its testbenches |
+| benches/ | ngspice decks, their measurement scripts, the logic bench |
+| signoff/ | sign-off configuration, locked limits copy, pending list |
+| tests/ | pytest suites, test cases and planted faults |
+| doc/ | datasheet, design review, block notes, design failure notes |
