@@ -13,7 +13,7 @@ RTL       := rtl/vt_sync.sv rtl/vt_counter.sv rtl/vt_search.sv rtl/vt_ctrl.sv
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist coil rtl test check clean
+.PHONY: all netlist coil rtl test check plots clean
 
 CPU_BUDGET_MIN := 93
 
@@ -74,6 +74,14 @@ check: test
 	cat signoff/pending; \
 	awk '{ printf "signoff run CPU time: %.1f min of a %d min budget\n", ($$1 + $$2) / 60, $(CPU_BUDGET_MIN) }' $(BUILD)/signoff.cpu; \
 	exit $$status
+
+# ---------------------------------------------------------------------------
+#  Datasheet plots
+# ---------------------------------------------------------------------------
+
+# Needs matplotlib and a finished sign-off run, so it is not part of check.
+plots: coil
+	$(PYTHON) doc/plots.py $(BUILD)/signoff/valtank
 
 clean:
 	rm -rf $(BUILD)

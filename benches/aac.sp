@@ -1,4 +1,7 @@
 * aac: amplitude loop response to 10% steps of the reference current
+* ---------------------------------------------------------------------------
+*  aac.sp   amplitude loop steps of the reference current
+* ---------------------------------------------------------------------------
 .include spice/valtank.spice
 .include benches/loads.inc
 .include benches/code.inc

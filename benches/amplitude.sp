@@ -1,4 +1,7 @@
 * amplitude: regulated differential peak at one code
+* ---------------------------------------------------------------------------
+*  amplitude.sp   regulated differential peak at one code
+* ---------------------------------------------------------------------------
 .param code=16
 
 * The tank with its next stages, the buffer and the first divider. The later

@@ -1,4 +1,7 @@
 * count: one 8-cycle window of DIV8 counted by vt_ctrl beside the transistors
+* ---------------------------------------------------------------------------
+*  count.sp   one DIV8 window counted by vt_ctrl
+* ---------------------------------------------------------------------------
 .include spice/valtank.spice
 .include spice/vt_ctrl_cosim.spice
 .include benches/loads.inc

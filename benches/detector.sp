@@ -1,4 +1,7 @@
 * detector: DET less its zero-amplitude level against amplitude, in test mode
+* ---------------------------------------------------------------------------
+*  detector.sp   tester reading of the detector against amplitude
+* ---------------------------------------------------------------------------
 .include spice/valtank.spice
 .include benches/loads.inc
 .include benches/code.inc
@@ -35,6 +38,8 @@ save xdut.outp xdut.outn atestp atestn
 tran 1n 500n
 meas tran det0_tester avg v(atestp) from=450n to=500n
 meas tran rep_tester avg v(atestn) from=450n to=500n
+setplot const
+let zero = tran1.det0_tester
 
 foreach point 0 16 31
   alterparam code = $point
@@ -51,12 +56,12 @@ foreach point 0 16 31
   meas tran det_late avg v(atestp) from=70n to=80n
   let amp = (top - bottom) / 2
   let drift = abs(top - early) / top
-  let det_drift = abs(det_late - det_early)
-  if drift < 0.02 & det_drift < 1e-3
+  let det_drift = abs(det_late - det_early) / abs(const.zero - det_late)
+  if drift < 0.02 & det_drift < 0.02
     echo "det_c{$point} = $&det_late"
     echo "amp_c{$point} = $&amp"
   else
-    echo "detector: still moving at code $point ($&drift of the amplitude, $&det_drift V at the tester)"
+    echo "detector: still moving at code $point ($&drift of the amplitude, $&det_drift of the tester's reading)"
   end
 end
 .endc

@@ -1,4 +1,7 @@
 * gm: pair negative conductance over the tank loss, at full tail current
+* ---------------------------------------------------------------------------
+*  gm.sp   pair negative conductance over tank loss
+* ---------------------------------------------------------------------------
 
 .param code=0
 

@@ -1,4 +1,7 @@
 * phase_noise: Leeson estimate from .noise and the loaded tank Q at code 16
+* ---------------------------------------------------------------------------
+*  phase_noise.sp   Leeson phase noise estimate at code 16
+* ---------------------------------------------------------------------------
 .param code=16
 
 * An estimate, since ngspice has no periodic noise analysis. The noise of

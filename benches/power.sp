@@ -1,4 +1,7 @@
 * power: supply power of the running circuit at code 16
+* ---------------------------------------------------------------------------
+*  power.sp   supply power of the running circuit at code 16
+* ---------------------------------------------------------------------------
 .include spice/valtank.spice
 .include benches/loads.inc
 .include benches/code.inc

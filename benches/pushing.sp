@@ -1,4 +1,7 @@
 * pushing: frequency against supply with VTUNE held, at codes 0, 16 and 31
+* ---------------------------------------------------------------------------
+*  pushing.sp   frequency against supply, VTUNE held
+* ---------------------------------------------------------------------------
 .include spice/valtank.spice
 .include benches/loads.inc
 .include benches/code.inc

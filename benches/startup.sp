@@ -1,4 +1,7 @@
 * startup: time to 90% of the settled amplitude from a 20 ns supply ramp
+* ---------------------------------------------------------------------------
+*  startup.sp   start-up time from a supply ramp
+* ---------------------------------------------------------------------------
 .include spice/valtank.spice
 .include benches/loads.inc
 .include benches/code.inc

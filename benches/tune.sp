@@ -1,4 +1,7 @@
 * tune: band edges once the amplitude loop has settled
+* ---------------------------------------------------------------------------
+*  tune.sp   band edges once the amplitude loop has settled
+* ---------------------------------------------------------------------------
 .include spice/valtank.spice
 .include benches/loads.inc
 .include benches/code.inc

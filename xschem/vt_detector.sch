@@ -75,27 +75,19 @@ C {lab_pin.sym} 1520 -460 0 1 {name=l30 lab=VDD}
 T {6 PBIAS units: 30 uA. The loop's setpoint branch draws 20 uA
 of it out of REP, which leaves the replica at 10 uA like a follower.} 1560 -500 0 0 0.2 0.2 {}
 T {Test outputs} 700 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 80 0 0 {name=MTP1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 50 0 1 {name=l31 lab=DT}
-C {lab_pin.sym} 680 80 0 0 {name=l32 lab=ATEST_EN}
-C {lab_pin.sym} 720 110 0 1 {name=l33 lab=ATESTP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 80 0 0 {name=MPD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 50 0 1 {name=l31 lab=ATESTP}
+C {lab_pin.sym} 680 80 0 0 {name=l32 lab=ATEST_B}
+C {lab_pin.sym} 720 110 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 720 80 0 1 {name=l34 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 80 0 0 {name=MTP2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 50 0 1 {name=l35 lab=DT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 80 0 0 {name=MPD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 50 0 1 {name=l35 lab=ATESTN}
 C {lab_pin.sym} 880 80 0 0 {name=l36 lab=ATEST_B}
-C {lab_pin.sym} 920 110 0 1 {name=l37 lab=ATESTP}
-C {lab_pin.sym} 920 80 0 1 {name=l38 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 280 0 0 {name=MTN1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 250 0 1 {name=l41 lab=RT}
-C {lab_pin.sym} 680 280 0 0 {name=l42 lab=ATEST_EN}
-C {lab_pin.sym} 720 310 0 1 {name=l43 lab=ATESTN}
-C {lab_pin.sym} 720 280 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 280 0 0 {name=MTN2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 250 0 1 {name=l45 lab=RT}
-C {lab_pin.sym} 880 280 0 0 {name=l46 lab=ATEST_B}
-C {lab_pin.sym} 920 310 0 1 {name=l47 lab=ATESTN}
-C {lab_pin.sym} 920 280 0 1 {name=l48 lab=VDD}
-T {About 150 ohm: with the tester's 10 pF, 1.5 ns} 1140 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 110 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 920 80 0 1 {name=l38 lab=VSS}
+T {Hold both test outputs at VSS while the copy is off. A pass gate
+in series was tried first: at 0.5 V on 1.08 V it reached 10 kohm at
+slow_cold, and the tester's node took over 300 ns to settle.} 960 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 80 0 0 {name=MIP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 50 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1480 80 0 0 {name=l52 lab=ATEST_EN}
@@ -109,36 +101,36 @@ C {lab_pin.sym} 1520 220 0 1 {name=l58 lab=VSS}
 T {ATEST_EN input inverter} 1560 150 0 0 0.2 0.2 {}
 T {Test copy} 1900 -530 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -300 0 0 {name=MFT1 l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -330 0 1 {name=l60 lab=DT}
+C {lab_pin.sym} 1920 -330 0 1 {name=l60 lab=ATESTP}
 C {lab_pin.sym} 1880 -300 0 0 {name=l61 lab=GP}
 C {lab_pin.sym} 1920 -270 0 1 {name=l62 lab=VSS}
-C {lab_pin.sym} 1920 -300 0 1 {name=l63 lab=DT}
+C {lab_pin.sym} 1920 -300 0 1 {name=l63 lab=ATESTP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=MFT2 l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -330 0 1 {name=l64 lab=DT}
+C {lab_pin.sym} 2120 -330 0 1 {name=l64 lab=ATESTP}
 C {lab_pin.sym} 2080 -300 0 0 {name=l65 lab=GN}
 C {lab_pin.sym} 2120 -270 0 1 {name=l66 lab=VSS}
-C {lab_pin.sym} 2120 -300 0 1 {name=l67 lab=DT}
+C {lab_pin.sym} 2120 -300 0 1 {name=l67 lab=ATESTP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -460 0 0 {name=MST l=0.5u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -490 0 1 {name=l68 lab=VDT}
 C {lab_pin.sym} 1880 -460 0 0 {name=l69 lab=PBIAS}
-C {lab_pin.sym} 1920 -430 0 1 {name=l70 lab=DT}
+C {lab_pin.sym} 1920 -430 0 1 {name=l70 lab=ATESTP}
 C {lab_pin.sym} 1920 -460 0 1 {name=l71 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 2300 -150 0 0 {name=CHT model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2300 -180 0 1 {name=l72 lab=DT}
+C {lab_pin.sym} 2300 -180 0 1 {name=l72 lab=ATESTP}
 C {lab_pin.sym} 2300 -120 0 1 {name=l73 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -300 0 0 {name=MRT l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 -330 0 1 {name=l74 lab=RT}
+C {lab_pin.sym} 2520 -330 0 1 {name=l74 lab=ATESTN}
 C {lab_pin.sym} 2480 -300 0 0 {name=l75 lab=VB}
 C {lab_pin.sym} 2520 -270 0 1 {name=l76 lab=VSS}
-C {lab_pin.sym} 2520 -300 0 1 {name=l77 lab=RT}
+C {lab_pin.sym} 2520 -300 0 1 {name=l77 lab=ATESTN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -460 0 0 {name=MRST l=0.5u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -490 0 1 {name=l78 lab=VDT}
 C {lab_pin.sym} 2480 -460 0 0 {name=l79 lab=PBIAS}
-C {lab_pin.sym} 2520 -430 0 1 {name=l80 lab=RT}
+C {lab_pin.sym} 2520 -430 0 1 {name=l80 lab=ATESTN}
 C {lab_pin.sym} 2520 -460 0 1 {name=l81 lab=VDD}
-T {Copies of the followers, the hold and the replica drive the tester,
-so its 10 pF never loads DET or REP. 20 and 10 units (100 and 50 uA)
-let the followers settle the tester's 10 pF in about 10 ns, and put
+T {Copies of the followers, the hold and the replica drive the tester
+directly, so its 10 pF never loads DET or REP. 20 and 10 units (100 and
+50 uA) let the followers settle the tester's 10 pF in about 5 ns, and put
 the replica copy at the followers' current density.} 1900 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -460 0 0 {name=MSE l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -490 0 1 {name=l82 lab=VDD}

@@ -22,7 +22,7 @@ A complementary cross-coupled pair, fed by a PMOS tail under an amplitude loop, 
 
 ## 1 Results
 
-The table below gives the first cut's figures from one whole `signoff run signoff/valtank.toml`, on the schematic netlists with estimated wire loads (nothing is drawn or extracted yet). Each figure is the worst over the four corners unless a corner is named. The full list of rows and their state is in doc/datasheet.md, section 4.
+The table below gives the first cut's figures from one whole `signoff run signoff/valtank.toml`, on the schematic netlists with estimated wire loads (nothing is drawn or extracted yet). Each figure is the worst over the four corners unless a corner is named. The full list of rows and their state is in the datasheet, section 4.
 
 | Row | Limit | Figure (schematic) | State |
 |---|---|---|---|
@@ -39,7 +39,7 @@ The table below gives the first cut's figures from one whole `signoff run signof
 | phase_noise (stretch, estimate) | -110 dBc/Hz or less | @PN@ | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | met |
 
-The coil model gives 2.00 nH and a Q of 14.2 at 2.44 GHz and 25 C (doc/coil.md). The Verilog-A model, the calibration and code-overlap rows, the logic's OpenROAD flow and the drawn core are not built yet. They stand in signoff/pending with every other unmet item, and `make check` prints that list.
+The coil model gives 2.00 nH and a Q of 14.2 at 2.44 GHz and 25 C ("valtank tank coil", section 4). The Verilog-A model, the calibration and code-overlap rows, the logic's OpenROAD flow and the drawn core are not built yet. They stand in signoff/pending with every other unmet item, and `make check` prints that list.
 
 ## 2 Setup and test
 

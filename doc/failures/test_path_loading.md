@@ -18,7 +18,13 @@ the loop's bandwidth, but not its charging current out of the loop.
 ## Fix
 The tester is now driven by a test copy inside vt_detector: two more
 followers on the same coupled gates with their own source and hold
-capacitor, and a copy of the replica at 10 uA. DET and REP carry no test
-load at all, and the series resistors are gone. The detector bench reads
-the tester's node directly, since the copy settles it within the 80 ns
-of each run.
+capacitor, and a copy of the replica. The copy's outputs are ATESTP and
+ATESTN themselves. Its supply is switched off and both outputs are held at
+VSS while ATEST_EN is low. DET and REP carry no test load at all, and the
+series resistors are gone.
+
+A transmission gate between the copy and the tester was tried first. At
+0.5 V on a 1.08 V supply it reached about 10 kohm at slow_cold, and the
+tester's node had not settled 140 ns into the run. The copy's followers at
+100 uA now settle the 10 pF within the 80 ns of each detector run, and the
+detector bench reads the tester's node directly.

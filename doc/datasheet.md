@@ -1,0 +1,114 @@
+# valtank 2.4 GHz LC VCO datasheet
+
+## 1 Description
+
+valtank is an LC VCO for the 2.4 GHz band on IHP SG13G2, built from sg13_lv transistors, cap_cmim, rppd and rhigh resistors and the kit's sg13_hv_svaricap varactor. It runs from 1.08 V to 1.32 V over -40 C to 125 C and covers 2.30 GHz to 2.60 GHz at every corner with a 5-bit bank and a varactor tuned by the PLL's charge pump.
+
+A complementary cross-coupled pair drives the tank. Its PMOS tail starts at a full current of 5 mA, which sets the start-up margin, and an amplitude loop then pulls the current down until the detector reads its setpoint. The tank therefore runs near 0.7 V differential peak at every code and corner, whatever its parallel resistance. A buffer drives the LO outputs, and three TSPC dividers make the divide-by-8 clock for the band-selection logic.
+
+The figures in this datasheet come from the schematic netlists with estimated wire loads. Nothing is drawn or extracted yet. Each figure names the run that made it.
+
+## 2 Pins
+
+The top subcircuit valtank (spice/valtank.spice) has the ports below.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| IREF | input | 100 uA drawn out of the pin by the reference |
+| EN | input | enables the tail, while the bias and detector stay on |
+| VTUNE | input | 0.1 V to VDD - 0.1 V |
+| CODE0 to CODE4 | input | bank code, 0 is the lowest frequency |
+| LOP, LON | output | rail-to-rail LO, 100 fF load each |
+| DIV8 | output | LO divided by 8, to vt_ctrl |
+| ATEST_EN | input | turns on the detector's test copy, which drives ATESTP and ATESTN |
+| ATESTP, ATESTN | output | detector voltage and its zero-amplitude level, for a 10 pF and 1 Mohm tester input, at VSS while ATEST_EN is low |
+| CTEST_EN, CTEST | input, output | DIV8 to the tester, 2 pF load |
+
+The logic vt_ctrl (rtl/vt_ctrl.sv) has the ports below. Its clock is a 40 MHz reference.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_ref, rst_n | input | reference clock, asynchronous reset with synchronous release |
+| div8 | input | DIV8 from valtank |
+| cal_start | input | a rising level starts a band search |
+| target[9:0] | input | count wanted in a 32-cycle window (244 for 2.44 GHz) |
+| short_window | input | 8-cycle windows in place of 32 outside a search |
+| test_mode, test_code[4:0] | input | test mode and the code it forces |
+| code[4:0] | output | bank code, 16 after reset |
+| cal_done | output | search finished |
+| count[9:0], count_valid | output | count of the last window |
+| atest_en, ctest_en | output | test enables, high in test mode |
+
+## 3 Operating corners
+
+Every row is simulated at the four corners below. Resistors and MIM capacitors follow the transistors (wcs with ss, bcs with ff).
+
+| Corner | Process | VDD | Temperature |
+|---|---|---|---|
+| typ | tt | 1.20 V | 25 C |
+| slow_hot | ss | 1.08 V | 125 C |
+| slow_cold | ss | 1.08 V | -40 C |
+| fast_cold | ff | 1.32 V | -40 C |
+
+## 4 Electrical characteristics
+
+The table below gives every row of the specification with its limit and the figures of one whole `signoff run signoff/valtank.toml` on the schematic. Where a row holds at one corner only, the other corners show a dash.
+
+@TABLE@
+
+The rows below are not built yet and stand in the pending list (signoff/pending). They are not met.
+
+| Row | Limit | Reason |
+|---|---|---|
+| model_agreement | 1.5% or less | the Verilog-A model and its parameter extraction are not built yet |
+| calibration | 1 code or less | needs the model with the logic |
+| code_overlap, code_overlap_mismatch | 0 MHz or more | need the model |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | the logic's OpenROAD flow script is not built yet |
+
+The bench behind each figure is listed below.
+
+| Bench | What it runs |
+|---|---|
+| tune | whole circuit, code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V, 40 periods once the loop has settled |
+| amplitude | tank, loop, detector, buffer and first divider at each of the 32 codes, envelope from 30 ns to 60 ns |
+| gm | AC admittance of the pair at full tail current against the rest of the tank, at each code's resonance |
+| startup | whole circuit from a 20 ns ramp of VDD, IREF, EN and VTUNE, with a seeded noise kick |
+| aac | whole circuit, 10% steps of IREF up and down, first with ATEST_EN low and then high |
+| detector | whole circuit in test mode, the tester's reading with EN low and at codes 0, 16 and 31 |
+| pushing | whole circuit at 1.14 V and 1.26 V, VTUNE held, codes 0, 16 and 31 |
+| power | whole circuit at code 16, supply current averaged over 100 ns |
+| count | whole circuit with vt_ctrl in ngspice through d_cosim, test code 16, one 8-cycle window |
+| phase_noise | Leeson estimate from the noise current of .noise and the loaded Q |
+
+## 5 Tank and coil
+
+The coil is a symmetric two-turn octagon of TopMetal2 with a GatPoly patterned shield, 300 um across, 12 um wide with 8.5 um spacing. Its lumped model is generated from the geometry and the kit's metal stack, as "valtank tank coil", section 3, describes. The model gives the figures below at 2.44 GHz, from the generator's ngspice AC run of the netlist (`--report 2.44e9` with `--temp` at each temperature).
+
+| Temperature | L | Q |
+|---|---|---|
+| 25 C | 2.00 nH | 14.2 |
+| -40 C | 1.99 nH | 18.1 |
+| 125 C | 2.01 nH | 10.8 |
+
+The bank has 31 differential units in binary groups, each two 6.9 um cap_cmim in series with a 10 um NMOS switch, whose off state is biased from the inverted code bit through rhigh. A unit adds capacitance when its code bit is high, so code 0 gives the lowest frequency. The varactor pair is two sg13_hv_svaricap of 9.74 um by 0.8 um with 10 fingers each, gates on the tank and well on VTUNE.
+
+## 6 Amplitude loop and detector
+
+The detector reads the tank through 97 fF coupling capacitors onto PMOS followers biased at VB, so DET sits at the lowest gate voltage plus Vsg. A replica follower on VB gives the zero-amplitude level REP. The loop amplifier vt_aac compares DET with REP less the drop of a 20 uA setpoint current in a kit rppd, and drives the tail's control device. Its compensation is a series rppd and cap_cmim to VSS, which also gives the soft start, since the control voltage starts at VSS and the tail at zero.
+
+The tester never sees DET or REP. A test copy of the followers, their hold capacitor and the replica drives ATESTP and ATESTN directly. While ATEST_EN is low its supply is switched off and both outputs are held at VSS.
+
+## 7 Band selection and test mode
+
+vt_ctrl counts rising edges of DIV8 during a window of 32 reference cycles (8 with short_window). The window edges are synchronised into the DIV8 domain, and the count is taken across once it is still. A search sets one code bit a window from the MSB, waits 4 reference cycles for the tank, and keeps the bit when the count is below the target. A sixth window then counts code + 1, and the code whose count is nearer the target is kept.
+
+In test mode test_code is forced onto code, and atest_en and ctest_en are raised. The count bench runs the whole circuit in this mode at typical and at every corner.
+
+## 8 Verification status
+
+The logic testbenches in tb/ (counter known answers, test mode, reset with unknown-output check, band search) run in Icarus from `python3 benches/logic.py`, which prints failures and unknown_outputs. The coil generator, the envelope and figure scripts, and the start-up kick have pytest suites in tests/.
+
+Two planted faults are run by `signoff run`: a counter window one reference cycle short, which the logic bench catches, and a tail device at a quarter of its width, which fails startup_margin.
+
+@STATUS@
