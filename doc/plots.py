@@ -54,13 +54,13 @@ def read_figure(log, name):
 def coil_plot(netlist):
     if not netlist.is_file():
         raise PlotError(f"{netlist} not found, run make coil first")
-    frequencies = np.linspace(0.5e9, 6e9, 45)
+    frequencies = [float(f) for f in np.linspace(0.5e9, 6e9, 45)]
     figure, (left, right) = plt.subplots(1, 2, figsize=(7, 2.8))
     for temperature in (-40, 25, 125):
-        impedance = np.array(vt_coil.differential_impedance(netlist, list(frequencies), temperature)[0])
-        omega = 2 * np.pi * frequencies
-        left.plot(frequencies / 1e9, impedance.imag / omega * 1e9, label=f"{temperature} C")
-        right.plot(frequencies / 1e9, impedance.imag / impedance.real, label=f"{temperature} C")
+        impedance = np.array(vt_coil.differential_impedance(netlist, frequencies, temperature)[0])
+        omega = 2 * np.pi * np.array(frequencies)
+        left.plot(np.array(frequencies) / 1e9, impedance.imag / omega * 1e9, label=f"{temperature} C")
+        right.plot(np.array(frequencies) / 1e9, impedance.imag / impedance.real, label=f"{temperature} C")
     for axis, label in ((left, "L (nH)"), (right, "Q")):
         axis.axvline(2.44, color="0.7", linewidth=0.8)
         axis.set_xlabel("frequency (GHz)")

@@ -22,21 +22,21 @@ A complementary cross-coupled pair, fed by a PMOS tail under an amplitude loop, 
 
 ## 1 Results
 
-The table below gives the first cut's figures from one whole `signoff run signoff/valtank.toml`, on the schematic netlists with estimated wire loads (nothing is drawn or extracted yet). Each figure is the worst over the four corners unless a corner is named. The full list of rows and their state is in the datasheet, section 4.
+The table below gives the first cut's figures from one whole `signoff run signoff/valtank.toml`, on the schematic netlists with estimated wire loads (nothing is drawn or extracted yet). That run ended with SIGNOFF OPEN, since the rows of the parts not built yet are pending. Each figure is the worst over the four corners unless a corner is named. The full list of rows and their state is in the datasheet, section 4.
 
 | Row | Limit | Figure (schematic) | State |
 |---|---|---|---|
-| coverage_low, f at code 0 | 2.30 GHz or less | @F_LOW@ | met |
-| coverage_high, f at code 31 | 2.60 GHz or more | @F_HIGH@ | met |
-| amplitude_min, amplitude_max | 0.4 V to 1.0 V | @AMP@ | met |
-| startup_margin, gm ratio | 2.5 or more | @GM@ | met |
-| startup_time, t90 | 150 ns or less | @T90@ | met |
-| aac_stability, loop overshoot | 20% or less | @OVS@ | @OVS_STATE@ |
-| detector_linearity | 10% or less | @DET@ | met |
-| pushing, typ | 50 MHz/V or less | @PUSH@ | met |
-| power, typ | 10 mW or less | @POWER@ | met |
-| count_typ, count | 1 count or less | @COUNT@ | @COUNT_STATE@ |
-| phase_noise (stretch, estimate) | -110 dBc/Hz or less | @PN@ | met |
+| coverage_low, f at code 0 | 2.30 GHz or less | 2.200 GHz (slow_cold) | met |
+| coverage_high, f at code 31 | 2.60 GHz or more | 2.856 GHz (slow_hot) | met |
+| amplitude_min, amplitude_max | 0.4 V to 1.0 V | 0.621 V (fast_cold) to 0.755 V (slow_hot) | met |
+| startup_margin, gm ratio | 2.5 or more | 3.85 (slow_hot) | met |
+| startup_time, t90 | 150 ns or less | 86.8 ns (slow_hot, code 0) | met |
+| aac_stability, loop overshoot | 20% or less | 5.7% (fast_cold, code 31) | met |
+| detector_linearity | 10% or less | 2.7% (slow_hot) | met |
+| pushing, typ | 50 MHz/V or less | 22.3 MHz/V | met |
+| power, typ | 10 mW or less | 4.71 mW | met |
+| count_typ, count | 1 count or less | 0.64 at typ, 0.71 worst (fast_cold) | met |
+| phase_noise (stretch, estimate) | -110 dBc/Hz or less | -116.7 dBc/Hz (slow_hot) | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | met |
 
 The coil model gives 2.00 nH and a Q of 14.2 at 2.44 GHz and 25 C ("valtank tank coil", section 4). The Verilog-A model, the calibration and code-overlap rows, the logic's OpenROAD flow and the drawn core are not built yet. They stand in signoff/pending with every other unmet item, and `make check` prints that list.

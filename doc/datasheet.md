@@ -55,7 +55,32 @@ Every row is simulated at the four corners below. Resistors and MIM capacitors f
 
 The table below gives every row of the specification with its limit and the figures of one whole `signoff run signoff/valtank.toml` on the schematic. Where a row holds at one corner only, the other corners show a dash.
 
-@TABLE@
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | State |
+|---|---|---|---|---|---|---|
+| coverage_low, f at code 0, VTUNE 0.1 V | 2.30 GHz or less | 2.169 | 2.127 | 2.200 | 2.200 | met |
+| coverage_high, f at code 31, VTUNE VDD - 0.1 V | 2.60 GHz or more | 2.891 | 2.856 | 3.042 | 2.882 | met |
+| coverage_low_wide (stretch, typ) | 2.20 GHz or less | 2.169 | - | - | - | met |
+| coverage_high_wide (stretch, typ) | 2.70 GHz or more | 2.891 | - | - | - | met |
+| amplitude_min, amplitude_max, over 32 codes (V) | 0.4 V to 1.0 V | 0.680 to 0.686 | 0.726 to 0.755 | 0.671 to 0.672 | 0.621 to 0.629 | met |
+| startup_margin, gm ratio, worst code | 2.5 or more | 7.67 | 3.85 | 5.64 | 12.39 | met |
+| startup_time, t90 at codes 0 and 31 (ns) | 150 ns or less | 47.0 to 50.1 | 73.9 to 86.8 | 80.6 to 83.7 | 46.7 to 50.1 | met |
+| aac_stability, worse of four steps at codes 0 and 31 (%) | 20% or less | 1.3 to 3.5 | 2.2 to 3.9 | 1.3 to 3.3 | 1.4 to 5.7 | met |
+| detector_linearity (%) | 10% or less | 1.14 | 2.74 | 1.14 | 1.13 | met |
+| pushing, worst of codes 0, 16, 31 | 50 MHz/V or less | 22.3 | - | - | - | met |
+| power, code 16 | 10 mW or less | 4.71 | - | - | - | met |
+| phase_noise, estimate (stretch, dBc/Hz) | -110 dBc/Hz or less | -117.2 | -116.7 | -120.2 | -117.7 | met |
+| count_typ, count (counts) | 1 count or less | 0.64 | 0.60 | 0.28 | 0.71 | met |
+| logic_bench, logic_reset | 0 | 0, 0 | - | - | - | met |
+
+The gm bench also prints the tail's Vds at full current, which is 0.258 V at typ, 0.169 V at slow_hot, 0.062 V at slow_cold and 0.411 V at fast_cold. At slow_cold the tail is in triode at full current, so the full current there is set by the headroom rather than by the mirror. With EN low the tester reads 0.560 V on ATESTP and 0.560 V on ATESTN at typ.
+
+The plots below come from the same run and from the coil model. They are written by `make plots` (doc/plots.py), which needs matplotlib.
+
+![Amplitude against code at the four corners](plots/amplitude.png)
+
+![Start-up envelope at code 0 at the four corners](plots/startup.png)
+
+![Coil L and Q against frequency](plots/coil_lq.png)
 
 The rows below are not built yet and stand in the pending list (signoff/pending). They are not met.
 
@@ -111,4 +136,8 @@ The logic testbenches in tb/ (counter known answers, test mode, reset with unkno
 
 Two planted faults are run by `signoff run`: a counter window one reference cycle short, which the logic bench catches, and a tail device at a quarter of its width, which fails startup_margin.
 
-@STATUS@
+The whole `signoff run signoff/valtank.toml` above ended with SIGNOFF OPEN: every row that failed stands in the pending list. It took 133 CPU-minutes (1186 s of wall time on 8 cores), against the 93 CPU-minute budget of the simulation plan, so the budget is not met. The amplitude bench at 32 codes and four corners is the largest part of that time.
+
+The following were not run. The crossings of the specification's ranges (slow and cold with fast and hot at low supply, passives against transistors) have not been simulated. No mismatch run has been made. The core is not drawn, so nothing here comes from an extracted layout.
+
+At slow_hot the amplitude loop closes its last few percent slowly, with a time constant of about 40 ns, which shows in the start-up plot. It meets every row, but it is the slowest part of start-up.
