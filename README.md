@@ -50,7 +50,7 @@ python3 -m pip install pytest numpy
 make check
 ```
 
-`make check` builds the netlists, the coil model and the logic from source, runs the pytest suite and the logic testbenches, then runs `signoff run signoff/valtank.toml`, prints signoff/pending and the CPU time of the sign-off run. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs the same commands through `.ci/run`.
+`make check` builds the netlists, the coil model and the logic from source, runs the pytest suite and the logic testbenches, then runs `signoff run signoff/valtank.toml`, prints signoff/pending and the CPU time of the sign-off run. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs the same commands through `.ci/run`. `make plots` redraws the datasheet's plots in doc/plots from a finished sign-off run, and needs matplotlib (`python3 -m pip install matplotlib`).
 
 ## 3 Repository
 
