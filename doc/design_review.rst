@@ -65,7 +65,7 @@ came from the first review, C1 to C3 from the second.
      - breaks CI on 2 cores
      - Points counted, amplitude points started near their final state.
      - make check prints the CPU time of the whole sign-off run against
-       the 93 minute budget. The last whole run took 133 CPU-minutes, so
+       the 93 minute budget. The last two whole runs took 133 and 139 CPU-minutes, so
        the budget is not met and stands in the pending list.
    * - R7
      - trnoise differs from run to run, so t90 moves between runs.
