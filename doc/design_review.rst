@@ -26,7 +26,7 @@ came from the first review, C1 to C3 from the second.
      - blocks two rows
      - Amplitude loop (vt_aac) from the detector to the tail. The full tail
        current of 5 mA sets the start-up ratio, the loop holds the amplitude
-       near 0.65 V.
+       near 0.7 V.
      - gm bench at full current (startup_margin), amplitude bench at all 32
        codes, aac bench, every corner
    * - R2

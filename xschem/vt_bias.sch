@@ -33,8 +33,8 @@ C {lab_pin.sym} 20 -230 0 1 {name=l112 lab=S3}
 C {lab_pin.sym} -20 -200 0 0 {name=l113 lab=PBIAS}
 C {lab_pin.sym} 20 -170 0 1 {name=l114 lab=NBIAS}
 C {lab_pin.sym} 20 -200 0 1 {name=l115 lab=VDD}
-T {Four 8 um units in series: 10 uA like 2 units, with a
-quarter of their output conductance. The setpoint current
+T {Four 8 um units in series: 10 uA like 2 units, with about
+a quarter of their output conductance. The setpoint current
 is mirrored from here, and with a single device its rise
 with VDD moved the amplitude 1% over 0.12 V, which the
 varactor and pair turned into 53 MHz/V of pushing.} 60 -560 0 0 0.2 0.2 {}

@@ -85,9 +85,10 @@ C {lab_pin.sym} 920 50 0 1 {name=l35 lab=ATESTN}
 C {lab_pin.sym} 880 80 0 0 {name=l36 lab=ATEST_B}
 C {lab_pin.sym} 920 110 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 920 80 0 1 {name=l38 lab=VSS}
-T {Hold both test outputs at VSS while the copy is off. A pass gate
-in series was tried first: at 0.5 V on 1.08 V it reached 10 kohm at
-slow_cold, and the tester's node took over 300 ns to settle.} 960 60 0 0 0.2 0.2 {}
+T {Hold both test outputs at VSS while the copy is off. Minimum size,
+since they only hold the pins. A pass gate in series was tried first:
+at 0.5 V on 1.08 V it reached about 10 kohm at slow_cold, and the
+tester's node had not settled 140 ns into the run.} 960 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 80 0 0 {name=MIP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 50 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1480 80 0 0 {name=l52 lab=ATEST_EN}
@@ -98,7 +99,7 @@ C {lab_pin.sym} 1520 190 0 1 {name=l55 lab=ATEST_B}
 C {lab_pin.sym} 1480 220 0 0 {name=l56 lab=ATEST_EN}
 C {lab_pin.sym} 1520 250 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 1520 220 0 1 {name=l58 lab=VSS}
-T {ATEST_EN input inverter} 1560 150 0 0 0.2 0.2 {}
+T {ATEST_EN input inverter, sized for the 20 um gate of MSE} 1560 150 0 0 0.2 0.2 {}
 T {Test copy} 1900 -530 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -300 0 0 {name=MFT1 l=0.13u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -330 0 1 {name=l60 lab=ATESTP}
@@ -129,12 +130,14 @@ C {lab_pin.sym} 2480 -460 0 0 {name=l79 lab=PBIAS}
 C {lab_pin.sym} 2520 -430 0 1 {name=l80 lab=ATESTN}
 C {lab_pin.sym} 2520 -460 0 1 {name=l81 lab=VDD}
 T {Copies of the followers, the hold and the replica drive the tester
-directly, so its 10 pF never loads DET or REP. 20 and 10 units (100 and
-50 uA) let the followers settle the tester's 10 pF in about 5 ns, and put
-the replica copy at the followers' current density.} 1900 -640 0 0 0.2 0.2 {}
+directly, so its 10 pF never loads DET or REP. Followers and replica are
+the same size as MF1 and MR, and CHT as CH. 20 and 10 units (100 and
+50 uA) let the followers settle the tester's 10 pF within the 80 ns of a
+detector run, and put the replica copy at the followers' current density.} 1900 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -460 0 0 {name=MSE l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -490 0 1 {name=l82 lab=VDD}
 C {lab_pin.sym} 2680 -460 0 0 {name=l83 lab=ATEST_B}
 C {lab_pin.sym} 2720 -430 0 1 {name=l84 lab=VDT}
 C {lab_pin.sym} 2720 -460 0 1 {name=l85 lab=VDD}
-T {Test copy supply, off while ATEST_EN is low} 2760 -500 0 0 0.2 0.2 {}
+T {Test copy supply, off while ATEST_EN is low.
+Wide, so that it drops only millivolts at 150 uA.} 2760 -500 0 0 0.2 0.2 {}

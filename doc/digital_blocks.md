@@ -16,7 +16,7 @@ The ports are listed below in netlist order.
 
 | Port | Direction | Description |
 |---|---|---|
-| OUTP, OUTN | input | tank nodes, common mode 0.45 V to 0.65 V |
+| OUTP, OUTN | input | tank nodes, AC-coupled |
 | NBIAS | input | bias gate, 10 uA per 1 um finger at l=0.5u |
 | LOP, LON | output | rail-to-rail LO, LOP follows OUTP, 100 fF load each |
 | CKO | output | clock to the first vt_div2 |
@@ -95,7 +95,7 @@ At typical and 2.44 GHz the buffer current divides as follows (chain deck with a
 
 ### 2.3 Common mode and amplitude
 
-The chain deck was also run at common modes of 0.45 V and 0.65 V (0.35 V per side) and at 0.2 V and 0.5 V per side (0.55 V common mode), at 2.2 GHz and 2.75 GHz on every corner. The table gives the worst value over those five cases at each point. The common mode changes no figure, since the inputs are AC-coupled.
+The chain deck was also run at common modes of 0.45 V and 0.65 V (0.35 V per side) and at 0.2 V and 0.5 V per side (0.55 V common mode), at 2.2 GHz and 2.75 GHz on every corner. The table gives the worst value over those five cases at each point. The common mode changes no figure, since the inputs are AC-coupled. In the whole circuit the tank's common mode is lower than these decks covered, near 0.31 V at slow_cold and code 31 in a scratch run of the amplitude deck. The count bench runs the buffer and dividers at the tank's own common mode at every corner.
 
 | Corner | f (GHz) | DIV8 | LO low level at most (V) | LO high level at least (V) | Duty (%) | Cin (fF) |
 |---|---|---|---|---|---|---|

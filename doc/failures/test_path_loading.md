@@ -2,7 +2,7 @@
 
 ## Symptom
 With the test gates switching DET and REP onto the tester through 20 kohm
-series resistors, raising ATEST_EN in the aac bench lifted the amplitude
+series resistors, raising ATEST_EN in the aac bench of a whole sign-off run on the schematic lifted the amplitude
 from 0.65 V to between 0.91 V and 1.0 V. It then crept back with the
 200 ns time constant of 20 kohm and the tester's 10 pF, so the envelope had
 not settled when the next IREF step came, at fast_cold, slow_cold and
@@ -23,8 +23,11 @@ ATESTN themselves. Its supply is switched off and both outputs are held at
 VSS while ATEST_EN is low. DET and REP carry no test load at all, and the
 series resistors are gone.
 
-A transmission gate between the copy and the tester was tried first. At
-0.5 V on a 1.08 V supply it reached about 10 kohm at slow_cold, and the
-tester's node had not settled 140 ns into the run. The copy's followers at
-100 uA now settle the 10 pF within the 80 ns of each detector run, and the
-detector bench reads the tester's node directly.
+A transmission gate between the copy and the tester was tried first. In
+the detector bench of a whole sign-off run it left the tester's node still
+moving at slow_cold and slow_hot, and a scratch run at slow_cold showed it
+at about 10 kohm (from its 100 ns time constant with the 10 pF) at 0.5 V
+on a 1.08 V supply, with the node not settled
+140 ns into the run. With the copy's outputs on the pins, the next whole sign-off run settled
+the tester's node within the 80 ns of each detector run at every corner,
+and the detector bench reads that node directly.
