@@ -11,7 +11,12 @@
 xcoil   OUTP OUTN VSS                                   vt_coil
 xbank   OUTP OUTN CODE0 CODE1 CODE2 CODE3 CODE4 VDD VSS vt_bank
 xvar    OUTP OUTN VTUNE VSS                             vt_varactor
-xpair   OUTP OUTN TAIL VSS                              vt_pair
+xpair   PAIRP PAIRN TAIL VSS                            vt_pair
+
+* sense ammeters: the pair's own current, so that the gm and phase-noise
+* benches can split its admittance from the rest of the tank
+vpp     OUTP PAIRP 0
+vpn     OUTN PAIRN 0
 
 * bias and tail
 xtail   VDD IREF EN VCTRL TAIL VSS                      vt_tail

@@ -7,11 +7,11 @@ E {}
 T {---------------------------------------------------------------------------
   vt_aac.sch   amplitude loop amplifier with its setpoint
 ---------------------------------------------------------------------------} -400 -620 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -500 0 0 {name=p1 lab=DET}
-C {iopin.sym} -400 -470 0 0 {name=p2 lab=REP}
-C {iopin.sym} -400 -440 0 0 {name=p3 lab=NBIAS}
-C {iopin.sym} -400 -410 0 0 {name=p4 lab=PBIAS}
-C {iopin.sym} -400 -380 0 0 {name=p5 lab=VCTRL}
+C {ipin.sym} -400 -500 0 0 {name=p1 lab=DET}
+C {ipin.sym} -400 -470 0 0 {name=p2 lab=REP}
+C {ipin.sym} -400 -440 0 0 {name=p3 lab=NBIAS}
+C {ipin.sym} -400 -410 0 0 {name=p4 lab=PBIAS}
+C {opin.sym} -400 -380 0 0 {name=p5 lab=VCTRL}
 C {iopin.sym} -400 -350 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -320 0 0 {name=p7 lab=VSS}
 T {Setpoint} 0 -530 0 0 0.3 0.3 {}
@@ -19,7 +19,7 @@ C {sg13g2_pr/rppd.sym} 0 -420 0 0 {name=RSET w=1e-6 l=40e-6 model=rppd body=VSS 
 C {lab_pin.sym} 0 -450 0 1 {name=l1 lab=REP}
 C {lab_pin.sym} 0 -390 0 1 {name=l2 lab=REF}
 T {About 10.4 kohm with 20 uA: REF sits 0.21 V below the zero-amplitude
-level, which holds the tank near 0.65 V peak differential} 40 -460 0 0 0.2 0.2 {}
+level, which holds the tank near 0.7 V peak differential} 40 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MSET l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 1 {name=l3 lab=REF}
 C {lab_pin.sym} -20 -250 0 0 {name=l4 lab=NBIAS}

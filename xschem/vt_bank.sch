@@ -10,30 +10,30 @@ T {---------------------------------------------------------------------------
   Written by vt_bank_sch.sh, which repeats one bit column five times.} -400 -660 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -400 -470 0 0 {name=p2 lab=OUTN}
-C {iopin.sym} -400 -440 0 0 {name=p3 lab=CODE0}
-C {iopin.sym} -400 -410 0 0 {name=p4 lab=CODE1}
-C {iopin.sym} -400 -380 0 0 {name=p5 lab=CODE2}
-C {iopin.sym} -400 -350 0 0 {name=p6 lab=CODE3}
-C {iopin.sym} -400 -320 0 0 {name=p7 lab=CODE4}
+C {ipin.sym} -400 -440 0 0 {name=p3 lab=CODE0}
+C {ipin.sym} -400 -410 0 0 {name=p4 lab=CODE1}
+C {ipin.sym} -400 -380 0 0 {name=p5 lab=CODE2}
+C {ipin.sym} -400 -350 0 0 {name=p6 lab=CODE3}
+C {ipin.sym} -400 -320 0 0 {name=p7 lab=CODE4}
 C {iopin.sym} -400 -290 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -260 0 0 {name=p9 lab=VSS}
 T {Each unit is two MIMs in series with an NMOS switch, which is on when its code bit is low,
 so code 0 is the lowest frequency. Bias resistors to the buffered bit hold the switch nodes at VSS
 when on and at VDD when off, where the junctions are reverse biased and the off capacitance is least.
 Bit k has 2^k units as an instance array, each with its own mismatch draw.} 0 -560 0 0 0.2 0.2 {}
-T {6.9 um MIMs: 72 fF each, 36 fF in series. With 6 fF off, one LSB is 30 fF,
-and 31 of them span the 2.2 to 2.75 GHz band with the coil's 2 nH.} 0 -460 0 0 0.2 0.2 {}
-T {Switch 4 fingers of 2.5 um at L 0.13 um: 25 ohm on, unit Q near 50 at 2.4 GHz,
-3 fF of junction off.} 0 -410 0 0 0.2 0.2 {}
+T {8.3 um MIMs: about 104 fF each, 52 fF in series. With about 5 fF off, one LSB is near 47 fF,
+and 31 of them span 2.08 to 3.14 GHz at typ, which leaves room for the spread of the corners.} 0 -460 0 0 0.2 0.2 {}
+T {Switch 6 fingers of 2.5 um at L 0.13 um: 17 ohm on, unit Q near 50 at 2.4 GHz,
+5 fF of junction off.} 0 -410 0 0 0.2 0.2 {}
 T {44 kohm rhigh bias: shunts the off junction only lightly at 2.4 GHz.} 0 -360 0 0 0.2 0.2 {}
 T {Bit 0, 1 unit(s)} 0 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=CA0 model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=CA0 model=cap_cmim w=8.3e-6 l=8.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 1 {name=l0_1 lab=OUTP}
 C {lab_pin.sym} 0 -170 0 1 {name=l0_2 lab=A0}
-C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=CB0 model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=CB0 model=cap_cmim w=8.3e-6 l=8.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 1 {name=l0_3 lab=OUTN}
 C {lab_pin.sym} 200 -170 0 1 {name=l0_4 lab=B0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MS0 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=MS0 l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 1 {name=l0_5 lab=A0}
 C {lab_pin.sym} -20 -50 0 0 {name=l0_6 lab=GB0}
 C {lab_pin.sym} 20 -20 0 1 {name=l0_7 lab=B0}
@@ -65,13 +65,13 @@ C {lab_pin.sym} 180 400 0 0 {name=l0_26 lab=GB0}
 C {lab_pin.sym} 220 430 0 1 {name=l0_27 lab=VSS}
 C {lab_pin.sym} 220 400 0 1 {name=l0_28 lab=VSS}
 T {Bit 1, 2 unit(s)} 600 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=CA1[1:0] model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=CA1[1:0] model=cap_cmim w=8.3e-6 l=8.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 1 {name=l1_1 lab=OUTP}
 C {lab_pin.sym} 600 -170 0 1 {name=l1_2 lab=A1[1:0]}
-C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CB1[1:0] model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CB1[1:0] model=cap_cmim w=8.3e-6 l=8.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -230 0 1 {name=l1_3 lab=OUTN}
 C {lab_pin.sym} 800 -170 0 1 {name=l1_4 lab=B1[1:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -50 0 0 {name=MS1[1:0] l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -50 0 0 {name=MS1[1:0] l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -80 0 1 {name=l1_5 lab=A1[1:0]}
 C {lab_pin.sym} 580 -50 0 0 {name=l1_6 lab=GB1}
 C {lab_pin.sym} 620 -20 0 1 {name=l1_7 lab=B1[1:0]}
@@ -103,13 +103,13 @@ C {lab_pin.sym} 780 400 0 0 {name=l1_26 lab=GB1}
 C {lab_pin.sym} 820 430 0 1 {name=l1_27 lab=VSS}
 C {lab_pin.sym} 820 400 0 1 {name=l1_28 lab=VSS}
 T {Bit 2, 4 unit(s)} 1200 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -200 0 0 {name=CA2[3:0] model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 -200 0 0 {name=CA2[3:0] model=cap_cmim w=8.3e-6 l=8.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -230 0 1 {name=l2_1 lab=OUTP}
 C {lab_pin.sym} 1200 -170 0 1 {name=l2_2 lab=A2[3:0]}
-C {sg13g2_pr/cap_cmim.sym} 1400 -200 0 0 {name=CB2[3:0] model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -200 0 0 {name=CB2[3:0] model=cap_cmim w=8.3e-6 l=8.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -230 0 1 {name=l2_3 lab=OUTN}
 C {lab_pin.sym} 1400 -170 0 1 {name=l2_4 lab=B2[3:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -50 0 0 {name=MS2[3:0] l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -50 0 0 {name=MS2[3:0] l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -80 0 1 {name=l2_5 lab=A2[3:0]}
 C {lab_pin.sym} 1180 -50 0 0 {name=l2_6 lab=GB2}
 C {lab_pin.sym} 1220 -20 0 1 {name=l2_7 lab=B2[3:0]}
@@ -141,13 +141,13 @@ C {lab_pin.sym} 1380 400 0 0 {name=l2_26 lab=GB2}
 C {lab_pin.sym} 1420 430 0 1 {name=l2_27 lab=VSS}
 C {lab_pin.sym} 1420 400 0 1 {name=l2_28 lab=VSS}
 T {Bit 3, 8 unit(s)} 1800 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -200 0 0 {name=CA3[7:0] model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -200 0 0 {name=CA3[7:0] model=cap_cmim w=8.3e-6 l=8.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -230 0 1 {name=l3_1 lab=OUTP}
 C {lab_pin.sym} 1800 -170 0 1 {name=l3_2 lab=A3[7:0]}
-C {sg13g2_pr/cap_cmim.sym} 2000 -200 0 0 {name=CB3[7:0] model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 -200 0 0 {name=CB3[7:0] model=cap_cmim w=8.3e-6 l=8.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -230 0 1 {name=l3_3 lab=OUTN}
 C {lab_pin.sym} 2000 -170 0 1 {name=l3_4 lab=B3[7:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -50 0 0 {name=MS3[7:0] l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -50 0 0 {name=MS3[7:0] l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -80 0 1 {name=l3_5 lab=A3[7:0]}
 C {lab_pin.sym} 1780 -50 0 0 {name=l3_6 lab=GB3}
 C {lab_pin.sym} 1820 -20 0 1 {name=l3_7 lab=B3[7:0]}
@@ -179,13 +179,13 @@ C {lab_pin.sym} 1980 400 0 0 {name=l3_26 lab=GB3}
 C {lab_pin.sym} 2020 430 0 1 {name=l3_27 lab=VSS}
 C {lab_pin.sym} 2020 400 0 1 {name=l3_28 lab=VSS}
 T {Bit 4, 16 unit(s)} 2400 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 -200 0 0 {name=CA4[15:0] model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 -200 0 0 {name=CA4[15:0] model=cap_cmim w=8.3e-6 l=8.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -230 0 1 {name=l4_1 lab=OUTP}
 C {lab_pin.sym} 2400 -170 0 1 {name=l4_2 lab=A4[15:0]}
-C {sg13g2_pr/cap_cmim.sym} 2600 -200 0 0 {name=CB4[15:0] model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 -200 0 0 {name=CB4[15:0] model=cap_cmim w=8.3e-6 l=8.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -230 0 1 {name=l4_3 lab=OUTN}
 C {lab_pin.sym} 2600 -170 0 1 {name=l4_4 lab=B4[15:0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -50 0 0 {name=MS4[15:0] l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -50 0 0 {name=MS4[15:0] l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -80 0 1 {name=l4_5 lab=A4[15:0]}
 C {lab_pin.sym} 2380 -50 0 0 {name=l4_6 lab=GB4}
 C {lab_pin.sym} 2420 -20 0 1 {name=l4_7 lab=B4[15:0]}

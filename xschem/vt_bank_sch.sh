@@ -18,21 +18,21 @@ T {---------------------------------------------------------------------------
   Written by vt_bank_sch.sh, which repeats one bit column five times.} -400 -660 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -400 -470 0 0 {name=p2 lab=OUTN}
-C {iopin.sym} -400 -440 0 0 {name=p3 lab=CODE0}
-C {iopin.sym} -400 -410 0 0 {name=p4 lab=CODE1}
-C {iopin.sym} -400 -380 0 0 {name=p5 lab=CODE2}
-C {iopin.sym} -400 -350 0 0 {name=p6 lab=CODE3}
-C {iopin.sym} -400 -320 0 0 {name=p7 lab=CODE4}
+C {ipin.sym} -400 -440 0 0 {name=p3 lab=CODE0}
+C {ipin.sym} -400 -410 0 0 {name=p4 lab=CODE1}
+C {ipin.sym} -400 -380 0 0 {name=p5 lab=CODE2}
+C {ipin.sym} -400 -350 0 0 {name=p6 lab=CODE3}
+C {ipin.sym} -400 -320 0 0 {name=p7 lab=CODE4}
 C {iopin.sym} -400 -290 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -260 0 0 {name=p9 lab=VSS}
 T {Each unit is two MIMs in series with an NMOS switch, which is on when its code bit is low,
 so code 0 is the lowest frequency. Bias resistors to the buffered bit hold the switch nodes at VSS
 when on and at VDD when off, where the junctions are reverse biased and the off capacitance is least.
 Bit k has 2^k units as an instance array, each with its own mismatch draw.} 0 -560 0 0 0.2 0.2 {}
-T {6.9 um MIMs: 72 fF each, 36 fF in series. With 6 fF off, one LSB is 30 fF,
-and 31 of them span the 2.2 to 2.75 GHz band with the coil's 2 nH.} 0 -460 0 0 0.2 0.2 {}
-T {Switch 4 fingers of 2.5 um at L 0.13 um: 25 ohm on, unit Q near 50 at 2.4 GHz,
-3 fF of junction off.} 0 -410 0 0 0.2 0.2 {}
+T {8.3 um MIMs: about 104 fF each, 52 fF in series. With about 5 fF off, one LSB is near 47 fF,
+and 31 of them span 2.08 to 3.14 GHz at typ, which leaves room for the spread of the corners.} 0 -460 0 0 0.2 0.2 {}
+T {Switch 6 fingers of 2.5 um at L 0.13 um: 17 ohm on, unit Q near 50 at 2.4 GHz,
+5 fF of junction off.} 0 -410 0 0 0.2 0.2 {}
 T {44 kohm rhigh bias: shunts the off junction only lightly at 2.4 GHz.} 0 -360 0 0 0.2 0.2 {}
 EOF
 
@@ -48,13 +48,13 @@ for k in 0 1 2 3 4; do
   fi
   cat <<EOF
 T {Bit $k, $n unit(s)} $x $((y - 60)) 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=CA$k$array model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=CA$k$array model=cap_cmim w=8.3e-6 l=8.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} $x $((y - 30)) 0 1 {name=l${k}_1 lab=OUTP}
 C {lab_pin.sym} $x $((y + 30)) 0 1 {name=l${k}_2 lab=$a}
-C {sg13g2_pr/cap_cmim.sym} $((x + 200)) $y 0 0 {name=CB$k$array model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} $((x + 200)) $y 0 0 {name=CB$k$array model=cap_cmim w=8.3e-6 l=8.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} $((x + 200)) $((y - 30)) 0 1 {name=l${k}_3 lab=OUTN}
 C {lab_pin.sym} $((x + 200)) $((y + 30)) 0 1 {name=l${k}_4 lab=$b}
-C {sg13g2_pr/sg13_lv_nmos.sym} $x $((y + 150)) 0 0 {name=MS$k$array l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} $x $((y + 150)) 0 0 {name=MS$k$array l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} $((x + 20)) $((y + 120)) 0 1 {name=l${k}_5 lab=$a}
 C {lab_pin.sym} $((x - 20)) $((y + 150)) 0 0 {name=l${k}_6 lab=GB$k}
 C {lab_pin.sym} $((x + 20)) $((y + 180)) 0 1 {name=l${k}_7 lab=$b}

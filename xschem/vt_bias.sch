@@ -8,9 +8,9 @@ T {---------------------------------------------------------------------------
   vt_bias.sch   NMOS bias and detector gate bias from PBIAS
 ---------------------------------------------------------------------------} -400 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -270 0 0 {name=p2 lab=PBIAS}
-C {iopin.sym} -400 -240 0 0 {name=p3 lab=NBIAS}
-C {iopin.sym} -400 -210 0 0 {name=p4 lab=VB}
+C {ipin.sym} -400 -270 0 0 {name=p2 lab=PBIAS}
+C {opin.sym} -400 -240 0 0 {name=p3 lab=NBIAS}
+C {opin.sym} -400 -210 0 0 {name=p4 lab=VB}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=VSS}
 T {NBIAS} 0 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=MP1A l=0.5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -7,9 +7,9 @@ E {}
 T {---------------------------------------------------------------------------
   vt_ctest.sch   gated divided-clock driver for the tester
 ---------------------------------------------------------------------------} -400 -700 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -540 0 0 {name=p1 lab=DIV8}
-C {iopin.sym} -400 -520 0 0 {name=p2 lab=CTEST_EN}
-C {iopin.sym} -400 -500 0 0 {name=p3 lab=CTEST}
+C {ipin.sym} -400 -540 0 0 {name=p1 lab=DIV8}
+C {ipin.sym} -400 -520 0 0 {name=p2 lab=CTEST_EN}
+C {opin.sym} -400 -500 0 0 {name=p3 lab=CTEST}
 C {iopin.sym} -400 -480 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 -460 0 0 {name=p5 lab=VSS}
 T {Enable gate} -60 -420 0 0 0.25 0.25 {}

@@ -9,13 +9,13 @@ T {---------------------------------------------------------------------------
 ---------------------------------------------------------------------------} -400 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -400 -470 0 0 {name=p2 lab=OUTN}
-C {iopin.sym} -400 -440 0 0 {name=p3 lab=VB}
-C {iopin.sym} -400 -410 0 0 {name=p4 lab=PBIAS}
-C {iopin.sym} -400 -380 0 0 {name=p5 lab=DET}
-C {iopin.sym} -400 -350 0 0 {name=p6 lab=REP}
-C {iopin.sym} -400 -320 0 0 {name=p7 lab=ATEST_EN}
-C {iopin.sym} -400 -290 0 0 {name=p8 lab=ATESTP}
-C {iopin.sym} -400 -260 0 0 {name=p9 lab=ATESTN}
+C {ipin.sym} -400 -440 0 0 {name=p3 lab=VB}
+C {ipin.sym} -400 -410 0 0 {name=p4 lab=PBIAS}
+C {opin.sym} -400 -380 0 0 {name=p5 lab=DET}
+C {opin.sym} -400 -350 0 0 {name=p6 lab=REP}
+C {ipin.sym} -400 -320 0 0 {name=p7 lab=ATEST_EN}
+C {opin.sym} -400 -290 0 0 {name=p8 lab=ATESTP}
+C {opin.sym} -400 -260 0 0 {name=p9 lab=ATESTN}
 C {iopin.sym} -400 -230 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=VSS}
 T {Coupling} 0 -530 0 0 0.3 0.3 {}

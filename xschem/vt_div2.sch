@@ -7,8 +7,8 @@ E {}
 T {---------------------------------------------------------------------------
   vt_div2.sch   TSPC divide-by-2 with output inverter
 ---------------------------------------------------------------------------} -400 -900 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -740 0 0 {name=p1 lab=CKI}
-C {iopin.sym} -400 -720 0 0 {name=p2 lab=CKO}
+C {ipin.sym} -400 -740 0 0 {name=p1 lab=CKI}
+C {opin.sym} -400 -720 0 0 {name=p2 lab=CKO}
 C {iopin.sym} -400 -700 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -400 -680 0 0 {name=p4 lab=VSS}
 T {Stage 1, transparent while CKI is low} -60 -520 0 0 0.25 0.25 {}

@@ -6,91 +6,121 @@ S {}
 E {}
 T {---------------------------------------------------------------------------
   vt_tail.sch   reference diode, loop-controlled tail mirror and enable
----------------------------------------------------------------------------} -400 -520 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -370 0 0 {name=p2 lab=PBIAS}
-C {iopin.sym} -400 -340 0 0 {name=p3 lab=EN}
-C {iopin.sym} -400 -310 0 0 {name=p4 lab=VCTRL}
-C {iopin.sym} -400 -280 0 0 {name=p5 lab=TAIL}
-C {iopin.sym} -400 -250 0 0 {name=p6 lab=VSS}
-T {Reference} 0 -430 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MREF l=0.5u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=PBIAS}
-C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=PBIAS}
-C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDD}
+---------------------------------------------------------------------------} -160 -720 0 0 0.3 0.3 {}
+C {iopin.sym} -60 -460 0 1 {name=p1 lab=VDD}
+C {ipin.sym} -60 -320 0 0 {name=p2 lab=PBIAS}
+C {ipin.sym} 1100 -320 0 0 {name=p3 lab=EN}
+C {ipin.sym} 580 -230 0 0 {name=p4 lab=VCTRL}
+C {opin.sym} 960 -300 0 0 {name=p5 lab=TAIL}
+C {iopin.sym} -60 60 0 1 {name=p6 lab=VSS}
+N -60 -460 80 -460 {lab=VDD}
+N 80 -460 280 -460 {lab=VDD}
+N 280 -460 460 -460 {lab=VDD}
+N 460 -460 680 -460 {lab=VDD}
+N 680 -460 880 -460 {lab=VDD}
+N 880 -460 1200 -460 {lab=VDD}
+N -60 60 60 60 {lab=VSS}
+N 60 60 280 60 {lab=VSS}
+N 280 60 680 60 {lab=VSS}
+N 680 60 1200 60 {lab=VSS}
+T {Reference} -40 -580 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -380 0 1 {name=MREF l=0.5u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 80 -460 80 -410 {lab=VDD}
+N 80 -410 80 -380 {lab=VDD}
+N 80 -350 80 -320 {lab=PBIAS}
+N -60 -320 80 -320 {lab=PBIAS}
+N 80 -320 180 -320 {lab=PBIAS}
+N 180 -320 180 -380 {lab=PBIAS}
+N 120 -380 180 -380 {lab=PBIAS}
+N 180 -380 240 -380 {lab=PBIAS}
 T {Diode for the 100 uA bench reference.
 20 fingers of 1 um at L 0.5 um: 5 uA a finger,
-the unit of every PMOS mirror on PBIAS.} 60 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M1 l=0.5u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -330 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} 380 -300 0 0 {name=l6 lab=PBIAS}
-C {lab_pin.sym} 420 -270 0 1 {name=l7 lab=NB1}
-C {lab_pin.sym} 420 -300 0 1 {name=l8 lab=VDD}
-T {1:1 copy, 100 uA} 460 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MN1 l=0.5u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -130 0 1 {name=l9 lab=NB1}
-C {lab_pin.sym} 380 -100 0 0 {name=l10 lab=NB1}
-C {lab_pin.sym} 420 -70 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 420 -100 0 1 {name=l12 lab=VSS}
+the unit of every PMOS mirror on PBIAS.} -40 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -380 0 0 {name=M1 l=0.5u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 280 -460 280 -410 {lab=VDD}
+N 280 -410 280 -380 {lab=VDD}
+T {1:1 copy, 100 uA} 300 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -20 0 1 {name=MN1 l=0.5u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 280 -20 280 10 {lab=VSS}
+N 280 10 280 60 {lab=VSS}
+N 280 -350 280 -120 {lab=NB1}
+N 280 -120 280 -80 {lab=NB1}
+N 280 -80 280 -50 {lab=NB1}
+N 320 -20 320 -80 {lab=NB1}
+N 320 -80 280 -80 {lab=NB1}
+C {lab_wire.sym} 240 -120 0 0 {name=l1 lab=NB1}
 T {Wide, in weak inversion, so that MN2
-limits at 100 uA with under 0.1 V across it} 460 -150 0 0 0.2 0.2 {}
-T {Current limit and loop control} 800 -430 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MN2 l=0.5u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -130 0 1 {name=l13 lab=TGL}
-C {lab_pin.sym} 780 -100 0 0 {name=l14 lab=NB1}
-C {lab_pin.sym} 820 -70 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 820 -100 0 1 {name=l16 lab=VSS}
+limits at 100 uA with under 0.1 V across it} 340 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -20 0 0 {name=MN2 l=0.5u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 680 -20 680 10 {lab=VSS}
+N 680 10 680 60 {lab=VSS}
+N 320 -20 640 -20 {lab=NB1}
 T {Copy of MN1: holds the tail diode at 100 uA,
-the full tail current, whatever VCTRL asks} 860 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 820 -200 0 0 {name=RC w=2e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 820 -230 0 1 {name=l17 lab=TGR}
-C {lab_pin.sym} 820 -170 0 1 {name=l18 lab=TGL}
+the full tail current, whatever VCTRL asks} 820 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 -140 0 0 {name=RC w=2e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 680 -50 680 -110 {lab=TGL}
+C {lab_wire.sym} 680 -80 0 0 {name=l2 lab=TGL}
 T {About 1 kohm: linearises VCTRL to tail current
-and sets the loop's plant gain near 12 mS/V} 860 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MNC l=0.3u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -330 0 1 {name=l19 lab=TG}
-C {lab_pin.sym} 780 -300 0 0 {name=l20 lab=VCTRL}
-C {lab_pin.sym} 820 -270 0 1 {name=l21 lab=TGR}
-C {lab_pin.sym} 820 -300 0 1 {name=l22 lab=VSS}
+and sets the loop's plant gain near 12 mS/V} 820 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -230 0 0 {name=MNC l=0.3u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 680 -200 680 -170 {lab=TGR}
+C {lab_wire.sym} 680 -190 0 0 {name=l3 lab=TGR}
+N 580 -230 640 -230 {lab=VCTRL}
+N 680 -230 760 -230 {lab=VSS}
+C {lab_pin.sym} 760 -230 0 1 {name=l4 lab=VSS}
+T {Current limit and loop control} 820 -270 0 0 0.3 0.3 {}
 T {Loop control. VCTRL at VSS leaves the tail off, so the
 oscillator starts under the loop's control from below.
-L 0.3 um for its halo-lowered threshold.} 860 -340 0 0 0.2 0.2 {}
-T {Tail} 1300 -430 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=MTD l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -330 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 1280 -300 0 0 {name=l24 lab=TG}
-C {lab_pin.sym} 1320 -270 0 1 {name=l25 lab=TG}
-C {lab_pin.sym} 1320 -300 0 1 {name=l26 lab=VDD}
-T {Tail diode, 2 fingers of 4 um} 1360 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=MT l=0.3u w=400u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -330 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 1680 -300 0 0 {name=l28 lab=TG}
-C {lab_pin.sym} 1720 -270 0 1 {name=l29 lab=TAIL}
-C {lab_pin.sym} 1720 -300 0 1 {name=l30 lab=VDD}
+L 0.3 um for its halo-lowered threshold.} 820 -240 0 0 0.2 0.2 {}
+T {Tail} 620 -580 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -380 0 1 {name=MTD l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 680 -460 680 -410 {lab=VDD}
+N 680 -410 680 -380 {lab=VDD}
+N 680 -350 680 -320 {lab=TG}
+N 680 -320 680 -290 {lab=TG}
+N 680 -290 680 -260 {lab=TG}
+N 680 -320 780 -320 {lab=TG}
+N 780 -320 780 -380 {lab=TG}
+N 720 -380 780 -380 {lab=TG}
+N 780 -380 840 -380 {lab=TG}
+C {lab_wire.sym} 820 -380 0 0 {name=l5 lab=TG}
+T {Tail diode, 2 fingers of 4 um} 620 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -380 0 0 {name=MT l=0.3u w=400u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 880 -460 880 -410 {lab=VDD}
+N 880 -410 880 -380 {lab=VDD}
+N 880 -350 880 -300 {lab=TAIL}
+N 880 -300 960 -300 {lab=TAIL}
 T {100 fingers of 4 um, 50 times MTD: 5 mA full current.
-Wide so that Vsd stays near 0.15 V at slow_cold.} 1760 -380 0 0 0.2 0.2 {}
-T {Enable} 1300 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MEN l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l31 lab=VDD}
-C {lab_pin.sym} 1280 0 0 0 {name=l32 lab=EN}
-C {lab_pin.sym} 1320 30 0 1 {name=l33 lab=TG}
-C {lab_pin.sym} 1320 0 0 1 {name=l34 lab=VDD}
-T {Pulls the mirror gate to VDD} 1360 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -30 0 1 {name=l35 lab=NB1}
-C {lab_pin.sym} 1680 0 0 0 {name=l36 lab=ENB}
-C {lab_pin.sym} 1720 30 0 1 {name=l37 lab=VSS}
-C {lab_pin.sym} 1720 0 0 1 {name=l38 lab=VSS}
-T {Stops the 100 uA limit branch when disabled} 1760 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 1280 200 0 0 {name=l40 lab=EN}
-C {lab_pin.sym} 1320 230 0 1 {name=l41 lab=ENB}
-C {lab_pin.sym} 1320 200 0 1 {name=l42 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 330 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 300 0 1 {name=l43 lab=ENB}
-C {lab_pin.sym} 1280 330 0 0 {name=l44 lab=EN}
-C {lab_pin.sym} 1320 360 0 1 {name=l45 lab=VSS}
-C {lab_pin.sym} 1320 330 0 1 {name=l46 lab=VSS}
-T {EN input inverter, minimum size} 1360 250 0 0 0.2 0.2 {}
+Wide for headroom. At slow_cold and full current its Vsd
+is only 0.05 V, so the headroom, not the mirror, sets the current.} 820 -510 0 0 0.2 0.2 {}
+T {Enable} 1140 -580 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -380 0 0 {name=MEN l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 460 -460 460 -410 {lab=VDD}
+N 460 -410 460 -380 {lab=VDD}
+N 460 -350 460 -290 {lab=TG}
+N 460 -290 680 -290 {lab=TG}
+N 380 -380 420 -380 {lab=EN}
+C {lab_pin.sym} 380 -380 0 0 {name=l6 lab=EN}
+T {Pulls the mirror gate to VDD} 400 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -20 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 60 -20 60 10 {lab=VSS}
+N 60 10 60 60 {lab=VSS}
+N 60 -50 60 -120 {lab=NB1}
+N 60 -120 280 -120 {lab=NB1}
+N -20 -20 20 -20 {lab=ENB}
+C {lab_pin.sym} -20 -20 0 0 {name=l7 lab=ENB}
+T {Stops the 100 uA limit branch when disabled} -20 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -380 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1200 -460 1200 -410 {lab=VDD}
+N 1200 -410 1200 -380 {lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -260 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1200 -260 1200 -230 {lab=VSS}
+N 1200 -230 1200 60 {lab=VSS}
+N 1200 -350 1200 -320 {lab=ENB}
+N 1200 -320 1200 -290 {lab=ENB}
+N 1200 -320 1260 -320 {lab=ENB}
+C {lab_pin.sym} 1260 -320 0 1 {name=l8 lab=ENB}
+N 1160 -380 1160 -320 {lab=EN}
+N 1160 -320 1160 -260 {lab=EN}
+N 1100 -320 1160 -320 {lab=EN}
+T {EN input inverter, minimum size} 1140 -500 0 0 0.2 0.2 {}

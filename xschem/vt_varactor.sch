@@ -9,7 +9,7 @@ T {---------------------------------------------------------------------------
 ---------------------------------------------------------------------------} -400 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=OUTP}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=OUTN}
-C {iopin.sym} -400 -240 0 0 {name=p3 lab=VTUNE}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=VTUNE}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=VSS}
 T {The symbol's pins map to the model's G1 W G2 bn in the order G2 bn G1 NW,
 so the pin drawn as bn is the well (VTUNE) and the pin drawn as NW the substrate.} 0 -350 0 0 0.2 0.2 {}
