@@ -2,19 +2,33 @@
 * ---------------------------------------------------------------------------
 *  amplitude.sp   regulated differential peak at one code
 * ---------------------------------------------------------------------------
+* The core with its next stages, the buffer and the first two dividers. The
+* last divider and the tester's driver load only the second divider, so they
+* are left out to save time.
+.include spice/vt_core.spice
+.include benches/loads.inc
+.include benches/code.inc
+
 .param code=16
 
-* The tank with its next stages, the buffer and the first divider. The later
-* dividers load only the first, so they are left out to save time.
-.include benches/tank.inc
-.include benches/code.inc
-xaac   det rep nbias iref vctrl vdd 0       vt_aac
-xwc    vctrl  0  cparasitic c=10f
+vdd    vdd    0  {vdd}
+vtu    vtsrc  0  {vdd/2}
+ven    en     0  {vdd}
+vaten  aten   0  0
+iref   iref   0  100u
+xcore  outp outn vtune c0 c1 c2 c3 c4 en iref aten atestp atestn nbias vdd 0 vt_core
+xbuf   outp outn nbias lop lon cko vdd 0     vt_buffer
+xdiv1  cko  div2 vdd 0                       vt_div2
+xdiv2  div2 div4 vdd 0                       vt_div2
+xwck   cko  0  cparasitic c=5f
+xwd2   div2 0  cparasitic c=5f
+xwd4   div4 0  cparasitic c=10f
+rct    ctest 0 1meg
 
 * Start near the regulated state. The loop's output lies near 0.46 V at
 * 1.08 V, falls by half the supply's rise, and sits higher at low codes.
 .param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
-.ic v(vctrl)={vctrl_start}
+.ic v(xcore.vctrl)={vctrl_start} v(vtune)={vdd/2}
 
 * A 0.2 pC differential kick starts the oscillation near its final
 * amplitude. An initial condition across the tank would put its voltage
@@ -24,11 +38,11 @@ ikick  outp outn pulse(0 2m 0 50p 50p 100p 1)
 .control
 set num_threads=1
 * The kit's varactor diode needs its linear temperature model above 100 C.
-altermod xvar.xcv1:dsubw tlevc=1
-altermod xvar.xcv2:dsubw tlevc=1
-save outp outn vctrl
+altermod xcore.xvar.xcv1:dsubw tlevc=1
+altermod xcore.xvar.xcv2:dsubw tlevc=1
+save outp outn
 tran 10p 60n 0 10p
 let vd = v(outp) - v(outn)
-wrdata amplitude.txt vd v(vctrl)
+wrdata amplitude.txt vd
 .endc
 .end

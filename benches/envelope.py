@@ -4,9 +4,9 @@
 """Reads the differential tank voltage that a bench wrote with wrdata and
 prints figures of its envelope as "name = number" lines.
 
-    python3 envelope.py startup FILE
-    python3 envelope.py aac FILE --steps START:STOP ...
-    python3 envelope.py settled FILE --window T0 T1
+    python3 envelope.py startup FILE [--stop SECONDS]
+    python3 envelope.py aac FILE --steps START:STOP ... [--stop SECONDS]
+    python3 envelope.py settled FILE --window T0 T1 [--stop SECONDS]
 """
 
 import argparse
@@ -19,6 +19,7 @@ import numpy as np
 BAND = 0.10             # start-up band around the settled amplitude
 SETTLED = 0.01          # envelope drift allowed over the last window
 LAST_WINDOW = 10e-9     # window that defines the settled amplitude
+ROUNDING = 1e-6         # stop time's rounding in a wave file
 
 
 class MeasureError(Exception):
@@ -29,8 +30,8 @@ class MeasureError(Exception):
 #  Input
 # ---------------------------------------------------------------------------
 
-def read_wave(path):
-    """Time and the first signal of an ngspice wrdata file."""
+def read_wave(path, stop=None):
+    """Time and the first signal of an ngspice wrdata file that reaches stop."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     try:
@@ -44,6 +45,8 @@ def read_wave(path):
         raise MeasureError(f"{path}: a value is not a number")
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
+    if stop is not None and time[-1] < stop * (1 - ROUNDING):
+        raise MeasureError(f"{path}: ends at {time[-1] * 1e9:g} ns, before the run's stop time {stop * 1e9:g} ns")
     return time, value
 
 
@@ -79,8 +82,9 @@ def settled_level(times, peaks, end, window=LAST_WINDOW):
     return level
 
 
-def final_level(times, peaks, start, stop):
-    """Settled envelope from three equal windows between start and stop.
+def closing(times, peaks, start, stop):
+    """Settled envelope from three equal windows between start and stop:
+    (level, mean of the last window, ratio of successive changes).
 
     A loop that is still closing in on its level as one exponential leaves
     differences between the windows that shrink by a constant ratio, and the
@@ -96,24 +100,39 @@ def final_level(times, peaks, start, stop):
     first, second, last = means
     step, change = second - first, last - second
     if abs(change) <= SETTLED * abs(last) / 2:
-        return last, last
+        return last, last, 0.0
     ratio = change / step if step else math.inf
     if not 0 < ratio < 0.8:
         raise MeasureError(f"envelope not settled before {stop * 1e9:g} ns: "
                            f"{first:.4f}, {second:.4f}, {last:.4f} V in its last windows")
-    return last + change * ratio / (1 - ratio), last
+    return last + change * ratio / (1 - ratio), last, ratio
+
+
+def final_level(times, peaks, start, stop):
+    """Settled envelope between start and stop, and the last window's mean."""
+    level, last, _ = closing(times, peaks, start, stop)
+    return level, last
 
 
 def start_up_time(times, peaks, end):
-    """Last time the envelope enters the band around its settled value."""
-    final = settled_level(times, peaks, end)
+    """Last time the envelope enters the band around its settled value.
+
+    The settled value is the one that closing extrapolates over the last
+    three windows. An envelope still outside the band at the end enters it
+    later on the same exponential, so t90 may lie after the run."""
+    final, last, ratio = closing(times, peaks, end - 3 * LAST_WINDOW, end)
     outside = np.abs(peaks - final) > BAND * final
     if not outside.any():
         raise MeasureError("the envelope never lies outside the band, so it has no start")
-    last = int(np.flatnonzero(outside)[-1])
-    if last + 1 >= len(times):
+    index = int(np.flatnonzero(outside)[-1])
+    if index + 1 < len(times):
+        return float(times[index + 1]), final
+    distance = abs(final - last)
+    if not 0 < ratio < 1 or distance <= BAND * final:
         raise MeasureError("the envelope leaves the band at the end of the run")
-    return float(times[last + 1]), final
+    # last window's mean at its middle
+    middle = end - LAST_WINDOW / 2
+    return float(middle + LAST_WINDOW * math.log(BAND * final / distance) / math.log(ratio)), final
 
 
 def overshoot(times, peaks, step, end):
@@ -138,6 +157,7 @@ def main(argv=None):
     parser.add_argument("wave")
     parser.add_argument("--steps", nargs="+", default=[])
     parser.add_argument("--window", type=float, nargs=2)
+    parser.add_argument("--stop", type=float)
     parser.add_argument("--prefix", default="")
     args = parser.parse_args(argv)
 
@@ -146,7 +166,7 @@ def main(argv=None):
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
 
     try:
-        time, value = read_wave(path)
+        time, value = read_wave(path, args.stop)
         times, peaks = envelope(time, value)
         end = float(time[-1])
 

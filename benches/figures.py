@@ -15,6 +15,7 @@ import re
 import sys
 
 DETECTOR_CODES = (0, 16, 31)
+DETECTOR_LEVELS = (1, 2, 3)
 PUSHING_STEP_V = 0.12
 WINDOW_CYCLES = 8
 REFERENCE_HZ = 40e6
@@ -56,20 +57,25 @@ def need(values, name):
 # ---------------------------------------------------------------------------
 
 def detector_error(values):
-    """Greatest deviation of (DET - DET0) / A from its mean over the codes, in percent.
+    """Greatest deviation of DET - DET0 from a line through zero, in percent.
 
-    DET and DET0 are both the tester's readings."""
-    zero = need(values, "det0_tester")
-    ratios = []
+    Each code is read at three reference levels, each with its own DET0, and
+    the line is fitted over all nine points. Returns the error and the
+    ratios (DET - DET0) / A of every point."""
+    rises, amplitudes = [], []
     for code in DETECTOR_CODES:
-        amplitude = need(values, f"amp_c{code}")
-        if amplitude <= 0:
-            raise FigureError(f"amp_c{code} is {amplitude}")
-        ratios.append((need(values, f"det_c{code}") - zero) / amplitude)
-    mean = sum(ratios) / len(ratios)
-    if mean == 0:
+        for level in DETECTOR_LEVELS:
+            amplitude = need(values, f"amp_c{code}_l{level}")
+            if amplitude <= 0:
+                raise FigureError(f"amp_c{code}_l{level} is {amplitude}")
+            zero = need(values, f"det0_l{level}")
+            rises.append(need(values, f"det_c{code}_l{level}") - zero)
+            amplitudes.append(amplitude)
+    slope = sum(a * r for a, r in zip(amplitudes, rises)) / sum(a * a for a in amplitudes)
+    if slope == 0:
         raise FigureError("DET does not move with amplitude")
-    return max(abs(ratio - mean) for ratio in ratios) / abs(mean) * 100, ratios
+    ratios = [r / a for r, a in zip(rises, amplitudes)]
+    return max(abs(ratio - slope) for ratio in ratios) / abs(slope) * 100, ratios
 
 
 def pushing(values):
@@ -107,8 +113,8 @@ def main(argv=None):
         values = read_values(path)
         if figure == "detector":
             error, ratios = detector_error(values)
-            print("ratio per code: " + ", ".join(f"{ratio:.4f}" for ratio in ratios))
-            print(f"det0_v = {need(values, 'det0_tester'):.4f}")
+            print("ratio per point: " + ", ".join(f"{ratio:.4f}" for ratio in ratios))
+            print(f"det0_v = {need(values, 'det0_l2'):.4f}")
             print(f"rep_v = {need(values, 'rep_tester'):.4f}")
             print(f"error_pct = {error:.3f}")
         elif figure == "pushing":

@@ -7,18 +7,27 @@
 
 * At the DC operating point the tank does not oscillate, so the loop amplifier
 * sees zero amplitude and holds the tail at its full current.
-.include benches/tank.inc
+.include spice/valtank.spice
+.include benches/loads.inc
 .include benches/code.inc
-xaac   det rep nbias iref vctrl vdd 0       vt_aac
-xwc    vctrl  0  cparasitic c=10f
+
+vdd    vdd    0  {vdd}
+vtu    vtsrc  0  {vdd/2}
+ven    en     0  {vdd}
+vaten  aten   0  0
+vcten  cten   0  0
+iref   iref   0  100u
+xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten ctest valtank
+
+iin    xdut.outn xdut.outp dc 0 ac 1
 
 .control
 set num_threads=1
 * The kit's varactor diode needs its linear temperature model above 100 C.
-altermod xvar.xcv1:dsubw tlevc=1
-altermod xvar.xcv2:dsubw tlevc=1
+altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
+altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
 op
-let tail_vds = v(vdd) - v(tail)
+let tail_vds = v(vdd) - v(xdut.xcore.tail)
 echo "tail_vds = $&tail_vds"
 setplot const
 let worst = 1e9
@@ -27,12 +36,12 @@ let code_now = 0
 while code_now < 32
   alterparam code = $&const.code_now
   reset
-  altermod xvar.xcv1:dsubw tlevc=1
-  altermod xvar.xcv2:dsubw tlevc=1
-  ac lin 241 1.9g 3.1g
-  let vdiff = v(outp) - v(outn)
+  altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
+  altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
+  ac lin 221 1.6g 3.8g
+  let vdiff = v(xdut.outp) - v(xdut.outn)
   let ytot = 1 / vdiff
-  let ypair = (i(vpp) - i(vpn)) / 2 / vdiff
+  let ypair = (i(v.xdut.xcore.vpp) - i(v.xdut.xcore.vpn)) / 2 / vdiff
   let yrest = ytot - ypair
   let bim = imag(ytot)
   meas ac fres when bim=0 cross=1

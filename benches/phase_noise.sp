@@ -2,28 +2,65 @@
 * ---------------------------------------------------------------------------
 *  phase_noise.sp   Leeson phase noise estimate at code 16
 * ---------------------------------------------------------------------------
-.param code=16
-
-* An estimate, since ngspice has no periodic noise analysis. The noise of
-* every device is taken at the DC operating point, where the tail is at its
-* full current, which overstates the active noise. The amplitude is the
-* regulated one of the amplitude bench.
-.include benches/tank.inc
+.include spice/valtank.spice
+.include benches/loads.inc
 .include benches/code.inc
-xaac   det rep nbias iref vctrl vdd 0       vt_aac
-xwc    vctrl  0  cparasitic c=10f
 
+.param code=16
+.param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
+.param vctrl_hold=0.5 rhold=1e15
+
+vdd    vdd    0  {vdd}
+vtu    vtsrc  0  {vdd/2}
+ven    en     0  {vdd}
+vaten  aten   0  0
+vcten  cten   0  0
+iref   iref   0  100u
+xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten ctest valtank
+
+.ic v(xdut.xcore.vctrl)={vctrl_start} v(vtune)={vdd/2}
+ikick  xdut.outp xdut.outn pulse(0 2m 0 50p 50p 100p 1)
+
+* The loop's output is held at its regulated value for the small-signal
+* runs, so that the devices are biased at the regulated tail current. Open
+* during the transient.
+vhold  hold   0  {vctrl_hold}
+rhold  hold   xdut.xcore.vctrl  {rhold}
+
+iin    xdut.outn xdut.outp dc 0 ac 1
+
+* An estimate, since ngspice has no periodic noise analysis: the devices'
+* noise is taken at the DC operating point with the regulated tail current,
+* and the amplitude is the regulated one of the same run.
 .control
 set num_threads=1
-* The kit's varactor diode needs its linear temperature model above 100 C.
-altermod xvar.xcv1:dsubw tlevc=1
-altermod xvar.xcv2:dsubw tlevc=1
+
+* regulated state
+* The kit's varactor diode needs its linear temperature model above 100 C,
+* again after every reset.
+altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
+altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
+save xdut.outp xdut.outn xdut.xcore.vctrl
+tran 10p 60n 0 10p
+let vd = v(xdut.outp) - v(xdut.outn)
+meas tran amp max vd from=50n to=60n
+meas tran vctrl_reg avg v(xdut.xcore.vctrl) from=50n to=60n
+echo "amplitude $&amp V, VCTRL $&vctrl_reg V"
+
+* small signal at the held tail current
+alterparam vctrl_hold = $&vctrl_reg
+alterparam rhold = 1
+setplot const
+let amp_reg = tran1.amp
+reset
+altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
+altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
 op
-noise v(outp,outn) iin lin 301 2.0g 3.0g
-ac lin 301 2.0g 3.0g
-let vdiff = v(outp) - v(outn)
+noise v(xdut.outp,xdut.outn) iin lin 401 1.6g 3.6g
+ac lin 401 1.6g 3.6g
+let vdiff = v(xdut.outp) - v(xdut.outn)
 let ytot = 1 / vdiff
-let ypair = (i(vpp) - i(vpn)) / 2 / vdiff
+let ypair = (i(v.xdut.xcore.vpp) - i(v.xdut.xcore.vpn)) / 2 / vdiff
 let yrest = ytot - ypair
 let bim = imag(ytot)
 let slope = deriv(bim)
@@ -38,8 +75,7 @@ meas ac i_noise find inoise at=f0
 * F kT = In^2 / (4 G), so that no temperature is needed.
 let q_loaded = f0 * b_slope / (2 * g_tank)
 let offset = 1e6
-let amp = 0.65
-let ratio = i_noise^2 / (g_tank^2 * amp^2) * (f0 / (2 * q_loaded * offset))^2
+let ratio = i_noise^2 / (g_tank^2 * const.amp_reg^2) * (f0 / (2 * q_loaded * offset))^2
 let pn = 10 * log10(ratio)
 echo "q_loaded = $&q_loaded"
 let i_pa = i_noise * 1e12

@@ -21,24 +21,43 @@ xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten c
 .param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
 .ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.outp)=0.8 v(xdut.outn)=0.3 v(vtune)={vdd/2}
 
+* The supply current is averaged over the later of two successive 40-cycle
+* windows. The run goes on in 20 ns steps, at most six, until their
+* frequencies agree within 0.5 MHz.
 .control
 set num_threads=1
-* The kit's varactor diode needs its linear temperature model above 100 C,
-* again after every reset.
+* The kit's varactor diode needs its linear temperature model above 100 C.
 altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
 altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
 save xdut.outp xdut.outn vdd vdd#branch
-tran 5p 160n 0 5p
-let vd = v(xdut.outp) - v(xdut.outn)
-meas tran early max vd from=50n to=60n
-meas tran late max vd from=150n to=160n
-meas tran idd avg i(vdd) from=60n to=160n
-let drift = abs(late - early) / late
-if drift < 0.02
-  let power = -idd * v(vdd)[0] * 1e3
-  echo "power_mw = $&power"
-else
-  echo "power: amplitude still moving ($&drift)"
+stop when time > 65n
+tran 5p 185n 0 5p
+let t_now = 65n
+let f_step = 1e9
+while f_step >= 0.5
+  let vd = v(xdut.outp) - v(xdut.outn)
+  let t_from = t_now - 45n
+  meas tran ta when vd=0 rise=1 td=$&t_from
+  meas tran tb when vd=0 rise=41 td=$&t_from
+  meas tran tc when vd=0 rise=81 td=$&t_from
+  let f_first = 40 / (tb - ta)
+  let f_second = 40 / (tc - tb)
+  let f_step = abs(f_second - f_first) / 1e6
+  if f_step < 0.5
+    meas tran idd avg i(vdd) from=$&tb to=$&tc
+    let power = -idd * v(vdd)[0] * 1e3
+    echo "power_mw = $&power"
+  else
+    if t_now > 170n
+      echo "power: frequency still moving ($&f_step MHz)"
+      let f_step = 0
+    else
+      let t_now = t_now + 20n
+      delete all
+      stop when time > $&t_now
+      resume
+    end
+  end
 end
 .endc
 .end

@@ -18,15 +18,13 @@ xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten c
 
 * Start near the regulated state. The loop's output lies near 0.46 V at
 * 1.08 V, falls by half the supply's rise, and sits higher at low codes.
-.param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
+.param vctrl_start={0.46 - 0.5*(supply - 1.08) + 0.05*(0.5 - code/31)}
 .ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.outp)=0.8 v(xdut.outn)=0.3 v(vtune)=0.6
 
+* Each frequency is the later of two successive 40-cycle windows. The run
+* goes on in 20 ns steps, at most six, until the two agree within 0.5 MHz.
 .control
 set num_threads=1
-* The kit's varactor diode needs its linear temperature model above 100 C,
-* again after every reset.
-altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
-altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
 save xdut.outp xdut.outn vdd
 op
 setplot const
@@ -41,20 +39,37 @@ foreach point 0 16 31
       alterparam supply = $&const.high
     end
     reset
+    * The kit's varactor diode needs its linear temperature model above
+    * 100 C, again after every reset.
     altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
     altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
-    tran 5p 70n 0 5p
-    let vd = v(xdut.outp) - v(xdut.outn)
-    meas tran early max vd from=40n to=50n
-    meas tran late max vd from=60n to=70n
-    meas tran ta when vd=0 rise=1 td=50n
-    meas tran tb when vd=0 rise=41 td=50n
-    let drift = abs(late - early) / late
-    if drift < 0.02
-      let f = 40 / (tb - ta)
-      echo "f_c{$point}_{$level} = $&f"
-    else
-      echo "pushing: amplitude still moving at code $point, supply $level ($&drift)"
+    delete all
+    stop when time > 65n
+    tran 5p 185n 0 5p
+    let t_now = 65n
+    let f_step = 1e9
+    while f_step >= 0.5
+      let vd = v(xdut.outp) - v(xdut.outn)
+      let t_from = t_now - 45n
+      meas tran ta when vd=0 rise=1 td=$&t_from
+      meas tran tb when vd=0 rise=41 td=$&t_from
+      meas tran tc when vd=0 rise=81 td=$&t_from
+      let f_first = 40 / (tb - ta)
+      let f_second = 40 / (tc - tb)
+      let f_step = abs(f_second - f_first) / 1e6
+      if f_step < 0.5
+        echo "f_c{$point}_{$level} = $&f_second"
+      else
+        if t_now > 170n
+          echo "pushing: frequency still moving at code $point, supply $level ($&f_step MHz)"
+          let f_step = 0
+        else
+          let t_now = t_now + 20n
+          delete all
+          stop when time > $&t_now
+          resume
+        end
+      end
     end
     let supply_now = v(vdd)[0]
     echo "supply_{$level} = $&supply_now"

@@ -65,6 +65,31 @@ def test_start_up_fails_when_the_envelope_has_not_settled(tmp_path):
         envelope.start_up_time(*envelope.envelope(*envelope.read_wave(path)), time[-1])
 
 
+def tail(time, start, tau, level=0.73):
+    """A linear rise to 70% of level at start, then closing in with tau."""
+    rise = 0.7 * level * np.clip((time - 20e-9) / (start - 20e-9), 0, 1)
+    closing = level * (1 - 0.3 * np.exp(-np.clip(time - start, 0, None) / tau))
+    return np.where(time < start, rise, closing)
+
+
+def test_start_up_fails_on_a_slow_tail(tmp_path):
+    # true t90 is 60 + 100 ln 3 = 170 ns; a final level from the last 10 ns gives 98 ns
+    time = np.arange(0, 160e-9 + STEP / 2, STEP)
+    path = write(tmp_path / "w.txt", time, carrier(time, tail(time, 60e-9, 100e-9)))
+    with pytest.raises(envelope.MeasureError, match="not settled"):
+        envelope.start_up_time(*envelope.envelope(*envelope.read_wave(path)), time[-1])
+
+
+@pytest.mark.parametrize("start", [100e-9, 130e-9])
+def test_start_up_on_a_tail_still_closing_in(tmp_path, start):
+    # t90 at start + tau ln 3: 133 ns, and 163 ns after the run's end
+    time = np.arange(0, 160e-9 + STEP / 2, STEP)
+    path = write(tmp_path / "w.txt", time, carrier(time, tail(time, start, 30e-9)))
+    t90, final = envelope.start_up_time(*envelope.envelope(*envelope.read_wave(path)), time[-1])
+    assert final == pytest.approx(0.73, rel=0.003)
+    assert t90 == pytest.approx(start + 30e-9 * math.log(3), abs=1e-9)
+
+
 def test_a_dead_tank_fails(tmp_path):
     time = np.arange(0, 50e-9, STEP)
     path = write(tmp_path / "w.txt", time, 1e-3 + 0 * time)
@@ -157,6 +182,23 @@ def test_garbled_file_fails(tmp_path, capsys):
     path.write_text("0 0.1\n1e-12 abc\n")
     assert envelope.main(["startup", str(path)]) == 1
     assert "unreadable" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("figure", [["startup"], ["settled", "--window", "30e-9", "60e-9"],
+                                    ["aac", "--steps", "60e-9:100e-9"]])
+def test_a_truncated_file_fails(tmp_path, capsys, figure):
+    time = np.arange(0, 150e-9 + STEP / 2, STEP)
+    path = write(tmp_path / "w.txt", time, carrier(time, 0.7))
+    assert envelope.main([figure[0], path, *figure[1:], "--stop", "160e-9"]) == 1
+    assert "ends at 150 ns, before the run's stop time 160 ns" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("stop", [160e-9, 160e-9 * (1 + 5e-7)])
+def test_a_complete_file_passes(tmp_path, capsys, stop):
+    time = np.arange(0, 160e-9 + STEP / 2, STEP)
+    path = write(tmp_path / "w.txt", time, carrier(time, tail(time, 60e-9, 15e-9)))
+    assert envelope.main(["startup", path, "--stop", str(stop)]) == 0
+    assert "t90_ns = " in capsys.readouterr().out
 
 
 def test_time_running_backwards_fails(tmp_path):

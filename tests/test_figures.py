@@ -17,11 +17,19 @@ def log(tmp_path, text):
     return str(path)
 
 
-def detector_lines(ratios, zero=0.47):
-    lines = [f"det0_tester = {zero}", "rep_tester = 0.468"]
-    for code, ratio in zip((0, 16, 31), ratios):
-        amplitude = 0.65
-        lines += [f"det_c{code} = {zero + ratio * amplitude}", f"amp_c{code} = {amplitude}"]
+AMPLITUDES = (0.55, 0.65, 0.75)
+ZEROS      = (0.46, 0.47, 0.48)
+
+
+def detector_lines(ratios, zeros=ZEROS):
+    """Nine readings, one ratio (DET - DET0) / A for each code and level in turn."""
+    lines = [f"det0_l{level} = {zero}" for level, zero in zip((1, 2, 3), zeros)]
+    lines.append("rep_tester = 0.468")
+    points = [(code, level) for code in (0, 16, 31) for level in (1, 2, 3)]
+    for (code, level), ratio in zip(points, ratios):
+        amplitude = AMPLITUDES[level - 1]
+        det = zeros[level - 1] + ratio * amplitude
+        lines += [f"det_c{code}_l{level} = {det}", f"amp_c{code}_l{level} = {amplitude}"]
     return "\n".join(lines) + "\n"
 
 
@@ -29,31 +37,44 @@ def detector_lines(ratios, zero=0.47):
 #  Detector
 # ---------------------------------------------------------------------------
 
-def test_detector_error_of_known_ratios(tmp_path):
-    # mean -0.30, worst deviation 0.03: 10%
-    values = figures.read_values(log(tmp_path, detector_lines([-0.27, -0.30, -0.33])))
+def test_detector_error_of_a_proportional_reading(tmp_path):
+    values = figures.read_values(log(tmp_path, detector_lines([-0.30] * 9)))
     error, ratios = figures.detector_error(values)
-    assert ratios == pytest.approx([-0.27, -0.30, -0.33])
-    assert error == pytest.approx(10.0, rel=1e-6)
+    assert ratios == pytest.approx([-0.30] * 9)
+    assert error == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("ratios", [[-0.30, -0.30, -0.36], [-0.36, -0.30, -0.30]])
-def test_detector_error_takes_the_worst_code_in_either_order(tmp_path, ratios):
-    values = figures.read_values(log(tmp_path, detector_lines(ratios)))
-    error, _ = figures.detector_error(values)
-    assert error == pytest.approx(0.04 / 0.32 * 100, rel=1e-6)
+def test_detector_error_of_a_square_law_reading(tmp_path):
+    # DET - DET0 = -0.46 A^2 at 0.55, 0.65 and 0.75 V: the line through zero
+    # has slope -0.46 * sum(A^3) / sum(A^2), and the worst point is 0.55 V.
+    ratios = [-0.46 * AMPLITUDES[level] for _ in range(3) for level in range(3)]
+    error, _ = figures.detector_error(figures.read_values(log(tmp_path, detector_lines(ratios))))
+    slope = 0.46 * sum(a ** 3 for a in AMPLITUDES) / sum(a ** 2 for a in AMPLITUDES)
+    assert error == pytest.approx(abs(0.46 * 0.55 - slope) / slope * 100, rel=1e-6)
+    assert error > 10
 
 
-def test_detector_uses_the_tester_zero_level(tmp_path):
-    # The same readings with a zero level 10 mV higher give other ratios.
-    text = detector_lines([-0.27, -0.30, -0.33]).replace("det0_tester = 0.47", "det0_tester = 0.48")
+@pytest.mark.parametrize("worst", [0, 8])
+def test_detector_error_takes_the_worst_point_in_either_order(tmp_path, worst):
+    ratios = [-0.30] * 9
+    ratios[worst] = -0.36
+    error, _ = figures.detector_error(figures.read_values(log(tmp_path, detector_lines(ratios))))
+    amplitudes = [AMPLITUDES[level] for _ in range(3) for level in range(3)]
+    rises = [r * a for r, a in zip(ratios, amplitudes)]
+    slope = sum(r * a for r, a in zip(rises, amplitudes)) / sum(a * a for a in amplitudes)
+    assert error == pytest.approx(abs(-0.36 - slope) / abs(slope) * 100, rel=1e-6)
+
+
+def test_detector_uses_the_zero_level_of_each_reference(tmp_path):
+    # The same readings against one common zero level are no longer proportional.
+    text = detector_lines([-0.30] * 9).replace("det0_l1 = 0.46", "det0_l1 = 0.47")
     error, ratios = figures.detector_error(figures.read_values(log(tmp_path, text)))
-    assert ratios[1] == pytest.approx(-0.30 - 0.01 / 0.65)
-    assert error != pytest.approx(10.0, rel=1e-3)
+    assert ratios[0] == pytest.approx(-0.30 - 0.01 / 0.55)
+    assert error > 1
 
 
 def test_detector_with_a_code_missing_fails(tmp_path):
-    text = "\n".join(line for line in detector_lines([-0.3] * 3).splitlines() if "c16" not in line)
+    text = "\n".join(line for line in detector_lines([-0.3] * 9).splitlines() if "c16" not in line)
     with pytest.raises(figures.FigureError, match="_c16"):
         figures.detector_error(figures.read_values(log(tmp_path, text)))
 
