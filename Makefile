@@ -13,9 +13,10 @@ RTL       := rtl/vt_sync.sv rtl/vt_counter.sv rtl/vt_search.sv rtl/vt_ctrl.sv
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist coil rtl test check plots clean
+.PHONY: all netlist coil rtl test check crossings plots clean
 
-CPU_BUDGET_MIN := 93
+CPU_BUDGET_MIN := 150
+CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlist coil rtl
 
@@ -64,15 +65,35 @@ test: all
 #  Sign-off
 # ---------------------------------------------------------------------------
 
-# The whole run's CPU time, children included, is kept against the budget of
-# the simulation plan.
+# Every configuration is signed off, and their CPU time together, children
+# included, is kept against the budget of the simulation plan.
 check: test
 	@mkdir -p $(BUILD)
-	@status=0; \
-	/usr/bin/time -f '%U %S' -o $(BUILD)/signoff.cpu signoff run signoff/valtank.toml || status=$$?; \
+	@status=0; rm -f $(BUILD)/signoff.cpu; \
+	for config in $(CONFIGS); do \
+	  /usr/bin/time -a -f '%U %S' -o $(BUILD)/signoff.cpu signoff run $$config || status=1; \
+	done; \
 	echo "--- signoff/pending ---"; \
 	cat signoff/pending; \
-	awk '{ printf "signoff run CPU time: %.1f min of a %d min budget\n", ($$1 + $$2) / 60, $(CPU_BUDGET_MIN) }' $(BUILD)/signoff.cpu; \
+	awk '{ total += $$1 + $$2 } END { printf "signoff run CPU time: %.1f min of a %d min budget\n", total / 60, $(CPU_BUDGET_MIN) }' $(BUILD)/signoff.cpu; \
+	exit $$status
+
+# ---------------------------------------------------------------------------
+#  Crossings
+# ---------------------------------------------------------------------------
+
+# The shortest bench of each block at every corner of the crossings
+# configuration, outside CI. doc/crossings.md is written from the runs.
+CROSSINGS         := crossings/valtank_crossings.toml
+CROSSING_CORNERS  := slow_cold,slow_cold_wcs,slow_cold_high_bcs,slow_cold_high_wcs,fast_hot,fast_hot_bcs,typ_wcs,typ_bcs
+CROSSING_BENCHES  := tune gm detector startup
+
+crossings: all
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 || status=1; \
+	done; \
+	$(PYTHON) crossings/report.py $(BUILD)/signoff $(CROSSING_CORNERS) $(CROSSING_BENCHES) > doc/crossings.md || status=1; \
 	exit $$status
 
 # ---------------------------------------------------------------------------
