@@ -5,10 +5,14 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. Each finding
-below is a case worked through the plan that broke it, with the fix now in
-the design and the test or sign-off run that covers it. Findings R1 to R7
-came from the first review, C1 to C3 from the second.
+The plan was reviewed twice before and during the first cut, and again
+after the first cut was measured. Each finding below is a case worked
+through the plan or the first cut that broke it, with the fix now in the
+design and the test or sign-off run that covers it. Findings R1 to R7 came
+from the first review, C1 to C3 from the second, V1 to V8 from the review of
+the first cut's results, and D1 to D5 from the review of the changed plan
+(five corners, mismatch rows, the drawn cells' configurations and the new
+budget).
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +107,132 @@ came from the first review, C1 to C3 from the second.
        envelope does not settle.
      - aac bench; tests/test_envelope.py checks known second-order
        responses
+   * - V1
+     - At slow_cold (ss, 1.08 V, -40 C, bcs passives) code 0 ran at
+       2.3305 GHz against a limit of 2.30 GHz, and at fast_hot (ff,
+       1.08 V, 125 C, wcs passives) code 31 ran at 2.6498 GHz. The band
+       moves about 14% between these corners.
+     - blocks coverage_low
+     - NMOS pair cut from 360 um to 240 um, bank MIMs from 6.9 um to
+       8.3 um and switches from 10 um to 15 um, which widens the tuning
+       ratio to about 1.5. The tune bench gave 2.217 GHz at slow_cold,
+       code 0, and 2.908 GHz at fast_hot, code 31 (schematic). The top of
+       the band then reached 3.34 GHz, where the buffer lost the divider
+       clock (design failure note "Divider clock lost at the top of the
+       band"), so the buffer was resized.
+     - tune bench at every corner (coverage_low, coverage_high,
+       div8_ratio); the drawn pair and bank configurations come with the
+       layout
+   * - V2
+     - The start-up settle test (1% between two 5 ns halves) accepts a
+       slow tail. An envelope at 70% of 0.73 V at 60 ns that closes with a
+       100 ns time constant reports t90 = 98 ns where the true value is
+       170 ns.
+     - startup_time can pass wrongly
+     - The start-up figure takes its final level from a settled envelope,
+       and that case is in tests/test_envelope.py. A faster loop was tried
+       and rang at slow_cold, code 31 (design failure note "Amplitude loop
+       speed-up rings at slow_cold, code 31"), so the loop's last few
+       percent at slow_hot are still slow; that item stands in the
+       pending list.
+     - startup bench; tests/test_envelope.py
+   * - V3
+     - The settle gates of tune, pushing and power (2% between two
+       envelope windows) pass an envelope still moving by 10 mV, about
+       12 MHz at the measured pull of amplitude on frequency. pushing.sp
+       started VCTRL from {vdd} rather than its own supply.
+     - pushing and coverage can read wrong
+     - Each of these benches runs on in 20 ns steps, at most six, until
+       two successive 40-cycle frequencies agree within 0.5 MHz, and
+       prints no figure otherwise. pushing.sp starts from {supply}.
+     - tune, pushing and power benches
+   * - V4
+     - The loop holds codes 0, 16 and 31 at one amplitude (0.694, 0.691
+       and 0.688 V at typ), so a square-law detector would still read
+       0.5% against the 10% limit.
+     - detector_linearity cannot fail
+     - The detector bench steps the reference (85, 100 and 115 uA), which
+       steps the loop's setpoint, so each code is read at three
+       amplitudes, each against the zero-amplitude level at its own
+       reference. DET - DET0 is fitted through zero over all nine points.
+       At slow_hot the amplitudes ran from 0.64 to 0.84 V and the error
+       was 6.0% (schematic).
+     - detector bench; tests/test_figures.py has a square-law case
+   * - V5
+     - The phase-noise estimate used a typed amplitude (0.65 V) and the
+       devices' noise at full tail current.
+     - stretch row read wrong
+     - The bench runs its own transient to the regulated state, takes the
+       amplitude and VCTRL from it, and holds VCTRL there for the
+       operating point of .noise and .ac.
+     - phase_noise bench
+   * - V6
+     - benches/tank.inc was a hand copy of vt_core that differed from it
+       (no 10 fF on DET, first divider unloaded, ideal VTUNE, ATESTP and
+       ATESTN shorted), and the 32-code amplitude rows were judged on it.
+     - rows judged on another circuit
+     - tank.inc is deleted. Every bench includes spice/valtank.spice, and
+       vt_core has sense ammeters in series with the pair for the gm and
+       phase-noise benches.
+     - every bench
+   * - V7
+     - The measurements written inside the decks had no tests: the
+       pair/rest split and sign of gm.sp, the loaded Q and Leeson formula
+       of phase_noise.sp, the frequency from zero crossings, the count
+       bits of count.sp. envelope.py accepted a truncated wave.
+     - a wrong figure could pass
+     - Known-answer tests run each deck's own lines on an ideal stand-in
+       (tests/cases), and envelope.py rejects a file that ends before the
+       run's stop time.
+     - tests/test_decks.py, tests/test_envelope.py
+   * - V8
+     - Documents said more or other than the design: the tail's start,
+       the code sense, the regulated amplitude, the tail's Vsd at
+       slow_cold, the README on calibration, plots stamped with a build
+       folder. Every schematic pin was an iopin, and vt_tail.sch opened
+       as twelve unconnected devices.
+     - misleads a user
+     - Texts corrected against the runs named beside them, pins given
+       their directions, vt_pair and vt_tail drawn with wires (the netlists
+       are unchanged but for their pin comments), plots stamped with the
+       run's commit.
+     - netlist comparison before and after; datasheet
+   * - D1
+     - A drawn cell's extraction is simulated in place of its schematic, so
+       the planted tail fault (patched into the schematic only) stops
+       moving startup_margin once the tail is drawn, and the faults check
+       fails.
+     - breaks CI at the first drawn cell
+     - Circuit faults go into cells that stay schematic, or their patch
+       changes the layout script as well.
+     - the faults check of every configuration; the tail is not drawn
+       yet
+   * - D2
+     - The simulation budget left out the fault reruns and the second
+       extraction, and gave the model benches too little.
+     - breaks CI on 2 cores
+     - Budget rebuilt per point: 150 CPU-minutes without the model and the
+       flow, 190 in all.
+     - the CPU time that make check prints; over budget, it stands in the
+       pending list with its figure
+   * - D3
+     - Drawing the core could use the whole CPU budget, leaving the model
+       and the flow nothing.
+     - breaks CI at the last change
+     - The change that draws the core is held to 150 CPU-minutes.
+     - the CPU time printed at that change
+   * - D4
+     - The gm bench drives the tank differentially, so a capacitance-only
+       extraction of the tail cannot move gm_ratio.
+     - row cannot fail
+     - The tail's own row is startup_time at code 0, the pair's and the
+       bank's coverage_high.
+     - the drawn cells' configurations, which come with the layout
+   * - D5
+     - With slow_cold at bcs passives the top of the band is above 3 GHz
+       there, and DIV8 was read only at code 16.
+     - risks calibration on silicon
+     - The project's row div8_ratio holds DIV8 times 8 against the tank's
+       frequency at code 31, VTUNE = VDD - 0.1 V, at every corner. It
+       found the buffer failing at 3.34 GHz at slow_cold (V1).
+     - tune bench, row div8_ratio

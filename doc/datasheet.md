@@ -4,7 +4,7 @@
 
 valtank is an LC VCO for the 2.4 GHz band on IHP SG13G2, built from sg13_lv transistors, cap_cmim, rppd and rhigh resistors and the kit's sg13_hv_svaricap varactor. It runs from 1.08 V to 1.32 V over -40 C to 125 C and covers 2.30 GHz to 2.60 GHz at every corner with a 5-bit bank and a varactor tuned by the PLL's charge pump.
 
-A complementary cross-coupled pair drives the tank. Its PMOS tail starts at a full current of 5 mA, which sets the start-up margin, and an amplitude loop then pulls the current down until the detector reads its setpoint. The tank therefore runs near 0.7 V differential peak at every code and corner, whatever its parallel resistance. A buffer drives the LO outputs, and three TSPC dividers make the divide-by-8 clock for the band-selection logic.
+A complementary cross-coupled pair drives the tank from a PMOS tail of up to 5 mA, and the start-up margin is taken at that full current. At power-up the amplitude loop's output starts at VSS, so the tail starts from zero and rises under the loop until the detector reads its setpoint. The tank therefore runs near 0.7 V differential peak at every code and corner, whatever its parallel resistance. A buffer drives the LO outputs, and three TSPC dividers make the divide-by-8 clock for the band-selection logic.
 
 The figures in this datasheet come from the schematic netlists with estimated wire loads. Nothing is drawn or extracted yet. Each figure names the run that made it.
 
@@ -116,7 +116,7 @@ The coil is a symmetric two-turn octagon of TopMetal2 with a GatPoly patterned s
 | -40 C | 1.99 nH | 18.1 |
 | 125 C | 2.01 nH | 10.8 |
 
-The bank has 31 differential units in binary groups, each two 6.9 um cap_cmim in series with a 10 um NMOS switch, whose off state is biased from the inverted code bit through rhigh. A unit adds capacitance when its code bit is high, so code 0 gives the lowest frequency. The varactor pair is two sg13_hv_svaricap of 9.74 um by 0.8 um with 10 fingers each, gates on the tank and well on VTUNE.
+The bank has 31 differential units in binary groups, each two 8.3 um cap_cmim in series with a 15 um NMOS switch, whose nodes are biased from the buffered code bit through rhigh. A unit switches its capacitance in when its code bit is low, so code 0 gives the lowest frequency. The varactor pair is two sg13_hv_svaricap of 9.74 um by 0.8 um with 10 fingers each, gates on the tank and well on VTUNE.
 
 ## 6 Amplitude loop and detector
 
