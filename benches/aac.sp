@@ -13,10 +13,10 @@
 vdd    vdd    0  {vdd}
 vtu    vtsrc  0  {vdd/2}
 ven    en     0  {vdd}
-vaten  aten   0  pwl(0 0 260n 0 261n {vdd})
+vaten  aten   0  pwl(0 0 300n 0 301n {vdd})
 vcten  cten   0  0
-iref   iref   0  pwl(0 100u 60n 100u 61n 110u 160n 110u 161n 100u
-+                      320n 100u 321n 110u 420n 110u 421n 100u)
+iref   iref   0  pwl(0 100u 100n 100u 101n 110u 200n 110u 201n 100u
++                      360n 100u 361n 110u 460n 110u 461n 100u)
 xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten ctest valtank
 
 * Start near the regulated state. The loop's output lies near 0.46 V at
@@ -34,7 +34,7 @@ set num_threads=1
 altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
 altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
 save xdut.outp xdut.outn
-tran 10p 520n 0 10p
+tran 10p 560n 0 10p
 let vd = v(xdut.outp) - v(xdut.outn)
 wrdata aac.txt vd
 .endc

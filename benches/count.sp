@@ -44,7 +44,7 @@ shell ln -sf $ROOT/build/rtl/vt_ctrl_cosim.vvp vt_ctrl_cosim.vvp
 altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
 altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
 save vdd xdut.outp xdut.outn div8 ctest code4 valid cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
-tran 5p 420n 0 5p
+tran 10p 420n 0 10p
 
 let vd = v(xdut.outp) - v(xdut.outn)
 let half = v(vdd)[0] / 2

@@ -1,6 +1,6 @@
 # valtank
 
-valtank is a 2.4 GHz LC VCO for the radio of an industrial sensor node, on IHP SG13G2 sg13_lv devices. It runs from 1.08 V to 1.32 V over -40 C to 125 C, covers 2.30 GHz to 2.60 GHz at every corner, selects its own bank code against a 40 MHz reference, and has a test mode that forces the code and brings the detector voltage and the divided clock out to a production tester.
+valtank is a 2.4 GHz LC VCO for the radio of an industrial sensor node, on IHP SG13G2 sg13_lv devices. It runs from 1.08 V to 1.32 V over -40 C to 125 C, covers 2.30 GHz to 2.60 GHz at every corner, has band-selection logic that searches the bank code against a 40 MHz reference, and has a test mode that forces the code and brings the detector voltage and the divided clock out to a production tester.
 
 A complementary cross-coupled pair, fed by a PMOS tail under an amplitude loop, drives a tank made of a two-turn 2.0 nH coil, a 5-bit binary cap_cmim bank and an accumulation-mode MOS varactor pair. A peak detector with a zero-amplitude replica feeds the loop and the test outputs. A buffer drives the LO outputs and three TSPC divide-by-2 stages, whose DIV8 clock is counted by the SystemVerilog logic.
 
@@ -39,7 +39,7 @@ The table below gives the first cut's figures from one whole `signoff run signof
 | phase_noise (stretch, estimate) | -110 dBc/Hz or less | -116.7 dBc/Hz (slow_hot) | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | met |
 
-The coil model gives 2.00 nH and a Q of 14.2 at 2.44 GHz and 25 C ("valtank tank coil", section 4). The Verilog-A model, the calibration and code-overlap rows, the logic's OpenROAD flow and the drawn core are not built yet. They stand in signoff/pending with every other unmet item, and `make check` prints that list.
+The coil model gives 2.00 nH and a Q of 14.2 at 2.44 GHz and 25 C ("valtank tank coil", section 4). The Verilog-A model, the calibration and code-overlap rows, the logic's OpenROAD flow and the drawn core are not built yet. The band search is simulated on transistors for one counting window only, so the choice of code by the logic is not yet shown against the model (the calibration row). They stand in signoff/pending with every other unmet item, and `make check` prints that list.
 
 ## 2 Setup and test
 
@@ -50,7 +50,7 @@ python3 -m pip install pytest numpy
 make check
 ```
 
-`make check` builds the netlists, the coil model and the logic from source, runs the pytest suite and the logic testbenches, then runs `signoff run signoff/valtank.toml`, prints signoff/pending and the CPU time of the sign-off run. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs the same commands through `.ci/run`. `make plots` redraws the datasheet's plots in doc/plots from a finished sign-off run, and needs matplotlib (`python3 -m pip install matplotlib`).
+`make check` builds the netlists, the coil model and the logic from source, runs the pytest suite and the logic testbenches, then runs `signoff run` on every configuration in signoff/ (today only signoff/valtank.toml), prints signoff/pending and the CPU time of the sign-off runs together. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs the same commands through `.ci/run`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make plots` redraws the datasheet's plots in doc/plots from a finished sign-off run, and needs matplotlib (`python3 -m pip install matplotlib`).
 
 ## 3 Repository
 
@@ -65,4 +65,5 @@ The folders are listed below.
 | benches/ | ngspice decks, their measurement scripts, the logic bench |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
 | tests/ | pytest suites, test cases and planted faults |
+| crossings/ | configuration of the crossings and the script that reports them |
 | doc/ | datasheet, design review, block notes, design failure notes |

@@ -42,14 +42,17 @@ The logic vt_ctrl (rtl/vt_ctrl.sv) has the ports below. Its clock is a 40 MHz re
 
 ## 3 Operating corners
 
-Every row is simulated at the four corners below. Resistors and MIM capacitors follow the transistors (wcs with ss, bcs with ff).
+Every row is simulated at the five corners below. The slow corners are at 1.08 V for headroom, and the passives (resistors, MIM capacitors, HBT) are set against the band edges: slow_cold takes the smaller capacitance, which raises code 0 most, and fast_hot the larger, which lowers code 31 most.
 
-| Corner | Process | VDD | Temperature |
-|---|---|---|---|
-| typ | tt | 1.20 V | 25 C |
-| slow_hot | ss | 1.08 V | 125 C |
-| slow_cold | ss | 1.08 V | -40 C |
-| fast_cold | ff | 1.32 V | -40 C |
+| Corner | Process | VDD | Temperature | Passives |
+|---|---|---|---|---|
+| typ | tt | 1.20 V | 25 C | typical |
+| slow_hot | ss | 1.08 V | 125 C | wcs |
+| slow_cold | ss | 1.08 V | -40 C | bcs |
+| fast_cold | ff | 1.32 V | -40 C | bcs |
+| fast_hot | ff | 1.08 V | 125 C | wcs |
+
+The other crossings of these ranges were run once outside CI with `make crossings`, and doc/crossings.md gives their figures.
 
 ## 4 Electrical characteristics
 
