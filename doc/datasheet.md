@@ -56,32 +56,34 @@ The other crossings of these ranges were run once outside CI with `make crossing
 
 ## 4 Electrical characteristics
 
-The table below gives every row of the specification with its limit and the figures of one whole `signoff run signoff/valtank.toml` on the schematic. Where a row holds at one corner only, the other corners show a dash.
+The table below gives every row of the specification with its limit and the figures of one whole `signoff run signoff/valtank.toml` at commit 87c2f50, on the schematic netlists with estimated wire loads. Nothing is drawn or extracted yet. Where a row holds at one corner only, the other corners show a dash.
 
-| Row | Limit | typ | slow_hot | slow_cold | fast_cold | State |
-|---|---|---|---|---|---|---|
-| coverage_low, f at code 0, VTUNE 0.1 V | 2.30 GHz or less | 2.169 | 2.127 | 2.200 | 2.200 | met |
-| coverage_high, f at code 31, VTUNE VDD - 0.1 V | 2.60 GHz or more | 2.891 | 2.856 | 3.042 | 2.882 | met |
-| coverage_low_wide (stretch, typ) | 2.20 GHz or less | 2.169 | - | - | - | met |
-| coverage_high_wide (stretch, typ) | 2.70 GHz or more | 2.891 | - | - | - | met |
-| amplitude_min, amplitude_max, over 32 codes (V) | 0.4 V to 1.0 V | 0.680 to 0.686 | 0.726 to 0.755 | 0.671 to 0.672 | 0.621 to 0.629 | met |
-| startup_margin, gm ratio, worst code | 2.5 or more | 7.67 | 3.85 | 5.64 | 12.39 | met |
-| startup_time, t90 at codes 0 and 31 (ns) | 150 ns or less | 47.0 to 50.1 | 73.9 to 86.8 | 80.6 to 83.7 | 46.7 to 50.1 | met |
-| aac_stability, worse of four steps at codes 0 and 31 (%) | 20% or less | 1.3 to 3.5 | 2.2 to 3.9 | 1.3 to 3.3 | 1.4 to 5.7 | met |
-| detector_linearity (%) | 10% or less | 1.14 | 2.74 | 1.14 | 1.13 | met |
-| pushing, worst of codes 0, 16, 31 | 50 MHz/V or less | 22.3 | - | - | - | met |
-| power, code 16 | 10 mW or less | 4.71 | - | - | - | met |
-| phase_noise, estimate (stretch, dBc/Hz) | -110 dBc/Hz or less | -117.2 | -116.7 | -120.2 | -117.7 | met |
-| count_typ, count (counts) | 1 count or less | 0.64 | 0.60 | 0.28 | 0.71 | met |
-| logic_bench, logic_reset | 0 | 0, 0 | - | - | - | met |
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | State |
+|---|---|---|---|---|---|---|---|
+| coverage_low, f at code 0, VTUNE 0.1 V (GHz) | 2.30 GHz or less | 2.083 | 2.026 | 2.217 | 2.132 | 1.969 | met |
+| coverage_high, f at code 31, VTUNE VDD - 0.1 V (GHz) | 2.60 GHz or more | 3.142 | 3.101 | 3.343 | 3.138 | 2.908 | met |
+| coverage_low_wide (stretch, typ, GHz) | 2.20 GHz or less | 2.083 | - | - | - | - | met |
+| coverage_high_wide (stretch, typ, GHz) | 2.70 GHz or more | 3.142 | - | - | - | - | met |
+| amplitude_min, amplitude_max, over 32 codes (V) | 0.4 V to 1.0 V | 0.681 to 0.684 | 0.721 to 0.761 | 0.599 to 0.601 | 0.624 to 0.628 | 0.648 to 0.717 | met |
+| amplitude_min_mismatch, amplitude_max_mismatch, codes 0 and 31, 10 samples (V) | 0.4 V to 1.0 V | 0.614 to 0.798 | - | - | - | - | met |
+| startup_margin, gm ratio, worst code | 2.5 or more | 6.24 | 2.99 | 4.87 | 10.34 | 3.80 | met |
+| startup_time, t90 at codes 0 and 31 (ns) | 150 ns or less | 46.3 to 51.7 | 58.3 to 87.0 | 79.8 to 84.6 | 44.1 to 51.8 | 62.9 to 66.4 | met |
+| aac_stability, worse of four steps at codes 0 and 31 (%) | 20% or less | 0.9 to 3.4 | 2.6 to 4.2 | 3.8 to 16.9 | 2.0 to 8.5 | 2.1 to 4.2 | met |
+| detector_linearity (%) | 10% or less | 3.99 | 3.95 | 4.87 | 4.82 | 4.98 | met |
+| pushing, worst of codes 0, 16, 31 (MHz/V) | 50 MHz/V or less | 10.9 | - | - | - | - | met |
+| power, code 16 (mW) | 10 mW or less | 5.51 | - | - | - | - | met |
+| phase_noise, estimate (stretch, dBc/Hz) | -110 dBc/Hz or less | -120.4 | -119.1 | -121.5 | -121.1 | -118.3 | met |
+| count_typ, count (counts) | 1 count or less | 0.18 | 0.16 | 0.40 | 0.93 | 0.92 | met |
+| div8_ratio, DIV8 x 8 over the tank at code 31 (project row) | 0.995 to 1.005 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | met |
+| logic_bench, logic_reset | 0 | 0, 0 | - | - | - | - | met |
 
-The gm bench also prints the tail's Vds at full current, which is 0.258 V at typ, 0.169 V at slow_hot, 0.062 V at slow_cold and 0.411 V at fast_cold. At slow_cold the tail is in triode at full current, so the full current there is set by the headroom rather than by the mirror. With EN low the tester reads 0.560 V on ATESTP and 0.560 V on ATESTN at typ.
+The gm bench also prints the tail's Vds at full current, which is 0.229 V at typ, 0.146 V at slow_hot, 0.052 V at slow_cold, 0.382 V at fast_cold and 0.322 V at fast_hot. At slow_cold the tail is in triode at full current, so the full current there is set by the headroom rather than by the mirror. With EN low the tester reads 0.560 V on ATESTP and 0.576 V on ATESTN at typ and IREF of 100 uA. The aac overshoot of 16.9% at slow_cold, code 31, is the closest any row comes to its limit. There the tank's parallel resistance, and with it the loop gain, is largest.
 
 The plots below come from the same run and from the coil model. They are written by `make plots` (doc/plots.py), which needs matplotlib.
 
-![Amplitude against code at the four corners](plots/amplitude.png)
+![Amplitude against code at the five corners](plots/amplitude.png)
 
-![Start-up envelope at code 0 at the four corners](plots/startup.png)
+![Start-up envelope at code 0 at the five corners](plots/startup.png)
 
 ![Coil L and Q against frequency](plots/coil_lq.png)
 
@@ -98,16 +100,16 @@ The bench behind each figure is listed below.
 
 | Bench | What it runs |
 |---|---|
-| tune | whole circuit, code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V, 40 periods once the loop has settled |
-| amplitude | tank, loop, detector, buffer and first divider at each of the 32 codes, envelope from 30 ns to 60 ns |
-| gm | AC admittance of the pair at full tail current against the rest of the tank, at each code's resonance |
-| startup | whole circuit from a 20 ns ramp of VDD, IREF, EN and VTUNE, with a seeded noise kick |
+| tune | whole circuit, code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V, run on in 20 ns steps until two successive 40-cycle frequencies agree within 0.5 MHz; DIV8 against the tank over the last 80 cycles at code 31 |
+| amplitude | core, buffer and first two dividers at each of the 32 codes, envelope from 30 ns to 60 ns, extrapolated where it still closes in |
+| gm | AC admittance of the pair at full tail current against the rest of the tank, at each code's resonance, through ammeters in series with the pair |
+| startup | whole circuit from a 20 ns ramp of VDD, IREF, EN and VTUNE, with a seeded noise kick; final level from the last 30 ns, extrapolated where it still closes in |
 | aac | whole circuit, 10% steps of IREF up and down, first with ATEST_EN low and then high |
-| detector | whole circuit in test mode, the tester's reading with EN low and at codes 0, 16 and 31 |
-| pushing | whole circuit at 1.14 V and 1.26 V, VTUNE held, codes 0, 16 and 31 |
-| power | whole circuit at code 16, supply current averaged over 100 ns |
+| detector | whole circuit in test mode, the tester's reading with EN low and at codes 0, 16 and 31, each at IREF of 85, 100 and 115 uA, fitted through zero |
+| pushing | whole circuit at 1.14 V and 1.26 V, VTUNE held, codes 0, 16 and 31, with the frequency settle test of the tune bench |
+| power | whole circuit at code 16, supply current over one 40-cycle window once the frequency is still |
 | count | whole circuit with vt_ctrl in ngspice through d_cosim, test code 16, one 8-cycle window |
-| phase_noise | Leeson estimate from the noise current of .noise and the loaded Q |
+| phase_noise | Leeson estimate from the noise current of .noise and the loaded Q, with the amplitude and the tail's control voltage taken from the same deck's regulated transient |
 
 ## 5 Tank and coil
 
@@ -135,12 +137,12 @@ In test mode test_code is forced onto code, and atest_en and ctest_en are raised
 
 ## 8 Verification status
 
-The logic testbenches in tb/ (counter known answers, test mode, reset with unknown-output check, band search) run in Icarus from `python3 benches/logic.py`, which prints failures and unknown_outputs. The coil generator, the envelope and figure scripts, and the start-up kick have pytest suites in tests/.
+The logic testbenches in tb/ (counter known answers, test mode, reset with unknown-output check, band search) run in Icarus from `python3 benches/logic.py`, which prints failures and unknown_outputs. The coil generator, the envelope and figure scripts, the start-up kick and the measurements written inside the decks have pytest suites in tests/. The deck tests run each deck's own measurement lines on ideal stand-ins with known answers (tests/cases/decks).
 
 Two planted faults are run by `signoff run`: a counter window one reference cycle short, which the logic bench catches, and a tail device at a quarter of its width, which fails startup_margin.
 
-The whole `signoff run signoff/valtank.toml` above ended with SIGNOFF OPEN: every row that failed stands in the pending list. It took 133 CPU-minutes (1186 s of wall time on 8 cores), against the 93 CPU-minute budget of the simulation plan, so the budget is not met. The amplitude bench at 32 codes and four corners is the largest part of that time.
+The whole `signoff run signoff/valtank.toml` above ended with SIGNOFF OPEN: every row that failed stands in the pending list. It took 242 CPU-minutes (2041 s of wall time on 8 cores), against the 150 CPU-minute budget of the simulation plan, so the budget is not met. The amplitude bench at 32 codes, five corners and 20 mismatch samples is the largest part of that time.
 
-The following were not run. The crossings of the specification's ranges (slow and cold with fast and hot at low supply, passives against transistors) have not been simulated. No mismatch run has been made. The core is not drawn, so nothing here comes from an extracted layout.
+The crossings of the specification's ranges were run once outside CI (doc/crossings.md), and every row of the tune, gm, detector and startup benches held at each of them. Mismatch was run for the amplitude rows only, with 10 fixed-seed samples at typ. The core is not drawn, so nothing here comes from an extracted layout, and the drawn cells' own configurations do not exist yet.
 
-At slow_hot the amplitude loop closes its last few percent slowly, with a time constant of about 40 ns, which shows in the start-up plot. It meets every row, but it is the slowest part of start-up.
+At slow_hot, code 0, the amplitude loop closes its last few percent slowly, with a time constant near 37 ns. A faster compensation rang at slow_cold, code 31, so it was not kept (design failure note "Amplitude loop speed-up rings at slow_cold, code 31"). The benches that read a frequency run on until it is still, and this item stands in the pending list.
