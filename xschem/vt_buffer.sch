@@ -40,7 +40,8 @@ C {lab_pin.sym} 80 -1000 0 0 {name=l14 lab=VG}
 C {lab_pin.sym} 120 -970 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 120 -1000 0 1 {name=l16 lab=VSS}
 T {1.2 um at 0.13 um: one tenth of M1, so
-each pair device rests near 0.2 to 0.3 mA} 160 -1020 0 0 0.2 0.2 {}
+each pair device rests near ten times
+the 10 uA of MD} 160 -1020 0 0 0.2 0.2 {}
 T {Input coupling} 540 -1380 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -1250 0 0 {name=CIP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -1280 0 1 {name=l17 lab=OUTP}

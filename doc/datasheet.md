@@ -77,7 +77,7 @@ The table below gives every row of the specification with its limit and the figu
 | div8_ratio, DIV8 x 8 over the tank at code 31 (project row) | 0.995 to 1.005 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | - | - | - | - | met |
 
-The gm bench also prints the tail's Vds at full current, which is 0.229 V at typ, 0.146 V at slow_hot, 0.052 V at slow_cold, 0.382 V at fast_cold and 0.322 V at fast_hot. At slow_cold the tail is in triode at full current, so the full current there is set by the headroom rather than by the mirror. With EN low the tester reads 0.560 V on ATESTP and 0.576 V on ATESTN at typ and IREF of 100 uA. The aac overshoot of 16.9% at slow_cold, code 31, is the closest any row comes to its limit. There the tank's parallel resistance, and with it the loop gain, is largest.
+The gm bench also prints the tail's Vds at full current, which is 0.229 V at typ, 0.146 V at slow_hot, 0.052 V at slow_cold, 0.382 V at fast_cold and 0.322 V at fast_hot. At slow_cold the tail is in triode at full current, so the full current there is set by the headroom rather than by the mirror. With EN low the tester reads 0.560 V on ATESTP at typ and IREF of 100 uA, and 0.576 V on ATESTN at IREF of 115 uA (detector bench). The aac overshoot of 16.9% at slow_cold, code 31, is the closest any row comes to its limit. There the tank's parallel resistance, and with it the loop gain, is largest.
 
 The plots below come from the same run and from the coil model. They are written by `make plots` (doc/plots.py), which needs matplotlib.
 
