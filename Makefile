@@ -9,16 +9,18 @@ CELLS     := $(basename $(notdir $(wildcard xschem/vt_*.sch)))
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 STACK_ITF := $(PDK_ROOT)/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS   := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/vt_*.tcl))
 RTL       := rtl/vt_sync.sv rtl/vt_counter.sv rtl/vt_search.sv rtl/vt_ctrl.sv
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist coil rtl test check crossings plots clean
+.PHONY: all netlist layout coil rtl test check crossings plots clean
 
 CPU_BUDGET_MIN := 150
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlist coil rtl
+all: netlist layout coil rtl
 
 # ---------------------------------------------------------------------------
 #  Schematics
@@ -31,6 +33,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+# ---------------------------------------------------------------------------
+#  Layout
+# ---------------------------------------------------------------------------
+
+# Each script draws its cell with the kit's device generators and writes
+# CELL.gds in the folder it runs in.
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
 	@test -s $@
 
 # ---------------------------------------------------------------------------
