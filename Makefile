@@ -75,6 +75,7 @@ $(BUILD)/rtl/vt_ctrl_cosim.vvp: rtl/vt_ctrl_cosim.sv $(RTL)
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/rules.py $(LAYOUTS)
 	$(PYTHON) benches/logic.py
 
 # ---------------------------------------------------------------------------
