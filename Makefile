@@ -10,17 +10,19 @@ NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 STACK_ITF := $(PDK_ROOT)/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS   := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/vt_*.tcl))
+DRAWN     := $(patsubst layout/%.tcl,%,$(wildcard layout/vt_*.tcl))
+LAYOUTS   := $(DRAWN:%=$(BUILD)/layout/%.gds)
+MERGED    := $(DRAWN:%=$(BUILD)/merged/%.spice)
 RTL       := rtl/vt_sync.sv rtl/vt_counter.sv rtl/vt_search.sv rtl/vt_ctrl.sv
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout coil rtl test check crossings plots clean
+.PHONY: all netlist layout extract coil rtl test check crossings plots clean
 
 CPU_BUDGET_MIN := 150
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlist layout coil rtl
+all: netlist layout extract coil rtl
 
 # ---------------------------------------------------------------------------
 #  Schematics
@@ -48,6 +50,18 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
 	@test -s $@
+
+# Magic's extraction, by the same match that signoff runs, with each set of
+# parallel fingers merged into one device. Every configuration simulates
+# the drawn cells from build/merged.
+extract: $(MERGED)
+
+$(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice
+	signoff extract signoff/$*.toml $*
+	@test -s $@
+
+$(BUILD)/merged/%.spice: $(BUILD)/extracted/%.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< -o $@
 
 # ---------------------------------------------------------------------------
 #  Coil
@@ -118,8 +132,11 @@ crossings: all
 # ---------------------------------------------------------------------------
 
 # Needs matplotlib and a finished sign-off run, so it is not part of check.
-plots: coil
+plots: coil layout
 	$(PYTHON) doc/plots.py $(BUILD)/signoff/valtank
+	for gds in $(LAYOUTS); do \
+	  $(PYTHON) doc/layout_plot.py $$gds doc/plots/layout_$$(basename $$gds .gds).png || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -27,11 +27,12 @@ xdet    OUTP OUTN VB IREF DET REP ATEST_EN ATESTP ATESTN VDD VSS vt_detector
 xaac    DET REP NBIAS IREF VCTRL VDD VSS                vt_aac
 
 * wire loads
-* The tank runs about 150 um between coil, pair and bank, the tail strap is
-* wide, and the bias nets cross the core.
+* Only the runs between the cells are estimated here. The tank runs about
+* 150 um from the coil to the pair and the bank, and the bias nets cross the
+* core. The tail strap and the tank wiring inside the pair and the bank come
+* from their extraction.
 xwp     OUTP  VSS  cparasitic  c=20f
 xwn     OUTN  VSS  cparasitic  c=20f
-xwt     TAIL  VSS  cparasitic  c=40f
 xwi     IREF  VSS  cparasitic  c=30f
 xwb     NBIAS VSS  cparasitic  c=30f
 xwc     VCTRL VSS  cparasitic  c=10f

@@ -218,11 +218,3 @@ C {lab_pin.sym} 2620 430 0 1 {name=l4_27 lab=VSS}
 C {lab_pin.sym} 2620 400 0 1 {name=l4_28 lab=VSS}
 T {Code inverters: the first drives the switch gates, the second the bias resistors.
 Static during a count, so minimum sizes serve.} 0 520 0 0 0.2 0.2 {}
-T {Bank wiring} 3000 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 -200 0 0 {name=CWP model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3000 -230 0 1 {name=lw1 lab=OUTP}
-C {lab_pin.sym} 3000 -170 0 1 {name=lw2 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3200 -200 0 0 {name=CWN model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 3200 -230 0 1 {name=lw3 lab=OUTN}
-C {lab_pin.sym} 3200 -170 0 1 {name=lw4 lab=VSS}
-T {Estimated load of the tank bus across the 4 x 8 array} 3000 -120 0 0 0.2 0.2 {}

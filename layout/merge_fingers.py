@@ -1,0 +1,137 @@
+# ---------------------------------------------------------------------------
+#  merge_fingers.py   parallel fingers of an extracted cell as one device
+# ---------------------------------------------------------------------------
+"""Writes an extracted netlist with every set of identical parallel MOS
+fingers as one device with m, and every other line as it was.
+
+    python3 layout/merge_fingers.py build/extracted/vt_pair.spice -o build/merged/vt_pair.spice
+
+Magic gives each finger its own device, so the drawn pair, tail and bank
+would cost the kit's model one evaluation a finger in every bench. Fingers
+with the same nets and the same sizes, junction areas and perimeters become
+one device with m, which the kit's model multiplies exactly, and whose
+mismatch it scales with m. A multi-finger device with ng is not used: the
+model then spreads the junctions over the fingers in its own way, which gave
+a fifth less drain capacitance than the fingers it replaced.
+"""
+
+import argparse
+import os
+import re
+import sys
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SIZES = ("w", "l", "ad", "as", "pd", "ps")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+
+
+class MergeError(Exception):
+    pass
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise MergeError(f"'{text}' is not a number")
+    number, suffix = match.groups()
+    return float(number) * (SCALE[suffix.lower()] if suffix else 1.0)
+
+
+# ---------------------------------------------------------------------------
+#  Merge
+# ---------------------------------------------------------------------------
+
+def parse_mos(line):
+    """(name, drain, gate, source, bulk, model, parameters) of a MOS line."""
+    words = line.split()
+    if len(words) < 6:
+        raise MergeError(f"short device line: {line}")
+    name, drain, gate, source, bulk, model = words[:6]
+    parameters = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise MergeError(f"parameter without a value in: {line}")
+        key, text = word.split("=", 1)
+        parameters[key.lower()] = text
+    return name, drain, gate, source, bulk, model, parameters
+
+
+def merge(lines):
+    """The netlist's lines with identical parallel fingers as one device with
+    m, in first-seen order."""
+    if any(line.startswith("+") for line in lines):
+        raise MergeError("continuation lines are not read")
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise MergeError("no .subckt line")
+
+    counts, names, output = {}, {}, []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 6 and line[0] in "Xx" and words[5] in MOS_MODELS:
+            name, drain, gate, source, bulk, model, parameters = parse_mos(line)
+            if "l" not in parameters or "w" not in parameters:
+                raise MergeError(f"device without w or l: {line}")
+            for key in ("m", "ng", "nf"):
+                if key in parameters and value(parameters[key]) != 1:
+                    raise MergeError(f"device already has {key}: {line}")
+                parameters.pop(key, None)
+            # Diffusions in a fixed order, so that a flipped finger joins its twins.
+            if source < drain:
+                drain, source = source, drain
+                for first, second in (("ad", "as"), ("pd", "ps")):
+                    if first in parameters or second in parameters:
+                        parameters[first], parameters[second] = parameters.get(second, "0"), parameters.get(first, "0")
+            sizes = tuple(sorted((key, f"{value(text):.6g}" if key in SIZES else text)
+                                 for key, text in parameters.items()))
+            key = (model, drain, gate, source, bulk, sizes)
+            if key not in counts:
+                counts[key] = 0
+                names[key] = name
+                output.append(key)
+            counts[key] += 1
+        else:
+            output.append(line)
+
+    merged = []
+    for item in output:
+        if isinstance(item, str):
+            merged.append(item)
+            continue
+        model, drain, gate, source, bulk, sizes = item
+        words = [names[item], drain, gate, source, bulk, model]
+        words += [f"{key}={text}" for key, text in sizes]
+        words.append(f"m={counts[item]}")
+        merged.append(" ".join(words))
+    return merged
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("netlist")
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        if not os.path.isfile(args.netlist):
+            raise MergeError(f"{args.netlist}: no such file")
+        with open(args.netlist) as handle:
+            lines = handle.read().splitlines()
+        merged = merge(lines)
+    except MergeError as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 1
+
+    devices = sum(1 for line in lines if line[:1] in "Xx" and len(line.split()) > 5 and line.split()[5] in MOS_MODELS)
+    kept = sum(1 for line in merged if line[:1] in "Xx" and len(line.split()) > 5 and line.split()[5] in MOS_MODELS)
+    os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
+    with open(args.output, "w") as handle:
+        handle.write(f"* {os.path.basename(args.netlist)} with parallel fingers merged by merge_fingers.py\n")
+        handle.write("\n".join(merged) + "\n")
+    print(f"merge_fingers: {devices} MOS fingers into {kept} devices")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+# ---------------------------------------------------------------------------
+#  test_merge.py   known answers of the finger merge
+# ---------------------------------------------------------------------------
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import merge_fingers  # noqa: E402
+
+CASE = ROOT / "tests/cases/merge/fingers.spice"
+
+
+def devices(lines):
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].startswith("X") and len(words) > 5 and words[5].startswith("sg13"):
+            found[words[0]] = (words[1:5], dict(word.split("=") for word in words[6:]))
+    return found
+
+
+@pytest.fixture
+def merged():
+    return merge_fingers.merge(CASE.read_text().splitlines())
+
+
+def test_identical_fingers_merged(merged):
+    found = devices(merged)
+    assert sorted(found) == ["X0", "X2", "X3", "X4"]
+    nodes, parameters = found["X0"]
+    assert nodes == ["A", "G", "VSS", "VSS"]
+    assert float(parameters["w"]) == pytest.approx(5e-6)
+    assert parameters["m"] == "2"
+    assert "ng" not in parameters
+
+
+def test_flipped_finger_keeps_its_areas(merged):
+    _, parameters = devices(merged)["X0"]
+    assert float(parameters["ad"]) == pytest.approx(0.95e-12)
+    assert float(parameters["as"]) == pytest.approx(0.5e-12)
+    assert float(parameters["pd"]) == pytest.approx(5.38e-6)
+
+
+def test_other_geometry_stays_apart(merged):
+    found = devices(merged)
+    assert float(found["X2"][1]["as"]) == pytest.approx(1.7e-12)
+    assert found["X2"][1]["m"] == "1"
+    assert float(found["X3"][1]["l"]) == pytest.approx(0.3e-6)
+    assert found["X4"][0] == ["B", "G", "VSS", "VSS"]
+
+
+def test_fingers_counted_once(merged):
+    total = sum(int(parameters["m"]) for _, parameters in devices(merged).values())
+    assert total == 5
+
+
+def test_other_lines_kept(merged):
+    for line in ("X5 A B cap_cmim l=8.3u w=8.3u", "Cw0 A VSS 1.5e-15", "Cw1 A B 2.5e-16", ".ends cell"):
+        assert line in merged
+
+
+def test_garbled_number_fails():
+    lines = CASE.read_text().splitlines()
+    lines[3] = lines[3].replace("w=5u", "w=5x")
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(lines)
+
+
+def test_missing_file_fails(tmp_path):
+    assert merge_fingers.main([str(tmp_path / "none.spice"), "-o", str(tmp_path / "out.spice")]) == 1
