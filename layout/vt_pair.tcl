@@ -1,21 +1,15 @@
 # ---------------------------------------------------------------------------
 #  vt_pair.tcl   drawn complementary cross-coupled pair of the VCO core
 # ---------------------------------------------------------------------------
+
+# The fingers are painted rather than placed with the kit's generator, which
+# draws each device in a diffusion of its own. Here the two halves of each
+# pair alternate in one shared-source diffusion a row (ABAB, then BABA in the
+# second row), so each pair is common-centroid with half the source area.
 #
-# Run by `make layout` in build/layout, with the kit's magicrc; writes
-# vt_pair.gds there.
-#
-# Each device is split into two-finger units (S G D G S, 5 um fingers) that
-# share their sources with their neighbours in one diffusion per row. Every
-# row holds as many units of one device as of the other, alternating, so in
-# a row the two halves are interdigitated ABAB; the second row of each pair
-# starts with the other device (BABA), which makes them common-centroid.
-#
-# Every unit takes its gates from a poly bar on one side of the row and
-# sends its drain strip to the bar on the other side, so a row is the same
-# drawing for any unit order: a unit at an even place has its gates up, an
-# odd one down. The Metal1 bars above, between and below the rows are the
-# tank nodes, and close the cross-coupling in place:
+# Each unit takes its gates from a poly bar on one side of its row and sends
+# its drain to the Metal1 bar on the other side. The bars are the tank nodes
+# and close the cross-coupling in place:
 #
 #     TAIL bus (Metal2) on the n-well tie
 #     OUTN bar    gates of MP1, drains of MP2
@@ -31,19 +25,10 @@
 #     OUTP bar
 #     VSS bus (Metal2) on the substrate tie
 #
-# Each node has three bars (the shared one wider). Four Metal5 straps, two a
-# node, alternating so that the mirror about the cell's middle swaps OUTP and
-# OUTN, join the bars of a node through via stacks and carry the ports; on
-# Metal5 they lie far from the source wiring. No Metal2 runs along the bars,
-# where it would face the source straps. The sources reach the TAIL and VSS
-# rails on one Metal2 strap across each row. The PMOS n-well is tied to TAIL
-# by its own ring; a substrate ring round the whole cell, with a bar between
-# well and NMOS, is VSS.
-#
-# Magic's extraction gives each tank node about 111 fF of wiring (to TAIL,
-# VSS and the other node together), the same for both; most of it is the
-# source/drain strips beside the gates and each other, which any drawing of
-# these 1080 um of fingers has.
+# Four Metal5 straps, two a node, join the bars and carry the tank ports.
+# They alternate so that the mirror about the cell's middle swaps OUTP and
+# OUTN. No Metal2 runs along the bars, where it would face the source straps.
+# The PMOS n-well is tied to TAIL by its own ring.
 
 crashbackups stop
 drc off
