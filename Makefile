@@ -52,12 +52,15 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@test -s $@
 
 # Magic's extraction, by the same match that signoff runs, with each set of
-# parallel fingers merged into one device. Every configuration simulates
+# identical parallel fingers merged into one device. The empty merged
+# variable takes the merged netlist out of the configuration for this step. Every configuration simulates
 # the drawn cells from build/merged.
 extract: $(MERGED)
 
+.SECONDARY: $(DRAWN:%=$(BUILD)/extracted/%.spice)
+
 $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice
-	signoff extract signoff/$*.toml $*
+	signoff extract -D merged= --out $(BUILD)/signoff/extract_$* signoff/$*.toml $*
 	@test -s $@
 
 $(BUILD)/merged/%.spice: $(BUILD)/extracted/%.spice layout/merge_fingers.py

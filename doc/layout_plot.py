@@ -32,10 +32,9 @@ def main(argv=None):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = max(200, round(WIDTH * box.height() / max(box.width(), 1e-9)))
-    view.save_image_with_options(args.png, WIDTH, min(height, 1200), 0, 1, 0, box, False)
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+    height = round(WIDTH * box.height() / box.width())
+    view.save_image_with_options(args.png, WIDTH, height, 0, 1, 0, box, False)
     return 0
 
 

@@ -1,0 +1,11 @@
+# Extracted fingers slowed every bench, and ng changed their capacitance
+
+Magic extracts every finger of the drawn pair, tail and bank as a device of its own: 216, 237 and 212 transistors where the schematics have 4, 12 and 175. With the pair and the bank extracted, one point of the tune bench at fast_hot ran for about 18 minutes on a shared machine, against about 2.5 minutes on the schematics in the last whole run, because the kit's model is evaluated once a finger at every time step.
+
+## First fix, not kept
+
+The fingers of each device were merged into one transistor of the total width with ng set to the finger count and the junction areas and perimeters summed. LVS passed, but the tune bench at fast_hot gave 2.928 GHz at code 31 where the unmerged netlist gave 2.731 GHz. A scratch AC run at fast_hot found the cause: a PMOS of the pair as one device with ng = 60 had 123.6 fF of drain capacitance, and the same 60 fingers as separate devices 153.2 fF. The model divides the given junction geometry among its fingers in its own way, which does not reproduce Magic's split. A single finger of the full width (ng = 1) restored the capacitance (152.9 fF) but lost a third of the pair's conductance at 2.5 GHz, since the model's gate resistance then runs along 300 um of gate.
+
+## Fix
+
+layout/merge_fingers.py merges only fingers that are identical in nets, width, length, junction areas and perimeters, into one device with m. The kit's model multiplies such a device exactly and scales its mismatch with m. The pair becomes 8 devices, the tail 15 and the bank 85. In the scratch AC run the merged netlists give the same differential capacitance and conductance as Magic's to the last digit printed (pair 980.2 fF and -38.30 mS, bank 334.2 fF at code 31), and the tune bench at fast_hot gives 1.9456 and 2.7290 GHz against 1.9459 and 2.7305 GHz (the unmerged run still had the schematic tail). That point took 4.8 minutes. Every configuration simulates the drawn cells from build/merged, which `make extract` writes from `signoff extract`, and signoff's own lvs and pex checks pass on it.
