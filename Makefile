@@ -51,10 +51,11 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
 	@test -s $@
 
-# Magic's extraction, by the same match that signoff runs, with each set of
-# identical parallel fingers merged into one device. The empty merged
-# variable takes the merged netlist out of the configuration for this step. Every configuration simulates
-# the drawn cells from build/merged.
+# Magic's extraction, by the same match that signoff runs, reduced for
+# simulation: identical parallel fingers merged into one device with m, and
+# small capacitors between inner nets decoupled to ground. The empty merged
+# variable takes the reduced netlist out of the configuration for this step.
+# Every configuration simulates the drawn cells from build/merged.
 extract: $(MERGED)
 
 .SECONDARY: $(DRAWN:%=$(BUILD)/extracted/%.spice)
@@ -63,8 +64,8 @@ $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice
 	signoff extract -D merged= --out $(BUILD)/signoff/extract_$* signoff/$*.toml $*
 	@test -s $@
 
-$(BUILD)/merged/%.spice: $(BUILD)/extracted/%.spice layout/merge_fingers.py
-	$(PYTHON) layout/merge_fingers.py $< -o $@
+$(BUILD)/merged/%.spice: $(BUILD)/extracted/%.spice layout/reduce_extraction.py
+	$(PYTHON) layout/reduce_extraction.py $< -o $@
 
 # ---------------------------------------------------------------------------
 #  Coil

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-#  test_merge.py   known answers of the finger merge
+#  test_reduce.py   known answers of the extraction reduction
 # ---------------------------------------------------------------------------
 import pathlib
 import sys
@@ -8,9 +8,9 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
-import merge_fingers  # noqa: E402
+import reduce_extraction  # noqa: E402
 
-CASE = ROOT / "tests/cases/merge/fingers.spice"
+CASE = ROOT / "tests/cases/reduce/cell.spice"
 
 
 def devices(lines):
@@ -24,7 +24,7 @@ def devices(lines):
 
 @pytest.fixture
 def merged():
-    return merge_fingers.merge(CASE.read_text().splitlines())
+    return reduce_extraction.reduce(CASE.read_text().splitlines())
 
 
 def test_identical_fingers_merged(merged):
@@ -58,16 +58,30 @@ def test_fingers_counted_once(merged):
 
 
 def test_other_lines_kept(merged):
-    for line in ("X5 A B cap_cmim l=8.3u w=8.3u", "Cw0 A VSS 1.5e-15", "Cw1 A B 2.5e-16", ".ends cell"):
+    for line in ("X5 A B cap_cmim l=8.3u w=8.3u", "Cw0 A VSS 1.5e-15", "Cw1 A B 2.5e-16",
+                 "Cw3 n1 A 5e-17", "Cw4 n1 n2 2e-16", ".ends cell"):
         assert line in merged
+
+
+def test_small_inner_capacitor_decoupled(merged):
+    assert "Cw2 n1 n2 5e-17" not in merged
+    assert "Cw2a n1 VSS 5e-17" in merged
+    assert "Cw2b n2 VSS 5e-17" in merged
+
+
+def test_cell_without_ground_fails():
+    lines = [line.replace(" VSS", " GND") for line in CASE.read_text().splitlines()]
+    with pytest.raises(reduce_extraction.ReduceError):
+        reduce_extraction.reduce(lines)
 
 
 def test_garbled_number_fails():
     lines = CASE.read_text().splitlines()
-    lines[3] = lines[3].replace("w=5u", "w=5x")
-    with pytest.raises(merge_fingers.MergeError):
-        merge_fingers.merge(lines)
+    index = next(i for i, line in enumerate(lines) if line.startswith("X0 "))
+    lines[index] = lines[index].replace("w=5u", "w=5x")
+    with pytest.raises(reduce_extraction.ReduceError):
+        reduce_extraction.reduce(lines)
 
 
 def test_missing_file_fails(tmp_path):
-    assert merge_fingers.main([str(tmp_path / "none.spice"), "-o", str(tmp_path / "out.spice")]) == 1
+    assert reduce_extraction.main([str(tmp_path / "none.spice"), "-o", str(tmp_path / "out.spice")]) == 1

@@ -1,10 +1,11 @@
 # ---------------------------------------------------------------------------
-#  merge_fingers.py   parallel fingers of an extracted cell as one device
+#  reduce_extraction.py   merged fingers and decoupled small capacitors
 # ---------------------------------------------------------------------------
 """Writes an extracted netlist with every set of identical parallel MOS
-fingers as one device with m, and every other line as it was.
+fingers as one device with m, and every small capacitor between two inner
+nets split into one from each net to ground. Other lines stay as they were.
 
-    python3 layout/merge_fingers.py build/extracted/vt_pair.spice -o build/merged/vt_pair.spice
+    python3 layout/reduce_extraction.py build/extracted/vt_pair.spice -o build/merged/vt_pair.spice
 
 Magic gives each finger its own device, so the drawn pair, tail and bank
 would cost the kit's model one evaluation a finger in every bench. Fingers
@@ -13,6 +14,11 @@ one device with m, which the kit's model multiplies exactly, and whose
 mismatch it scales with m. A multi-finger device with ng is not used: the
 model then spreads the junctions over the fingers in its own way, which gave
 a fifth less drain capacitance than the fingers it replaced.
+
+Several hundred capacitors of under 0.1 fF join inner nets of the bank and
+the tail, and their off-diagonal terms cost the solver more than the
+devices. Each such capacitor becomes two of the same value to ground (VSS),
+so every net keeps its capacitance. Capacitors on a port are kept as they are.
 """
 
 import argparse
@@ -20,6 +26,8 @@ import os
 import re
 import sys
 
+SMALL_F = 1e-16
+GROUND = "VSS"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SIZES = ("w", "l", "ad", "as", "pd", "ps")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
@@ -27,14 +35,14 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
 
-class MergeError(Exception):
+class ReduceError(Exception):
     pass
 
 
 def value(text):
     match = NUMBER.match(text)
     if not match:
-        raise MergeError(f"'{text}' is not a number")
+        raise ReduceError(f"'{text}' is not a number")
     number, suffix = match.groups()
     return float(number) * (SCALE[suffix.lower()] if suffix else 1.0)
 
@@ -47,24 +55,24 @@ def parse_mos(line):
     """(name, drain, gate, source, bulk, model, parameters) of a MOS line."""
     words = line.split()
     if len(words) < 6:
-        raise MergeError(f"short device line: {line}")
+        raise ReduceError(f"short device line: {line}")
     name, drain, gate, source, bulk, model = words[:6]
     parameters = {}
     for word in words[6:]:
         if "=" not in word:
-            raise MergeError(f"parameter without a value in: {line}")
+            raise ReduceError(f"parameter without a value in: {line}")
         key, text = word.split("=", 1)
         parameters[key.lower()] = text
     return name, drain, gate, source, bulk, model, parameters
 
 
-def merge(lines):
+def reduce(lines):
     """The netlist's lines with identical parallel fingers as one device with
     m, in first-seen order."""
     if any(line.startswith("+") for line in lines):
-        raise MergeError("continuation lines are not read")
+        raise ReduceError("continuation lines are not read")
     if not any(line.lower().startswith(".subckt") for line in lines):
-        raise MergeError("no .subckt line")
+        raise ReduceError("no .subckt line")
 
     counts, names, output = {}, {}, []
     for line in lines:
@@ -72,10 +80,10 @@ def merge(lines):
         if len(words) >= 6 and line[0] in "Xx" and words[5] in MOS_MODELS:
             name, drain, gate, source, bulk, model, parameters = parse_mos(line)
             if "l" not in parameters or "w" not in parameters:
-                raise MergeError(f"device without w or l: {line}")
+                raise ReduceError(f"device without w or l: {line}")
             for key in ("m", "ng", "nf"):
                 if key in parameters and value(parameters[key]) != 1:
-                    raise MergeError(f"device already has {key}: {line}")
+                    raise ReduceError(f"device already has {key}: {line}")
                 parameters.pop(key, None)
             # Diffusions in a fixed order, so that a flipped finger joins its twins.
             if source < drain:
@@ -95,7 +103,20 @@ def merge(lines):
             output.append(line)
 
     merged = []
+    ports = set()
     for item in output:
+        if isinstance(item, str) and item.lower().startswith(".subckt"):
+            ports = set(item.split()[2:])
+            if GROUND not in ports:
+                raise ReduceError(f"no {GROUND} port: {item}")
+        if isinstance(item, str) and item[:1] in "Cc":
+            words = item.split()
+            if len(words) != 4:
+                raise ReduceError(f"capacitor line not read: {item}")
+            if value(words[3]) < SMALL_F and not ports & {words[1], words[2]}:
+                merged.append(f"{words[0]}a {words[1]} {GROUND} {words[3]}")
+                merged.append(f"{words[0]}b {words[2]} {GROUND} {words[3]}")
+                continue
         if isinstance(item, str):
             merged.append(item)
             continue
@@ -115,21 +136,21 @@ def main(argv=None):
 
     try:
         if not os.path.isfile(args.netlist):
-            raise MergeError(f"{args.netlist}: no such file")
+            raise ReduceError(f"{args.netlist}: no such file")
         with open(args.netlist) as handle:
             lines = handle.read().splitlines()
-        merged = merge(lines)
-    except MergeError as error:
-        print(f"merge_fingers: {error}", file=sys.stderr)
+        merged = reduce(lines)
+    except ReduceError as error:
+        print(f"reduce_extraction: {error}", file=sys.stderr)
         return 1
 
     devices = sum(1 for line in lines if line[:1] in "Xx" and len(line.split()) > 5 and line.split()[5] in MOS_MODELS)
     kept = sum(1 for line in merged if line[:1] in "Xx" and len(line.split()) > 5 and line.split()[5] in MOS_MODELS)
     os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
     with open(args.output, "w") as handle:
-        handle.write(f"* {os.path.basename(args.netlist)} with parallel fingers merged by merge_fingers.py\n")
+        handle.write(f"* {os.path.basename(args.netlist)} with parallel fingers merged by reduce_extraction.py\n")
         handle.write("\n".join(merged) + "\n")
-    print(f"merge_fingers: {devices} MOS fingers into {kept} devices")
+    print(f"reduce_extraction: {devices} MOS fingers into {kept} devices")
     return 0
 
 

@@ -41,18 +41,18 @@ The table below gives the figures of one whole `signoff run signoff/valtank.toml
 | phase_noise (stretch, estimate) | -110 dBc/Hz or less | -118.3 dBc/Hz (fast_hot) | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | met |
 
-The coil model gives 2.00 nH and a Q of 14.2 at 2.44 GHz and 25 C ("valtank tank coil", section 4). The Verilog-A model, the calibration and code-overlap rows, the logic's OpenROAD flow and the drawn core are not built yet. The band search is simulated on transistors for one counting window only, so the choice of code by the logic is not yet shown against the model (the calibration row). They stand in signoff/pending with every other unmet item, and `make check` prints that list.
+The coil model gives 2.00 nH and a Q of 14.2 at 2.44 GHz and 25 C ("valtank tank coil", section 4). The pair, the tail and the bank are drawn (datasheet, section 8), and their extraction is simulated in every bench. The Verilog-A model, the calibration and code-overlap rows and the logic's OpenROAD flow are not built yet. The band search is simulated on transistors for one counting window only, so the choice of code by the logic is not yet shown against the model (the calibration row). They stand in signoff/pending with every other unmet item, and `make check` prints that list.
 
 ## 2 Setup and test
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, xschem, Python 3 with NumPy and pytest, and the sign-off command `signoff`. Set up the Python packages and run every build, test and the whole sign-off with:
+The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, Python 3 with NumPy, pytest and the klayout module, and the sign-off command `signoff`. Set up the Python packages and run every build, test and the whole sign-off with:
 
 ```
-python3 -m pip install pytest numpy
+python3 -m pip install pytest numpy klayout
 make check
 ```
 
-`make check` builds the netlists, the coil model and the logic from source, runs the pytest suite and the logic testbenches, then runs `signoff run` on every configuration in signoff/ (today only signoff/valtank.toml), prints signoff/pending and the CPU time of the sign-off runs together. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs the same commands through `.ci/run`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make plots` redraws the datasheet's plots in doc/plots from a finished sign-off run, and needs matplotlib (`python3 -m pip install matplotlib`).
+`make check` builds the netlists, the layouts and their extraction, the coil model and the logic from source, runs the pytest suite, the logic testbenches and the project's own layout rule check, then runs `signoff run` on every configuration in signoff/ (valtank.toml and one for each drawn cell), prints signoff/pending and the CPU time of the sign-off runs together. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs the same commands through `.ci/run`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make plots` redraws the datasheet's plots in doc/plots from a finished sign-off run, and needs matplotlib (`python3 -m pip install matplotlib`).
 
 ## 3 Repository
 
@@ -62,10 +62,11 @@ The folders are listed below.
 |---|---|
 | coil/ | coil generator and its geometry |
 | xschem/ | leaf cells |
+| layout/ | Magic scripts of the drawn cells, the finger merge and the own rule check |
 | spice/ | vt_core and valtank subcircuits |
 | rtl/, tb/ | logic and its testbenches |
 | benches/ | ngspice decks, their measurement scripts, the logic bench |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
 | tests/ | pytest suites, test cases and planted faults |
 | crossings/ | configuration of the crossings and the script that reports them |
-| doc/ | datasheet, design review, block notes, design failure notes |
+| doc/ | datasheet, design review, block notes, design failure notes, plots and their scripts |

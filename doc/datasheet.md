@@ -52,7 +52,7 @@ Every row is simulated at the five corners below. The slow corners are at 1.08 V
 | fast_cold | ff | 1.32 V | -40 C | bcs |
 | fast_hot | ff | 1.08 V | 125 C | wcs |
 
-The other crossings of these ranges were run once outside CI with `make crossings`, and doc/crossings.md gives their figures.
+The other crossings of these ranges were run once outside CI with `make crossings`, on the schematics before the core was drawn, and doc/crossings.md gives their figures.
 
 ## 4 Electrical characteristics
 
@@ -135,7 +135,29 @@ vt_ctrl counts rising edges of DIV8 during a window of 32 reference cycles (8 wi
 
 In test mode test_code is forced onto code, and atest_en and ctest_en are raised. The count bench runs the whole circuit in this mode at typical and at every corner.
 
-## 8 Verification status
+## 8 Layout
+
+The cross-coupled pair, the tail and the bank are drawn by one Magic Tcl script each in layout/, which `make layout` runs. The other cells stay schematic, and the coil stays outside the drawn core. The table below gives each drawn cell.
+
+| Cell | Size | Area | Arrangement |
+|---|---|---|---|
+| vt_pair | 38.2 x 39.0 um | 1486 um2 | two rows of 5 um fingers for each pair, halves alternating ABAB then BABA, so each pair is common-centroid; tank nodes on Metal1 bars between the rows and four Metal5 straps |
+| vt_tail | 89.0 x 39.2 um | 3489 um2 | the tail and its diode in one array of 102 fingers of 4 um, the diode's two in the middle; the PBIAS and NB1 mirrors each interdigitated ABBA |
+| vt_bank | 216.7 x 101.6 um | 22020 um2 | 31 units and one dummy in a 4 x 8 array, each bit point-symmetric about the centre, the LSB with the dummy as its partner; TopMetal2 tank straps; the code inverters at the left edge |
+
+The pair's fingers are painted rather than placed with the kit's generator, because the generator draws each device in a diffusion of its own, and the two halves of each pair share one source diffusion a row. The tail and the bank use the kit's generators. Magic writes the kit's resistors without their EXTBlock layer (and rhigh without nSD), so the tail and bank scripts add those layers over the resistor with KLayout's Python module after writing the GDS. The tail array has no end dummies, because signoff's LVS drops only dummies whose gate is shorted too.
+
+Each cell has its own configuration (signoff/vt_pair.toml, vt_tail.toml, vt_bank.toml) in which the kit's KLayout DRC deck, LVS by netgen and Magic's capacitance extraction run, and which holds its one row on the extracted cell (coverage_high for the pair and the bank, startup_time at code 0 for the tail). The project's own script (layout/rules.py) measures LU.b over every part of each N+ area and the wide-line spaces of Metal1 to TopMetal2 on the drawn GDS. It found no violation in any of the three cells.
+
+Magic gives each finger its own transistor. The extraction is simulated with identical parallel fingers merged into one device with m (layout/reduce_extraction.py), which the kit's model multiplies exactly, so that the drawn core costs about as much simulation time as its schematic (design failure note "Extracted fingers slowed every bench, and ng changed their capacitance"). In a scratch AC run at fast_hot the merged netlists gave the same differential capacitance and conductance as Magic's own. The drawn bank adds much more tank capacitance than its schematic estimated, 334 fF differential at code 31 against 126 fF (design failure note "The drawn bank carries four times the estimated tank wiring"), and the drawn pair adds about 111 fF of wiring to each tank node.
+
+![vt_pair](plots/layout_vt_pair.png)
+
+![vt_tail](plots/layout_vt_tail.png)
+
+![vt_bank](plots/layout_vt_bank.png)
+
+## 9 Verification status
 
 The logic testbenches in tb/ (counter known answers, test mode, reset with unknown-output check, band search) run in Icarus from `python3 benches/logic.py`, which prints failures and unknown_outputs. The coil generator, the envelope and figure scripts, the start-up kick and the measurements written inside the decks have pytest suites in tests/. The deck tests run each deck's own measurement lines on ideal stand-ins with known answers (tests/cases/decks).
 
