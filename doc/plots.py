@@ -38,6 +38,15 @@ class PlotError(Exception):
     pass
 
 
+def netlists(bench_folder):
+    """What the run simulated: the extracted core or the schematics."""
+    cells = sorted(Path(bench_folder).glob("*/cells.spice"))
+    if not cells:
+        raise PlotError(f"{bench_folder}: no cells.spice to tell the netlists from")
+    text = cells[0].read_text()
+    return "extracted core" if ", extracted by" in text else "schematic"
+
+
 def commit():
     """The run's commit: the one given, or the checkout's, marked when the
     tree differs from it."""
@@ -109,7 +118,7 @@ def amplitude_plot(run):
     axis.set_ylim(0.3, 1.1)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
-    save(figure, "amplitude.png", f"schematic, amplitude bench, run of commit {commit()}")
+    save(figure, "amplitude.png", f"{netlists(run / 'spec' / 'amplitude')}, amplitude bench, run of commit {commit()}")
 
 
 def startup_plot(run):
@@ -126,7 +135,7 @@ def startup_plot(run):
     axis.set_ylabel("envelope (V)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
-    save(figure, "startup.png", f"schematic, startup bench at code 0, run of commit {commit()}")
+    save(figure, "startup.png", f"{netlists(run / 'spec' / 'startup')}, startup bench at code 0, run of commit {commit()}")
 
 
 def main(argv):

@@ -22,24 +22,24 @@ A complementary cross-coupled pair, fed by a PMOS tail under an amplitude loop, 
 
 ## 1 Results
 
-The table below gives the figures of one whole `signoff run signoff/valtank.toml` at commit 87c2f50, on the schematic netlists with estimated wire loads (nothing is drawn or extracted yet). That run ended with SIGNOFF OPEN, since the rows of the parts not built yet are pending. Each figure is the worst over the five corners unless a corner is named. The full list of rows and their state is in the datasheet, section 4.
+The table below gives the figures of one whole `signoff run signoff/valtank.toml` at commit d4987fb, with the pair, the tail and the bank drawn and extracted and the other cells simulated from their schematics. That run ended with SIGNOFF OPEN, since the rows of the parts not built yet are pending. Each figure is the worst over the five corners unless a corner is named. The full list of rows and their state is in the datasheet, section 4, and the drawn cells' own configurations are in section 8.
 
-| Row | Limit | Figure (schematic) | State |
-|---|---|---|---|
-| coverage_low, f at code 0 | 2.30 GHz or less | 2.217 GHz (slow_cold) | met |
-| coverage_high, f at code 31 | 2.60 GHz or more | 2.908 GHz (fast_hot) | met |
-| amplitude_min, amplitude_max | 0.4 V to 1.0 V | 0.599 V (slow_cold) to 0.761 V (slow_hot) | met |
-| amplitude with mismatch, codes 0 and 31, typ | 0.4 V to 1.0 V | 0.614 V to 0.798 V | met |
-| startup_margin, gm ratio | 2.5 or more | 2.99 (slow_hot) | met |
-| startup_time, t90 | 150 ns or less | 87.0 ns (slow_hot, code 0) | met |
-| aac_stability, loop overshoot | 20% or less | 16.9% (slow_cold, code 31) | met |
-| detector_linearity | 10% or less | 5.0% (fast_hot) | met |
-| pushing, typ | 50 MHz/V or less | 10.9 MHz/V | met |
-| power, typ | 10 mW or less | 5.51 mW | met |
-| count_typ, count | 1 count or less | 0.18 at typ, 0.93 worst (fast_cold) | met |
-| div8_ratio (project row) | 0.995 to 1.005 | 1.0000 at every corner | met |
-| phase_noise (stretch, estimate) | -110 dBc/Hz or less | -118.3 dBc/Hz (fast_hot) | met |
-| logic_bench, logic_reset | 0 | 0 and 0 | met |
+| Row | Limit | Figure (extracted core) | Bench | State |
+|---|---|---|---|---|
+| coverage_low, f at code 0 | 2.30 GHz or less | 2.164 GHz (slow_cold) | tune | met |
+| coverage_high, f at code 31 | 2.60 GHz or more | 2.729 GHz (fast_hot) | tune | met |
+| amplitude_min, amplitude_max | 0.4 V to 1.0 V | 0.604 V (slow_cold) to 0.762 V (slow_hot) | amplitude | met |
+| amplitude with mismatch, codes 0 and 31, typ | 0.4 V to 1.0 V | 0.607 V to 0.784 V | amplitude | met |
+| startup_margin, gm ratio | 2.5 or more | 2.93 (slow_hot) | gm | met |
+| startup_time, t90 | 150 ns or less | 87.4 ns (slow_hot, code 0) | startup | met |
+| aac_stability, loop overshoot | 20% or less | 14.2% (slow_cold, code 31) | aac | met |
+| detector_linearity | 10% or less | 4.9% (fast_hot) | detector | met |
+| pushing, typ | 50 MHz/V or less | 10.5 MHz/V | pushing | met |
+| power, typ | 10 mW or less | 5.48 mW | power | met |
+| count_typ, count | 1 count or less | 0.47 at typ, 0.48 worst (slow_cold) | count | met |
+| div8_ratio (project row) | 0.995 to 1.005 | 1.0000 at every corner | tune | met |
+| phase_noise (stretch, estimate) | -110 dBc/Hz or less | -118.8 dBc/Hz (fast_hot) | phase_noise | met |
+| logic_bench, logic_reset | 0 | 0 and 0 | logic | met |
 
 The coil model gives 2.00 nH and a Q of 14.2 at 2.44 GHz and 25 C ("valtank tank coil", section 4). The pair, the tail and the bank are drawn (datasheet, section 8), and their extraction is simulated in every bench. The Verilog-A model, the calibration and code-overlap rows and the logic's OpenROAD flow are not built yet. The band search is simulated on transistors for one counting window only, so the choice of code by the logic is not yet shown against the model (the calibration row). They stand in signoff/pending with every other unmet item, and `make check` prints that list.
 

@@ -6,7 +6,7 @@ valtank is an LC VCO for the 2.4 GHz band on IHP SG13G2, built from sg13_lv tran
 
 A complementary cross-coupled pair drives the tank from a PMOS tail of up to 5 mA, and the start-up margin is taken at that full current. At power-up the amplitude loop's output starts at VSS, so the tail starts from zero and rises under the loop until the detector reads its setpoint. The tank therefore runs near 0.7 V differential peak at every code and corner, whatever its parallel resistance. A buffer drives the LO outputs, and three TSPC dividers make the divide-by-8 clock for the band-selection logic.
 
-The figures in this datasheet come from the schematic netlists with estimated wire loads. Nothing is drawn or extracted yet. Each figure names the run that made it.
+The pair, the tail and the bank are drawn, and the figures in this datasheet come from their extraction with the other cells as schematics with estimated wire loads, unless a figure says otherwise. Each figure names the run that made it.
 
 ## 2 Pins
 
@@ -56,30 +56,30 @@ The other crossings of these ranges were run once outside CI with `make crossing
 
 ## 4 Electrical characteristics
 
-The table below gives every row of the specification with its limit and the figures of one whole `signoff run signoff/valtank.toml` at commit 87c2f50, on the schematic netlists with estimated wire loads. Nothing is drawn or extracted yet. Where a row holds at one corner only, the other corners show a dash.
+The table below gives every row of the specification with its limit and the figures of one whole `signoff run signoff/valtank.toml` at commit d4987fb, with the pair, the tail and the bank drawn and extracted (section 8) and the other cells simulated from their schematics with estimated wire loads. Where a row holds at one corner only, the other corners show a dash.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | State |
 |---|---|---|---|---|---|---|---|
-| coverage_low, f at code 0, VTUNE 0.1 V (GHz) | 2.30 GHz or less | 2.083 | 2.026 | 2.217 | 2.132 | 1.969 | met |
-| coverage_high, f at code 31, VTUNE VDD - 0.1 V (GHz) | 2.60 GHz or more | 3.142 | 3.101 | 3.343 | 3.138 | 2.908 | met |
-| coverage_low_wide (stretch, typ, GHz) | 2.20 GHz or less | 2.083 | - | - | - | - | met |
-| coverage_high_wide (stretch, typ, GHz) | 2.70 GHz or more | 3.142 | - | - | - | - | met |
-| amplitude_min, amplitude_max, over 32 codes (V) | 0.4 V to 1.0 V | 0.681 to 0.684 | 0.721 to 0.761 | 0.599 to 0.601 | 0.624 to 0.628 | 0.648 to 0.717 | met |
-| amplitude_min_mismatch, amplitude_max_mismatch, codes 0 and 31, 10 samples (V) | 0.4 V to 1.0 V | 0.614 to 0.798 | - | - | - | - | met |
-| startup_margin, gm ratio, worst code | 2.5 or more | 6.24 | 2.99 | 4.87 | 10.34 | 3.80 | met |
-| startup_time, t90 at codes 0 and 31 (ns) | 150 ns or less | 46.3 to 51.7 | 58.3 to 87.0 | 79.8 to 84.6 | 44.1 to 51.8 | 62.9 to 66.4 | met |
-| aac_stability, worse of four steps at codes 0 and 31 (%) | 20% or less | 0.9 to 3.4 | 2.6 to 4.2 | 3.8 to 16.9 | 2.0 to 8.5 | 2.1 to 4.2 | met |
-| detector_linearity (%) | 10% or less | 3.99 | 3.95 | 4.87 | 4.82 | 4.98 | met |
-| pushing, worst of codes 0, 16, 31 (MHz/V) | 50 MHz/V or less | 10.9 | - | - | - | - | met |
-| power, code 16 (mW) | 10 mW or less | 5.51 | - | - | - | - | met |
-| phase_noise, estimate (stretch, dBc/Hz) | -110 dBc/Hz or less | -120.4 | -119.1 | -121.5 | -121.1 | -118.3 | met |
-| count_typ, count (counts) | 1 count or less | 0.18 | 0.16 | 0.40 | 0.93 | 0.92 | met |
+| coverage_low, f at code 0, VTUNE 0.1 V (GHz) | 2.30 GHz or less | 2.047 | 1.992 | 2.164 | 2.096 | 1.946 | met |
+| coverage_high, f at code 31, VTUNE VDD - 0.1 V (GHz) | 2.60 GHz or more | 2.898 | 2.860 | 3.032 | 2.906 | 2.729 | met |
+| coverage_low_wide (stretch, typ, GHz) | 2.20 GHz or less | 2.047 | - | - | - | - | met |
+| coverage_high_wide (stretch, typ, GHz) | 2.70 GHz or more | 2.898 | - | - | - | - | met |
+| amplitude_min, amplitude_max, over 32 codes (V) | 0.4 V to 1.0 V | 0.685 to 0.687 | 0.721 to 0.762 | 0.604 to 0.606 | 0.629 to 0.631 | 0.643 to 0.711 | met |
+| amplitude_min_mismatch, amplitude_max_mismatch, codes 0 and 31, 10 samples (V) | 0.4 V to 1.0 V | 0.607 to 0.784 | - | - | - | - | met |
+| startup_margin, gm ratio, worst code | 2.5 or more | 6.12 | 2.93 | 4.77 | 10.16 | 3.74 | met |
+| startup_time, t90 at codes 0 and 31 (ns) | 150 ns or less | 46.6 to 51.4 | 70.9 to 87.4 | 79.2 to 82.6 | 41.7 to 50.2 | 64.6 to 66.5 | met |
+| aac_stability, worse of four steps at codes 0 and 31 (%) | 20% or less | 0.4 to 3.5 | 2.9 to 5.0 | 2.8 to 14.2 | 0.8 to 7.5 | 1.1 to 6.1 | met |
+| detector_linearity (%) | 10% or less | 3.76 | 3.57 | 4.66 | 4.69 | 4.86 | met |
+| pushing, worst of codes 0, 16, 31 (MHz/V) | 50 MHz/V or less | 10.5 | - | - | - | - | met |
+| power, code 16 (mW) | 10 mW or less | 5.48 | - | - | - | - | met |
+| phase_noise, estimate (stretch, dBc/Hz) | -110 dBc/Hz or less | -121.0 | -119.8 | -122.2 | -121.7 | -118.8 | met |
+| count_typ, count (counts) | 1 count or less | 0.47 | 0.07 | 0.48 | 0.42 | 0.23 | met |
 | div8_ratio, DIV8 x 8 over the tank at code 31 (project row) | 0.995 to 1.005 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | - | - | - | - | met |
 
-The gm bench also prints the tail's Vds at full current, which is 0.229 V at typ, 0.146 V at slow_hot, 0.052 V at slow_cold, 0.382 V at fast_cold and 0.322 V at fast_hot. At slow_cold the tail is in triode at full current, so the full current there is set by the headroom rather than by the mirror. With EN low the tester reads 0.560 V on ATESTP at typ and IREF of 100 uA, and 0.576 V on ATESTN at IREF of 115 uA (detector bench). The aac overshoot of 16.9% at slow_cold, code 31, is the closest any row comes to its limit. There the tank's parallel resistance, and with it the loop gain, is largest.
+The gm bench also prints the tail's Vds at full current, which is 0.229 V at typ, 0.146 V at slow_hot, 0.052 V at slow_cold, 0.382 V at fast_cold and 0.322 V at fast_hot. At slow_cold the tail is in triode at full current, so the full current there is set by the headroom rather than by the mirror. With EN low the tester reads 0.560 V on ATESTP at typ and IREF of 100 uA, and 0.576 V on ATESTN at IREF of 115 uA (detector bench). The rows that come closest to their limits are coverage_high (2.729 GHz at fast_hot), startup_margin (2.93 at slow_hot) and the aac overshoot (14.2% at slow_cold, code 31, where the tank's parallel resistance, and with it the loop gain, is largest).
 
-The plots below come from the same run and from the coil model. They are written by `make plots` (doc/plots.py), which needs matplotlib.
+The plots below come from the same run (extracted core) and from the coil model. They are written by `make plots` (doc/plots.py), which needs matplotlib.
 
 ![Amplitude against code at the five corners](plots/amplitude.png)
 
@@ -106,10 +106,10 @@ The bench behind each figure is listed below.
 | startup | whole circuit from a 20 ns ramp of VDD, IREF, EN and VTUNE, with a seeded noise kick; final level from the last 30 ns, extrapolated where it still closes in |
 | aac | whole circuit, 10% steps of IREF up and down, first with ATEST_EN low and then high |
 | detector | whole circuit in test mode, the tester's reading with EN low and at codes 0, 16 and 31, each at IREF of 85, 100 and 115 uA, fitted through zero |
-| pushing | whole circuit at 1.14 V and 1.26 V, VTUNE held, codes 0, 16 and 31, with the frequency settle test of the tune bench |
-| power | whole circuit at code 16, supply current over one 40-cycle window once the frequency is still |
+| pushing, worst of codes 0, 16, 31 (MHz/V) | 50 MHz/V or less | 10.5 | - | - | - | - | met |
+| power, code 16 (mW) | 10 mW or less | 5.48 | - | - | - | - | met |
 | count | whole circuit with vt_ctrl in ngspice through d_cosim, test code 16, one 8-cycle window |
-| phase_noise | Leeson estimate from the noise current of .noise and the loaded Q, with the amplitude and the tail's control voltage taken from the same deck's regulated transient |
+| phase_noise, estimate (stretch, dBc/Hz) | -110 dBc/Hz or less | -121.0 | -119.8 | -122.2 | -121.7 | -118.8 | met |
 
 ## 5 Tank and coil
 
@@ -149,7 +149,7 @@ The pair's fingers are painted rather than placed with the kit's generator, beca
 
 Each cell has its own configuration (signoff/vt_pair.toml, vt_tail.toml, vt_bank.toml) in which the kit's KLayout DRC deck, LVS by netgen and Magic's capacitance extraction run, and which holds its one row on the extracted cell (coverage_high for the pair and the bank, startup_time at code 0 for the tail). The project's own script (layout/rules.py) measures LU.b over every part of each N+ area and the wide-line spaces of Metal1 to TopMetal2 on the drawn GDS. It found no violation in any of the three cells.
 
-Magic gives each finger its own transistor. The extraction is simulated with identical parallel fingers merged into one device with m (layout/reduce_extraction.py), which the kit's model multiplies exactly, so that the drawn core costs about as much simulation time as its schematic (design failure note "Extracted fingers slowed every bench, and ng changed their capacitance"). In a scratch AC run at fast_hot the merged netlists gave the same differential capacitance and conductance as Magic's own. The drawn bank adds much more tank capacitance than its schematic estimated, 334 fF differential at code 31 against 126 fF (design failure note "The drawn bank carries four times the estimated tank wiring"), and the drawn pair adds about 111 fF of wiring to each tank node.
+Magic gives each finger its own transistor. The extraction is simulated with identical parallel fingers merged into one device with m, which the kit's model multiplies exactly, and with each capacitor under 0.1 fF between two inner nets split into two to VSS (layout/reduce_extraction.py, design failure note "Extracted fingers slowed every bench, and ng changed their capacitance"). In a scratch AC run at fast_hot the merged netlists gave the same differential capacitance and conductance as Magic's own, and the split capacitors moved the tune bench at typ by 0.02 MHz. Even so, a point of the extracted core takes about 45% longer than the schematics did. The drawn bank adds much more tank capacitance than its schematic estimated, 334 fF differential at code 31 against 126 fF (design failure note "The drawn bank carries four times the estimated tank wiring"), and the drawn pair adds about 111 fF of wiring to each tank node.
 
 ![vt_pair](plots/layout_vt_pair.png)
 
@@ -161,10 +161,10 @@ Magic gives each finger its own transistor. The extraction is simulated with ide
 
 The logic testbenches in tb/ (counter known answers, test mode, reset with unknown-output check, band search) run in Icarus from `python3 benches/logic.py`, which prints failures and unknown_outputs. The coil generator, the envelope and figure scripts, the start-up kick and the measurements written inside the decks have pytest suites in tests/. The deck tests run each deck's own measurement lines on ideal stand-ins with known answers (tests/cases/decks).
 
-Two planted faults are run by `signoff run`: a counter window one reference cycle short, which the logic bench catches, and a tail device at a quarter of its width, which fails startup_margin.
+Three planted faults are run by `signoff run`: a counter window one reference cycle short, which the logic bench catches, a tail device at a quarter of its width in both its schematic and its layout script, which fails startup_margin, and one bank unit wired to the gate lines of the wrong bit in the layout script, which LVS of vt_bank catches. The project's own layout rule check (layout/rules.py) has known-answer tests on small drawn cases, passing and failing, and the extraction reduction has its own (tests/cases/rules, tests/cases/reduce).
 
-The whole `signoff run signoff/valtank.toml` above ended with SIGNOFF OPEN: every row that failed stands in the pending list. It took 242 CPU-minutes (2041 s of wall time on 8 cores), against the 150 CPU-minute budget of the simulation plan, so the budget is not met. The amplitude bench at 32 codes, five corners and 20 mismatch samples is the largest part of that time.
+The whole `signoff run signoff/valtank.toml` above ended with SIGNOFF OPEN: every row that failed stands in the pending list. In the same `make check` at commit d4987fb the configurations of the drawn cells each ended with SIGNOFF PASS. Their rows, on the same extracted netlists, gave coverage_high of 2.729 GHz at fast_hot for vt_pair and vt_bank, and startup_time at code 0 of 50.2 ns (fast_cold) to 87.4 ns (slow_hot) for vt_tail. The whole check took 411.7 CPU-minutes (64 minutes of wall time on 8 cores), against the 150 CPU-minute budget of the simulation plan, so the budget is not met. The extracted core costs about 45% more time a point than the schematics did, and the amplitude bench at 32 codes, five corners and 20 mismatch samples is the largest part.
 
-The crossings of the specification's ranges were run once outside CI (doc/crossings.md), and every row of the tune, gm, detector and startup benches held at each of them. Mismatch was run for the amplitude rows only, with 10 fixed-seed samples at typ. The core is not drawn, so nothing here comes from an extracted layout, and the drawn cells' own configurations do not exist yet.
+The crossings of the specification's ranges were run once outside CI (doc/crossings.md) on the schematics before the core was drawn, and every row of the tune, gm, detector and startup benches held at each of them. They have not been rerun on the extracted core. Mismatch was run for the amplitude rows only, with 10 fixed-seed samples at typ, and the drawn cells' mismatch enters through the kit's models of their devices (the merged fingers' mismatch scales with m).
 
 At slow_hot, code 0, the amplitude loop closes its last few percent slowly, with a time constant near 37 ns. A faster compensation rang at slow_cold, code 31, so it was not kept (design failure note "Amplitude loop speed-up rings at slow_cold, code 31"). The benches that read a frequency run on until it is still, and this item stands in the pending list.

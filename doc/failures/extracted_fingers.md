@@ -9,3 +9,7 @@ The fingers of each device were merged into one transistor of the total width wi
 ## Fix
 
 layout/reduce_extraction.py merges only fingers that are identical in nets, width, length, junction areas and perimeters, into one device with m. The kit's model multiplies such a device exactly and scales its mismatch with m. The pair becomes 8 devices, the tail 15 and the bank 85. In the scratch AC run the merged netlists give the same differential capacitance and conductance as Magic's to the last digit printed (pair 980.2 fF and -38.30 mS, bank 334.2 fF at code 31), and the tune bench at fast_hot gives 1.9456 and 2.7290 GHz against 1.9459 and 2.7305 GHz (the unmerged run still had the schematic tail). That point took 4.8 minutes. Every configuration simulates the drawn cells from build/merged, which `make extract` writes from `signoff extract`, and signoff's own lvs and pex checks pass on it.
+
+## Small capacitors
+
+With the fingers merged, the extracted core still ran about 1.6 times slower than the schematics (amplitude bench, 42 s a point against 26 s). Most of the bank's 1385 capacitors are under 0.1 fF and join two inner nets, and their off-diagonal terms cost the solver more than the devices. The reduction now splits each capacitor under 0.1 fF between two inner nets into two of the same value to VSS and keeps every capacitor on a port. On the tune bench at typ (scratch rerun of one point of a whole run) this gave 2.04732 and 2.89848 GHz against 2.04732 and 2.89850 GHz unreduced, in 217 s against 272 s of CPU time on a shared machine. Splitting the capacitors on the tank nodes too was faster still (169 s) but moved code 31 up by 2 MHz, so those stay.
