@@ -27,6 +27,9 @@ xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten c
 * A 0.2 pC differential kick starts the oscillation near its final amplitude.
 ikick  xdut.outp xdut.outn pulse(0 2m 0 50p 50p 100p 1)
 
+* KLU runs the extracted bank a third faster
+.options klu
+
 .control
 set num_threads=1
 * The kit's varactor diode needs its linear temperature model above 100 C,

@@ -35,6 +35,9 @@ rct    ctest 0 1meg
 * across the coil's few ohms and start far above it.
 ikick  outp outn pulse(0 2m 0 50p 50p 100p 1)
 
+* KLU runs the extracted bank a third faster
+.options klu
+
 .control
 set num_threads=1
 * The kit's varactor diode needs its linear temperature model above 100 C.

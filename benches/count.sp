@@ -36,6 +36,9 @@ xctrl  clk rst div8 lo lo lo hi hi hi hi lo hi lo lo hi hi hi lo lo lo lo
 .param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
 .ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.outp)=0.8 v(xdut.outn)=0.3 v(vtune)={vdd/2}
 
+* KLU runs the extracted bank a third faster
+.options klu
+
 .control
 set num_threads=1
 shell ln -sf $ROOT/build/rtl/vt_ctrl_cosim.vvp vt_ctrl_cosim.vvp

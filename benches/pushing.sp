@@ -21,6 +21,9 @@ xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten c
 .param vctrl_start={0.46 - 0.5*(supply - 1.08) + 0.05*(0.5 - code/31)}
 .ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.outp)=0.8 v(xdut.outn)=0.3 v(vtune)=0.6
 
+* KLU runs the extracted bank a third faster
+.options klu
+
 * Each frequency is the later of two successive 40-cycle windows. The run
 * goes on in 20 ns steps, at most six, until the two agree within 0.5 MHz.
 .control

@@ -23,6 +23,9 @@ xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten c
 * its seed, so every run starts alike.
 ikick  xdut.outn xdut.outp trrandom(2 10p 0 4.5u)
 
+* KLU runs the extracted bank a third faster
+.options klu
+
 .control
 set num_threads=1
 * The kit's varactor diode needs its linear temperature model above 100 C,

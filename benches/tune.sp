@@ -21,6 +21,9 @@ xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten c
 .param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
 .ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.outp)=0.8 v(xdut.outn)=0.3 v(vtune)={vtune_v}
 
+* KLU runs the extracted bank a third faster
+.options klu
+
 * Each edge is read from two successive 40-cycle windows, the later ending
 * near the current time. The amplitude pulls the frequency by about
 * 0.8 GHz/V, so the frequency itself is the settle test: the run goes on in

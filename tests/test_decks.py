@@ -19,6 +19,9 @@ HEADER = [".param vdd=1.2", ".temp 27", ".option method=gear"]
 SETTINGS = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 KIT_ONLY = ("altermod", "shell")
 
+# KLU stops with "out of memory" on the stand-ins, so they keep the default solver
+SOLVER = [".options", "klu"]
+
 SINES = {"low": 2.345e9, "high": 3.1e9, "divide": 8, "drift": 0, "settle": 1e-9}
 PRINTED = 1e-5          # echo prints six digits: 10 kHz in GHz
 
@@ -39,7 +42,7 @@ def run(folder, deck, stand_ins, **params):
             line = f".include {CASES / stand_ins[words[1]]}"
         elif words[0] == ".include":
             shutil.copy(ROOT / words[1], folder / words[1])
-        if words[0] not in KIT_ONLY:
+        if words[0] not in KIT_ONLY and words != SOLVER:
             kept.append(line)
     cards = [f".param {name}={value}" for name, value in params.items()]
     (folder / "run.sp").write_text("\n".join([title, *HEADER, *cards, *kept]) + "\n")
