@@ -9,3 +9,5 @@ Code 31 fell from 3.142 to 2.933 GHz at typ (tune bench, bank extracted, pair an
 ## Status
 
 No change was made, since both band edges hold with more than 30 MHz of margin. A narrower strap over the unit columns would cut the capacitance to VSS, and spacing the straps would cut their coupling, if the band must move up later.
+
+The AC and tune runs above were scratch runs on the layouts of commit dc20858, whose drawing did not change up to d4987fb.

@@ -13,3 +13,11 @@ layout/reduce_extraction.py merges only fingers that are identical in nets, widt
 ## Small capacitors
 
 With the fingers merged, the extracted core still ran about 1.6 times slower than the schematics (amplitude bench, 42 s a point against 26 s). Most of the bank's 1385 capacitors are under 0.1 fF and join two inner nets, and their off-diagonal terms cost the solver more than the devices. The reduction now splits each capacitor under 0.1 fF between two inner nets into two of the same value to VSS and keeps every capacitor on a port. On the tune bench at typ (scratch rerun of one point of a whole run) this gave 2.04732 and 2.89848 GHz against 2.04732 and 2.89850 GHz unreduced, in 217 s against 272 s of CPU time on a shared machine. Splitting the capacitors on the tank nodes too was faster still (169 s) but moved code 31 up by 2 MHz, so those stay.
+
+## Solver
+
+The default sparse solver spent most of each time step on the bank's matrix. With `.options klu` in the transient benches, one point of the amplitude bench at slow_hot, code 0, took 19.1 s of CPU time against 29.5 s and printed the same amplitude (0.7210 V). These were ngspice reruns of the deck that `signoff sim` wrote at commit 1fd762d. KLU stops on the small stand-in netlists of the deck tests, which keep the default solver. The phase-noise bench keeps it too, because ngspice refuses .noise with KLU.
+
+## Runs
+
+The scratch runs above were made on the layouts of commit dc20858, whose drawing did not change up to d4987fb, and their folders were not kept.
