@@ -34,9 +34,16 @@ save xdut.outp xdut.outn div8 vdd xdut.xcore.vctrl
 let f_low = -1
 let f_high = -1
 
-foreach code_now 0 31
+* A drawn cell's own configuration sets tune_codes to 31 alone, because its
+* row reads the top of the band only.
+set codes = ( 0 31 )
+if $?tune_codes
+  set codes = ( $tune_codes )
+end
+
+foreach code_now $codes
   if $code_now = 31
-    let vhigh = v(vdd)[0] - 0.1
+    let vhigh = @vdd[dc] - 0.1
     alterparam code = 31
     alterparam vtune_v = $&vhigh
     reset
