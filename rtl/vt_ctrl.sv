@@ -22,7 +22,8 @@ module vt_ctrl (
   localparam logic [4:0] MID_CODE = 5'b10000;
 
   logic       rst_sync_n;
-  logic       cal_level, cal_last, test_level;
+  logic       cal_level, cal_last, test_level, short_level;
+  logic [1:0] window_armed;
   logic       search_active, search_start, search_finished;
   logic [4:0] search_code;
   logic       window_start, window_long, window_busy;
@@ -32,13 +33,22 @@ module vt_ctrl (
   vt_sync cal_sync   (.clk(clk_ref), .rst_n(rst_sync_n), .d(cal_start), .q(cal_level));
   vt_sync test_sync  (.clk(clk_ref), .rst_n(rst_sync_n), .d(test_mode), .q(test_level));
 
+  // short_window is synchronised because an edge on the window's load cycle
+  // could load some timer bits of the long window and some of the short one.
+  vt_sync window_sync (.clk(clk_ref), .rst_n(rst_sync_n), .d(short_window), .q(short_level));
+
   always_ff @(posedge clk_ref or negedge rst_sync_n)
     if (!rst_sync_n) cal_last <= 1'b0;
     else             cal_last <= cal_level;
 
   // Windows run back to back outside a search
-  assign window_start = search_active ? search_start : 1'b1;
-  assign window_long  = search_active | ~short_window;
+  // The first one after reset waits two cycles, until short_level is valid.
+  always_ff @(posedge clk_ref or negedge rst_sync_n)
+    if (!rst_sync_n) window_armed <= '0;
+    else             window_armed <= {window_armed[0], 1'b1};
+
+  assign window_start = search_active ? search_start : window_armed[1];
+  assign window_long  = search_active | ~short_level;
 
   vt_counter counter (
     .clk_ref,

@@ -26,6 +26,19 @@ module tb_counter;
     .atest_en, .ctest_en
   );
 
+  // Unknown output bits, sampled mid-cycle once reset has reached the outputs
+  logic [18:0] outputs, unknown_mask = '0;
+  logic        watching = 1'b0;
+
+  assign outputs = {code, cal_done, count, count_valid, atest_en, ctest_en};
+
+  initial #60 watching = 1'b1;
+
+  always @(negedge clk_ref)
+    if (watching)
+      for (int i = 0; i < 19; i++)
+        if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown_mask[i] = 1'b1;
+
   // Clocks
   always #12.5 clk_ref = ~clk_ref;
 
@@ -67,8 +80,8 @@ module tb_counter;
     low       = window_fs / period_fs;
     high      = low + (window_fs % period_fs != 0);
 
-    // Reset sync, gate, three div8 edges, ack sync and the sample
-    first_limit = (short ? 8 : 32) + 7 + (3 * period_fs + REF_PERIOD_FS - 1) / REF_PERIOD_FS;
+    // Reset sync, short_window sync, gate, three div8 edges, ack sync and the sample
+    first_limit = (short ? 8 : 32) + 9 + (3 * period_fs + REF_PERIOD_FS - 1) / REF_PERIOD_FS;
 
     rst_n        = 1'b0;
     div8_run     = 1'b0;
@@ -164,7 +177,8 @@ module tb_counter;
     $display("tb_counter: first count_valid %.1f ns after reset release at 305 MHz, short window",
              $realtime - release_time);
 
-    $display("RESULT tb_counter checks %0d failures %0d unknown 0", checks, failures);
+    $display("RESULT tb_counter checks %0d failures %0d unknown %0d", checks, failures,
+             $countones(unknown_mask));
     $finish;
   end
 

@@ -68,7 +68,7 @@ module tb_reset;
     expect_reset("in reset");
     #3.3 rst_n = 1'b1;
     run_cycles(120);
-    check(count == 61 || count == 62, $sformatf("count %0d after reset, not 61 or 62", count));
+    check(count == 60 || count == 61, $sformatf("count %0d after reset, not 60 or 61", count));
 
     // Reset asserted between edges with the clocks stopped
     #4.1 clk_run = 1'b0;

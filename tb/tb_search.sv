@@ -43,6 +43,19 @@ module tb_search;
     end
   endtask
 
+  // Unknown output bits, sampled mid-cycle once reset has reached the outputs
+  logic [18:0] outputs, unknown_mask = '0;
+  logic        watching = 1'b0;
+
+  assign outputs = {code, cal_done, count, count_valid, atest_en, ctest_en};
+
+  initial #60 watching = 1'b1;
+
+  always @(negedge clk_ref)
+    if (watching)
+      for (int i = 0; i < 19; i++)
+        if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown_mask[i] = 1'b1;
+
   // Reference and oscillator
   always #12.5 clk_ref = ~clk_ref;
 
@@ -109,6 +122,15 @@ module tb_search;
         end
       end
     end
+  end
+
+  // cal_done rises only on a result the model has reached
+  logic cal_done_last = 1'b0;
+
+  always @(posedge clk_ref) begin
+    if (rst_n && cal_done && !cal_done_last)
+      check(model_final >= 0, "cal_done rose before the search had its result");
+    cal_done_last <= cal_done;
   end
 
   // Tables
@@ -184,6 +206,23 @@ module tb_search;
           $sformatf("code %0d and cal_done %b after the search chose %0d", code, cal_done, chosen));
   endtask
 
+  // New search after a finished one, without a reset
+  task automatic calibrate_again(output int chosen);
+    #(($unsigned($random(seed)) % 25000) * 1.0e-3) cal_start = 1'b1;
+    repeat (6) @(posedge clk_ref);
+    check(!cal_done, "cal_done still high 6 cycles after a new cal_start");
+    cal_start     = 1'b0;
+    search_cycles = 0;
+    while (!cal_done && search_cycles < SEARCH_LIMIT) begin
+      @(posedge clk_ref);
+      search_cycles++;
+    end
+    check(cal_done, $sformatf("no cal_done within %0d cycles of a new cal_start", SEARCH_LIMIT));
+    chosen = code;
+    check(chosen == model_final, $sformatf("new search chose %0d, model %0d", chosen, model_final));
+    repeat (100) @(posedge clk_ref);
+  endtask
+
   // Close pair 2431.2 and 2448.4 MHz at codes c and c + 1
   task automatic close_pair(input int c);
     int chosen, best, hits_best = 0, hits_low = 0;
@@ -221,6 +260,7 @@ module tb_search;
                  $unsigned($random(seed)) % int'((freq_mhz[30] - freq_mhz[1]) / 10.0);
         short_window = pick;
         calibrate(counts, table_index % 4 == 0, chosen);
+        if (table_index % 4 == 1) calibrate_again(chosen);
         best = best_code(counts);
         check(chosen >= best - 1 && chosen <= best + 1,
               $sformatf("table %0d target %0d chose %0d, best %0d",
@@ -240,7 +280,8 @@ module tb_search;
     check(chosen == 31, $sformatf("target above the band chose %0d, not 31", chosen));
     $display("tb_search: longest search %0d reference cycles from cal_start", longest_search);
 
-    $display("RESULT tb_search checks %0d failures %0d unknown 0", checks, failures);
+    $display("RESULT tb_search checks %0d failures %0d unknown %0d", checks, failures,
+             $countones(unknown_mask));
     $finish;
   end
 

@@ -30,6 +30,19 @@ module tb_test_mode;
     end
   endtask
 
+  // Unknown output bits, sampled mid-cycle once reset has reached the outputs
+  logic [18:0] outputs, unknown_mask = '0;
+  logic        watching = 1'b0;
+
+  assign outputs = {code, cal_done, count, count_valid, atest_en, ctest_en};
+
+  initial #60 watching = 1'b1;
+
+  always @(negedge clk_ref)
+    if (watching)
+      for (int i = 0; i < 19; i++)
+        if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown_mask[i] = 1'b1;
+
   // Reference and a fixed 2.6 GHz oscillator
   always #12.5 clk_ref = ~clk_ref;
   always #1.538 div8 = ~div8;
@@ -91,7 +104,8 @@ module tb_test_mode;
     end
     check(count == 65 || count == 66, $sformatf("test mode count %0d, not 65 or 66", count));
 
-    $display("RESULT tb_test_mode checks %0d failures %0d unknown 0", checks, failures);
+    $display("RESULT tb_test_mode checks %0d failures %0d unknown %0d", checks, failures,
+             $countones(unknown_mask));
     $finish;
   end
 

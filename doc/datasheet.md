@@ -31,10 +31,11 @@ The logic vt_ctrl (rtl/vt_ctrl.sv) has the ports below. Its clock is a 40 MHz re
 |---|---|---|
 | clk_ref, rst_n | input | reference clock, asynchronous reset with synchronous release |
 | div8 | input | DIV8 from valtank |
-| cal_start | input | a rising level starts a band search |
-| target[9:0] | input | count wanted in a 32-cycle window (244 for 2.44 GHz) |
-| short_window | input | 8-cycle windows in place of 32 outside a search |
-| test_mode, test_code[4:0] | input | test mode and the code it forces |
+| cal_start | input | a rising level starts a band search, synchronised |
+| target[9:0] | input | count wanted in a 32-cycle window (244 for 2.44 GHz), held static while a search runs because it enters without a synchroniser |
+| short_window | input | 8-cycle windows in place of 32 outside a search, synchronised |
+| test_mode | input | test mode, synchronised |
+| test_code[4:0] | input | code forced in test mode, held static while test_mode is high because it enters without a synchroniser and a change can show a mixed code for one reference cycle |
 | code[4:0] | output | bank code, 16 after reset |
 | cal_done | output | search finished |
 | count[9:0], count_valid | output | count of the last window |
