@@ -17,7 +17,7 @@ RTL       := rtl/vt_sync.sv rtl/vt_counter.sv rtl/vt_search.sv rtl/vt_ctrl.sv
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout extract coil rtl test check crossings plots clean
+.PHONY: all netlist layout extract coil rtl flow test check crossings plots clean
 
 CPU_BUDGET_MIN := 150
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -86,6 +86,11 @@ rtl: $(BUILD)/rtl/vt_ctrl_cosim.vvp
 $(BUILD)/rtl/vt_ctrl_cosim.vvp: rtl/vt_ctrl_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s vt_ctrl_cosim -o $@ $^
+
+# The stock OpenROAD flow on vt_ctrl, from an empty build/flow, on two cores.
+# The flow bench of signoff runs the same script.
+flow:
+	$(PYTHON) flow/flow.py
 
 # ---------------------------------------------------------------------------
 #  Tests
