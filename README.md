@@ -41,7 +41,7 @@ The table below gives the figures of one whole `signoff run signoff/valtank.toml
 | phase_noise (stretch, estimate) | -110 dBc/Hz or less | -118.8 dBc/Hz (fast_hot) | phase_noise | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | logic | met |
 
-The coil model gives 2.00 nH and a Q of 14.2 at 2.44 GHz and 25 C ("valtank tank coil", section 4). The pair, the tail and the bank are drawn (datasheet, section 8), and their extraction is simulated in every bench. The Verilog-A model, the calibration and code-overlap rows and the logic's OpenROAD flow are not built yet. The band search is simulated on transistors for one counting window only, so the choice of code by the logic is not yet shown against the model (the calibration row). They stand in signoff/pending with every other unmet item, and `make check` prints that list.
+The coil model gives 2.00 nH and a Q of 14.2 at 2.44 GHz and 25 C ("valtank tank coil", section 4). The pair, the tail and the bank are drawn (datasheet, section 8), and their extraction is simulated in every bench. The Verilog-A model and the calibration and code-overlap rows are not built yet. The band search is simulated on transistors for one counting window only, so the choice of code by the logic is not yet shown against the model (the calibration row). They stand in signoff/pending with every other unmet item, and `make check` prints that list. The logic's stock OpenROAD flow is built (`make flow`), and its bench alone (`signoff sim signoff/valtank.toml flow` at commit 712e31e, routed layout with extracted parasitics) gave no violation and a worst slack of 0.150 ns at the slow corner and 0.110 ns at the fast one (datasheet, section 7.1). Its rows stay in the pending list until a whole run judges them.
 
 ## 2 Setup and test
 
@@ -67,6 +67,7 @@ The folders are listed below.
 | rtl/, tb/ | logic and its testbenches |
 | benches/ | ngspice decks, their measurement scripts, the logic bench |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
+| flow/ | stock OpenROAD flow settings, SDC and script of the logic |
 | tests/ | pytest suites, test cases and planted faults |
 | crossings/ | configuration of the crossings and the script that reports them |
 | doc/ | datasheet, design review, block notes, design failure notes, plots and their scripts |

@@ -95,7 +95,8 @@ The rows below are not built yet and stand in the pending list (signoff/pending)
 | model_agreement | 1.5% or less | the Verilog-A model and its parameter extraction are not built yet |
 | calibration | 1 code or less | needs the model with the logic |
 | code_overlap, code_overlap_mismatch | 0 MHz or more | need the model |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | the logic's OpenROAD flow script is not built yet |
+
+The flow rows (flow_violations, flow_slack_slow, flow_slack_fast) still stand in the pending list, because no whole run has judged them yet. Their figures from the flow bench alone are in section 7.
 
 The bench behind each figure is listed below.
 
@@ -136,6 +137,21 @@ vt_ctrl counts rising edges of DIV8 during a window of 32 reference cycles (8 wi
 
 In test mode test_code is forced onto code, and atest_en and ctest_en are raised. The count bench runs the whole circuit in this mode at typical and at every corner.
 
+The reset is released through a two-stage synchroniser (vt_sync), and cal_start, test_mode and short_window each pass one on clk_ref. short_window is synchronised because an edge on the cycle that loads the window timer could load a 15- or 23-cycle window. Windows outside a search therefore start two reference cycles after the reset release, once short_window has passed its synchroniser. target and test_code enter without a synchroniser and must be held static while they are used (section 2).
+
+### 7.1 Implementation
+
+vt_ctrl is placed and routed by the kit's stock OpenROAD flow on ihp-sg13g2 with the slang front end (`make flow`, flow/flow.py). The constraints are clk_ref at 25 ns, div8 at 2.5 ns and a derate of 0.95 early and 1.05 late. The crossings between the two clocks are bounded to 2.5 ns with set_max_delay and have no hold check, and the inputs other than the clocks are bounded to 25 ns. The clock tree is built with clusters of at most 8 sinks and buffers every 100 um, because the Liberty fanout limit of 8 applies to the clock root too (in a scratch run without these settings it drove 16 loads). The script reads the routed database and its OpenRCX parasitics in a timing session of its own at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corner. It also checks on the synthesised netlist that the first flop of each of the six synchronisers drives only its second flop, on the same clock.
+
+The table below gives the figures of `signoff sim signoff/valtank.toml flow` at commit 712e31e, from the routed layout with extracted parasitics.
+
+| Figure | Value |
+|---|---|
+| Routing DRC, antenna, max slew, capacitance and fanout violations | 0 |
+| Synchroniser structure failures | 0 |
+| Worst setup and hold slack, slow corner | 0.150 ns (setup, div8 edge counter) |
+| Worst setup and hold slack, fast corner | 0.110 ns (hold, ack synchroniser) |
+
 ## 8 Layout
 
 The cross-coupled pair, the tail and the bank are drawn by one Magic Tcl script each in layout/, which `make layout` runs. The other cells stay schematic, and the coil stays outside the drawn core. The table below gives each drawn cell.
@@ -160,9 +176,9 @@ Magic gives each finger its own transistor. The extraction is simulated with ide
 
 ## 9 Verification status
 
-The logic testbenches in tb/ (counter known answers, test mode, reset with unknown-output check, band search) run in Icarus from `python3 benches/logic.py`, which prints failures and unknown_outputs. The coil generator, the envelope and figure scripts, the start-up kick and the measurements written inside the decks have pytest suites in tests/. The deck tests run each deck's own measurement lines on ideal stand-ins with known answers (tests/cases/decks).
+The logic testbenches in tb/ (counter known answers, test mode, reset, band search with a second search after a finished one) run in Icarus from `python3 benches/logic.py`, which prints failures and unknown_outputs. Every bench counts the output bits that are ever unknown once reset has reached the outputs. The flow script's parsers and its synchroniser check have known-answer tests on small cases (tests/cases/flow). A one-stage vt_sync was caught by the synchroniser check in a scratch run of the flow, and is not kept as a fault because the flow bench is the longest logic run. The coil generator, the envelope and figure scripts, the start-up kick and the measurements written inside the decks have pytest suites in tests/. The deck tests run each deck's own measurement lines on ideal stand-ins with known answers (tests/cases/decks).
 
-Three planted faults are run by `signoff run`: a counter window one reference cycle short, which the logic bench catches, a tail device at a quarter of its width in both its schematic and its layout script, which fails startup_margin, and one bank unit wired to the gate lines of the wrong bit in the layout script, which LVS of vt_bank catches. The project's own layout rule check (layout/rules.py) has known-answer tests on small drawn cases, passing and failing, and the extraction reduction has its own (tests/cases/rules, tests/cases/reduce).
+Five planted faults are run by `signoff run`: a counter window one reference cycle short, a new cal_start that leaves cal_done high, and an edge counter that starts each window at 2, which the logic bench catches, a tail device at a quarter of its width in both its schematic and its layout script, which fails startup_margin, and one bank unit wired to the gate lines of the wrong bit in the layout script, which LVS of vt_bank catches. The project's own layout rule check (layout/rules.py) has known-answer tests on small drawn cases, passing and failing, and the extraction reduction has its own (tests/cases/rules, tests/cases/reduce).
 
 The whole `signoff run signoff/valtank.toml` above ended with SIGNOFF OPEN: every row that failed stands in the pending list. In the same `make check` at commit d4987fb the configurations of the drawn cells each ended with SIGNOFF PASS. Their rows, on the same extracted netlists, gave coverage_high of 2.729 GHz at fast_hot for vt_pair and vt_bank, and startup_time at code 0 of 50.2 ns (fast_cold) to 87.4 ns (slow_hot) for vt_tail. The whole check took 411.7 CPU-minutes (64 minutes of wall time on 8 cores), against the 150 CPU-minute budget of the simulation plan, so the budget is not met. The extracted core costs about 45% more time a point than the schematics did, and the amplitude bench at 32 codes, five corners and 20 mismatch samples is the largest part.
 
