@@ -19,7 +19,7 @@ LOGS     = WORK / "logs" / "ihp-sg13g2" / "vt_ctrl" / "base"
 REPORTS  = WORK / "reports" / "ihp-sg13g2" / "vt_ctrl" / "base"
 CORES    = 2
 
-# First flop of each synchroniser, named by its output net after flattening
+# Synchroniser instances by their flattened names
 SYNCHRONISERS = ["reset_sync", "cal_sync", "test_sync", "window_sync",
                  "counter.gate_sync", "counter.ack_sync"]
 
