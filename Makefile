@@ -19,7 +19,7 @@ export PDK := ihp-sg13g2
 
 .PHONY: all netlist layout extract coil rtl flow test check crossings plots clean
 
-CPU_BUDGET_MIN := 150
+CPU_BUDGET_MIN := 190
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlist layout extract coil rtl
