@@ -137,6 +137,17 @@ vt_ctrl counts rising edges of DIV8 during a window of 32 reference cycles (8 wi
 
 In test mode test_code is forced onto code, and atest_en and ctest_en are raised. The count bench runs the whole circuit in this mode at typical and at every corner.
 
+The logic has no register interface. Its state that a user sees is held in the registers below, all reset by rst_n.
+
+| Register | Bits | Reset | Clock | Content |
+|---|---|---|---|---|
+| code | 5 | 16 | clk_ref | result of the last search, or test_code in test mode |
+| cal_done | 1 | 0 | clk_ref | set when a search ends, cleared when the next one starts |
+| count | 10 | 0 | clk_ref | DIV8 edges in the last window, 0 when DIV8 gave none before the drain limit |
+| count_valid | 1 | 0 | clk_ref | high for one cycle when count is loaded |
+| atest_en, ctest_en | 1 each | 0 | clk_ref | test_mode after its synchroniser |
+| edges | 10 | 0 | div8 | running edge count of the open window |
+
 The reset is released through a two-stage synchroniser (vt_sync), and cal_start, test_mode and short_window each pass one on clk_ref. short_window is synchronised because an edge on the cycle that loads the window timer could load a 15- or 23-cycle window. Windows outside a search therefore start two reference cycles after the reset release, once short_window has passed its synchroniser. target and test_code enter without a synchroniser and must be held static while they are used (section 2).
 
 ### 7.1 Implementation
