@@ -17,12 +17,12 @@ RTL       := rtl/vt_sync.sv rtl/vt_counter.sv rtl/vt_search.sv rtl/vt_ctrl.sv
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout extract coil rtl test check crossings plots clean
+.PHONY: all netlist layout extract coil model rtl test check crossings plots clean
 
 CPU_BUDGET_MIN := 150
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlist layout extract coil rtl
+all: netlist layout extract coil model rtl
 
 # ---------------------------------------------------------------------------
 #  Schematics
@@ -75,6 +75,17 @@ coil: $(BUILD)/coil/vt_coil.spice
 
 $(BUILD)/coil/vt_coil.spice: coil/vt_coil.toml coil/vt_coil.py $(STACK_ITF)
 	$(PYTHON) coil/vt_coil.py coil/vt_coil.toml -o $@ --stack $(STACK_ITF)
+
+# ---------------------------------------------------------------------------
+#  Verilog-A model
+# ---------------------------------------------------------------------------
+
+model: $(BUILD)/model/vt_vco.osdi
+
+$(BUILD)/model/vt_vco.osdi: model/vt_vco.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+	@test -s $@
 
 # ---------------------------------------------------------------------------
 #  Logic

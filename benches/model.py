@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+#  model.py   vt_vco model against the transistors
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit  # noqa: E402
+
+CODES = (0, 16, 31)
+SETTLE_MHZ = 1.0
+FIRST_STOP = 40e-9
+STOP_STEP = 15e-9
+LAST_STOP = 130e-9
+WINDOW = 30                   # cycles in each of the two windows compared
+MODEL_STOP = 40e-9
+MODEL_CYCLES = 30
+
+
+# ---------------------------------------------------------------------------
+#  Model
+# ---------------------------------------------------------------------------
+
+def code_sources(vdd):
+    return [f"vc{bit} c{bit} 0 0" for bit in range(5)]
+
+
+def code_alters(vdd, code):
+    return [f"alter vc{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5)]
+
+
+def model_freqs(folder, model_file, vdd, points):
+    """Model frequency at each (code, VTUNE), one transient a point in one session."""
+    lines = ["* vt_vco model frequencies",
+             f".include {model_file}",
+             "vtu vtune 0 0"] + code_sources(vdd) + [
+             "Nvco outp outn vtune c0 c1 c2 c3 c4 0 vt_vco_fit",
+             # A start off balance, since a noiseless model never leaves its operating point.
+             ".ic v(outp)=0.7 v(outn)=0.3",
+             ".control",
+             "set num_threads=1"]
+    start = MODEL_STOP - MODEL_CYCLES / 1.5e9
+    for index, (code, vtune) in enumerate(points):
+        lines += code_alters(vdd, code) + [
+            f"alter vtu dc = {vtune:.4f}",
+            f"tran 2p {MODEL_STOP:.3e} 0 2p",
+            "let vd = v(outp) - v(outn)",
+            f"meas tran ta when vd=0 rise=1 td={start:.4e}",
+            f"meas tran tb when vd=0 rise={MODEL_CYCLES + 1} td={start:.4e}",
+            f"let f = {MODEL_CYCLES} / (tb - ta)",
+            f"echo model point {index} $&f",
+            "destroy all"]
+    lines.append(".endc")
+    text = fit.run_deck(folder, "model_freqs", lines)
+    found = {int(m.group(1)): float(m.group(2))
+             for m in re.finditer(r"^model point (\d+) (\S+)$", text, re.M)}
+    if sorted(found) != list(range(len(points))):
+        raise fit.FitError("model run: a frequency was not measured")
+    return [found[index] for index in range(len(points))]
+
+
+# ---------------------------------------------------------------------------
+#  Transistors
+# ---------------------------------------------------------------------------
+
+def transistor_freqs(settings, folder, operating):
+    """Whole oscillator at each code, VTUNE at VDD/2, run on until still.
+
+    Each code starts from the fit's loop voltage and amplitude, and runs on
+    in steps until two successive windows agree within SETTLE_MHZ."""
+    vdd = settings["vdd"]
+    lines = fit.deck_head(settings, "vt_vco transistor frequencies") + [
+        f".include {ROOT / 'spice/valtank.spice'}",
+        f".include {ROOT / 'benches/loads.inc'}",
+        ".param vctrl_start=0.5 vp_start=0.8 vn_start=0.3",
+        f"vdd    vdd    0  {vdd}",
+        f"vtu    vtsrc  0  {vdd / 2}",
+        f"ven    en     0  {vdd}",
+        "vaten  aten   0  0",
+        "vcten  cten   0  0",
+        "iref   iref   0  100u"] + code_sources(vdd) + [
+        "xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten ctest valtank",
+        ".ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.outp)={vp_start} v(xdut.outn)={vn_start} "
+        f"v(vtune)={vdd / 2}",
+        ".control",
+        "set num_threads=1",
+        "save xdut.outp xdut.outn"]
+    for code in CODES:
+        point = operating[code]
+        lines += [f"alterparam vctrl_start = {point['vctrl']:.4f}",
+                  f"alterparam vp_start = {point['vcm'] + point['a_set'] / 2:.4f}",
+                  f"alterparam vn_start = {point['vcm'] - point['a_set'] / 2:.4f}",
+                  "reset"] + code_alters(vdd, code) + \
+                 fit.varactor_hot_fix("xdut.xcore.xvar") + [
+                  "destroy all",
+                  f"stop when time > {FIRST_STOP:.3e}",
+                  f"tran 5p {LAST_STOP + 5e-9:.3e} 0 5p",
+                  f"let t_now = {FIRST_STOP:.3e}",
+                  "let f_step = 1e9",
+                  "while f_step >= " + str(SETTLE_MHZ),
+                  "  let vd = v(xdut.outp) - v(xdut.outn)",
+                  f"  let t_from = t_now - {(2 * WINDOW + 3) / (0.95 * point['freq']):.4e}",
+                  "  meas tran ta when vd=0 rise=1 td=$&t_from",
+                  f"  meas tran tb when vd=0 rise={WINDOW + 1} td=$&t_from",
+                  f"  meas tran tc when vd=0 rise={2 * WINDOW + 1} td=$&t_from",
+                  f"  let f_first = {WINDOW} / (tb - ta)",
+                  f"  let f_second = {WINDOW} / (tc - tb)",
+                  "  let f_step = abs(f_second - f_first) / 1e6",
+                  f"  echo transistor code {code} at $&t_now $&f_first $&f_second",
+                  f"  if f_step >= {SETTLE_MHZ}",
+                  f"    if t_now > {LAST_STOP - STOP_STEP / 2:.3e}",
+                  "      let f_step = 0",
+                  "    else",
+                  f"      let t_now = t_now + {STOP_STEP:.3e}",
+                  "      delete all",
+                  "      stop when time > $&t_now",
+                  "      resume",
+                  "    end",
+                  "  end",
+                  "end"]
+    lines.append(".endc")
+    text = fit.run_deck(folder, "transistors", lines)
+    freqs = {}
+    for code in CODES:
+        rows = re.findall(rf"^transistor code {code} at (\S+) (\S+) (\S+)$", text, re.M)
+        if not rows:
+            raise fit.FitError(f"transistors: no frequency at code {code}")
+        _, first, second = (float(value) for value in rows[-1])
+        if abs(second - first) / 1e6 >= SETTLE_MHZ:
+            raise fit.FitError(f"transistors: code {code} still moving by {abs(second - first) / 1e6:.2f} MHz")
+        freqs[code] = second
+    return freqs
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    try:
+        settings = fit.corner()
+        params, points = fit.fit(folder / "fit")
+        vdd = settings["vdd"]
+        model = model_freqs(folder, folder / "fit/vt_vco.model", vdd, [(code, vdd / 2) for code in CODES])
+        transistors = transistor_freqs(settings, folder, points)
+    except (fit.FitError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    worst = 0.0
+    for code, f_model in zip(CODES, model):
+        error = 100 * (f_model - transistors[code]) / transistors[code]
+        worst = max(worst, abs(error))
+        print(f"code {code}: model {f_model / 1e9:.4f} GHz, transistors {transistors[code] / 1e9:.4f} GHz, "
+              f"error {error:+.3f}%")
+    print(f"freq_error_pct = {worst:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

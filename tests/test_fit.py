@@ -1,0 +1,118 @@
+# ---------------------------------------------------------------------------
+#  test_fit.py   known answers of the model's parameter fit
+# ---------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit  # noqa: E402
+
+CASES = ROOT / "tests/cases/fit"
+
+
+# ---------------------------------------------------------------------------
+#  Known answers
+# ---------------------------------------------------------------------------
+
+def test_coil_recovered():
+    freqs = fit.AC_FREQS
+    omega = 2 * np.pi * freqs
+    admittance = 1 / (2.8 + 1j * omega * 2.0e-9) + 1j * omega * 12e-15
+    params = fit.fit_coil(freqs, admittance)
+    assert params["l_coil"] == pytest.approx(2.0e-9, rel=1e-3)
+    assert params["r_coil"] == pytest.approx(2.8, rel=1e-2)
+    assert params["c_coil"] == pytest.approx(12e-15, abs=1e-15)
+
+
+def test_varactor_recovered():
+    known = {"cv_min": 300e-15, "cv_max": 500e-15, "cv_v0": -0.3, "cv_w": 0.6, "cv_k": 10e-15}
+    volts = fit.CV_GATE - fit.CV_WELL
+    params = fit.fit_varactor(volts, fit.cv_curve(volts, known))
+    for name, value in known.items():
+        assert params[name] == pytest.approx(value, rel=0.02, abs=1e-15)
+
+
+def test_varactor_effective_of_flat_curve():
+    flat = {"cv_min": 200e-15, "cv_max": 200e-15, "cv_v0": 0, "cv_w": 0.5, "cv_k": 0}
+    # two gates in series across the tank
+    assert fit.varactor_effective(flat, 0.4, 0.6, 0.7) == pytest.approx(100e-15, rel=1e-6)
+
+
+def test_describing_function_of_rc():
+    freq, amp, g, c = 2.4e9, 0.7, -4e-3, 900e-15
+    time = np.linspace(0, fit.DF_CYCLES / freq, fit.DF_CYCLES * 200 + 1)
+    phase = 2 * np.pi * freq * time
+    table = {"time": time,
+             "idrv": g * amp * np.sin(phase) + c * amp * 2 * np.pi * freq * np.cos(phase)
+             + 1e-4 * np.sin(3 * phase),
+             "vcm": np.full_like(time, 0.38),
+             "iaac": np.full_like(time, -1e-6)}
+    result = fit.describe(table, freq, amp)
+    assert result["g"] == pytest.approx(g, rel=1e-3)
+    assert result["c"] == pytest.approx(c, rel=1e-3)
+    assert result["vcm"] == pytest.approx(0.38)
+    assert result["iaac"] == pytest.approx(-1e-6)
+
+
+def test_tank_frequency():
+    params = {"l_coil": 2e-9, "r_coil": 0.0, "c_coil": 0.0}
+    freq = fit.tank_freq(params, 2e-12)
+    assert freq == pytest.approx(1 / (2 * math.pi * math.sqrt(4e-21)))
+
+
+def test_model_card(tmp_path):
+    path = tmp_path / "vt_vco.model"
+    fit.write_model(path, {"l_coil": 2e-9, "c0": 1.8e-12})
+    text = path.read_text()
+    assert text.startswith(".model vt_vco_fit vt_vco (")
+    assert text.count(".model") == 1
+    assert "l_coil = 2.000000e-09" in text
+
+
+# ---------------------------------------------------------------------------
+#  Bad input
+# ---------------------------------------------------------------------------
+
+def test_table_read():
+    table = fit.read_table(CASES / "table_good.txt")
+    assert list(table) == ["frequency", "yr", "yi"]
+    assert table["yi"][1] == pytest.approx(-2.5e-3)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(fit.FitError):
+        fit.read_table(CASES / "table_garbled.txt")
+
+
+def test_short_row_fails():
+    with pytest.raises(fit.FitError):
+        fit.read_table(CASES / "table_short_row.txt")
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.read_table(tmp_path / "absent.txt")
+
+
+def test_bad_varactor_curve_fails():
+    volts = fit.CV_GATE - fit.CV_WELL
+    with pytest.raises(fit.FitError):
+        fit.fit_varactor(volts, np.where(volts > 0, 1e-13, -1e-13))
+
+
+def test_nan_parameter_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.write_model(tmp_path / "vt_vco.model", {"l_coil": float("nan")})
+
+
+def test_missing_corner_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert fit.main(["--out", str(tmp_path)]) == 1
+    assert not (tmp_path / "vt_vco.model").exists()
