@@ -14,11 +14,11 @@ sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 
 CODES = (0, 16, 31)
-SETTLE_MHZ = 1.0
-FIRST_STOP = 40e-9
-STOP_STEP = 15e-9
+SETTLE_MHZ = 2.0
+FIRST_STOP = 30e-9
+STOP_STEP = 10e-9
 LAST_STOP = 130e-9
-WINDOW = 30                   # cycles in each of the two windows compared
+WINDOW = 20                   # cycles in each of the two windows compared
 MODEL_STOP = 40e-9
 MODEL_CYCLES = 30
 

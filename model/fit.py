@@ -26,7 +26,14 @@ DF_POINTS = 60                             # time steps a cycle
 DF_STEPS = 6
 DF_AMP_TOL = 0.002                         # V
 DF_G_TOL = 0.02
+DF_SETTLE_CYCLES = 80
+DET_START = 0.3                            # V
+DET_SLOPE = -0.5                           # detector level against amplitude
+DET_TOL = 0.0015                           # V
 C_CORE_START = 0.9e-12
+# Model settings that no simulation sets. The loop settles in about 20 ns
+# with these, and rings at half the time constant.
+MODEL_FIXED = {"v_sat": 0.2, "vth_w": 0.01, "r_cm": 10e3, "tau_env": 1e-9, "tau_loop": 2e-9}
 START_RESERVE = 3.0                        # model's small-signal gain over the tank loss
 
 
@@ -242,16 +249,16 @@ def varactor_effective(params, vcm, vtune, amp):
 #  Core describing function
 # ---------------------------------------------------------------------------
 
-def core_deck(settings, folder, freq, runs):
+def core_deck(settings, folder, freq, runs, cycles):
     """The core without its tank, driven by a differential sine with VCTRL held.
 
     The cells and wire loads follow vt_core and valtank: pair, tail, bias,
     detector, loop, buffer and first divider."""
     vdd = settings["vdd"]
     period = 1 / freq
-    stop = DF_CYCLES * period
+    stop = cycles * period
     lines = deck_head(settings, "core describing function") + [
-        ".param amp=0.7 vctrl=0.45",
+        ".param amp=0.7 vctrl=0.45 det0=0.3",
         "xpair   outp outn tail 0 vt_pair",
         "xtail   vdd iref en vctrl tail 0 vt_tail",
         "xbias   vdd iref nbias vb 0 vt_bias",
@@ -277,29 +284,31 @@ def core_deck(settings, folder, freq, runs):
         "vaten   aten 0 0",
         "vdrv    outp outn sin(0 {amp} " + f"{freq:.6e})",
         "vctl    vctrl 0 {vctrl}",
+        ".ic v(det)={det0}",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
-        "save time outp outn vdrv#branch vctl#branch"]
-    for index, (amp, vctrl) in enumerate(runs):
+        "save time outp outn det vdrv#branch vctl#branch"]
+    for index, (amp, vctrl, det) in enumerate(runs):
         lines += [f"alterparam amp = {amp:.5f}",
                   f"alterparam vctrl = {vctrl:.5f}",
+                  f"alterparam det0 = {det:.5f}",
                   "reset",
                   f"tran {period / DF_POINTS:.4e} {stop:.4e} 0 {period / DF_POINTS:.4e}",
                   "let idrv = -vdrv#branch",
                   "let iaac = -vctl#branch",
                   "let vcm = (v(outp) + v(outn)) / 2",
-                  f"wrdata df{index}.txt idrv iaac vcm",
+                  f"wrdata df{index}.txt idrv iaac vcm det",
                   "destroy all"]
     lines.append(".endc")
     return lines
 
 
-def describe(table, freq, amp):
+def describe(table, freq, amp, cycles=None):
     """Conductance, capacitance, common mode and loop current over the last cycles."""
     time = table["time"]
-    start = (DF_CYCLES - DF_WINDOW) / freq
+    start = ((cycles or DF_CYCLES) - DF_WINDOW) / freq
     keep = time >= start - 1e-15
     if np.count_nonzero(keep) < DF_POINTS * DF_WINDOW // 2:
         raise FitError("describing-function run too short")
@@ -312,26 +321,38 @@ def describe(table, freq, amp):
     return {"g": in_phase / amp,
             "c": quadrature / (amp * 2 * np.pi * freq),
             "vcm": np.trapezoid(table["vcm"][keep], t) / span,
-            "iaac": np.trapezoid(table["iaac"][keep], t) / span}
+            "iaac": np.trapezoid(table["iaac"][keep], t) / span,
+            "det": np.trapezoid(table["det"][keep], t) / span if "det" in table else math.nan}
 
 
-def core_point(settings, folder, name, freq, runs):
-    run_deck(folder, name, core_deck(settings, folder, freq, runs))
-    return [describe(read_table(Path(folder) / f"df{index}.txt"), freq, amp)
-            for index, (amp, _) in enumerate(runs)]
+def core_point(settings, folder, name, freq, runs, cycles=DF_CYCLES):
+    run_deck(folder, name, core_deck(settings, folder, freq, runs, cycles))
+    return [describe(read_table(Path(folder) / f"df{index}.txt"), freq, amp, cycles)
+            for index, (amp, _, _) in enumerate(runs)]
 
 
-def core_at(settings, folder, code, freq, g_tank, start):
+def core_at(settings, folder, code, freq, g_tank, start, det=None):
     """Amplitude and VCTRL where the loop rests and the core cancels the tank's loss.
 
     Two conditions are solved together: the loop's output current is zero,
     and the core's conductance equals minus the tank's. The held VCTRL moves
     the loop's own rest amplitude by tens of millivolts, so neither is solved
     alone. The Jacobian comes from three runs and is then updated by
-    Broyden's rule, one run a step."""
+    Broyden's rule, one run a step.
+
+    The detector's hold node takes tens of cycles to reach its level, far
+    longer than a run, so each run starts it from the level of the run
+    before, moved by half the change of amplitude. Without a level, one long
+    run finds it first."""
     point = np.array(start, dtype=float)
+    if det is None:
+        settle = core_point(settings, folder, f"core{code}_settle", freq,
+                            [(point[0], point[1], DET_START)], DF_SETTLE_CYCLES)[0]
+        det = settle["det"]
     steps = np.array([0.05, DF_VCTRL_STEP])
-    runs = [tuple(point), (point[0] + steps[0], point[1]), (point[0], point[1] + steps[1])]
+    runs = [(point[0], point[1], det),
+            (point[0] + steps[0], point[1], det + DET_SLOPE * steps[0]),
+            (point[0], point[1] + steps[1], det)]
     found = core_point(settings, folder, f"core{code}_0", freq, runs)
 
     def residual(result):
@@ -351,18 +372,19 @@ def core_at(settings, folder, code, freq, g_tank, start):
         point = point + move
         if not (0.2 < point[0] < 1.4 and 0 < point[1] < settings["vdd"]):
             raise FitError(f"code {code}: operating point left its range ({point[0]:.3f} V, {point[1]:.3f} V)")
-        best = core_point(settings, folder, f"core{code}_{step}", freq, [tuple(point)])[0]
+        det_start = best["det"] + DET_SLOPE * move[0]
+        best = core_point(settings, folder, f"core{code}_{step}", freq, [(point[0], point[1], det_start)])[0]
         new = residual(best)
         jacobian += np.outer(new - here - jacobian @ move, move) / (move @ move)
         here = new
         amp_error = abs(here[0] / jacobian[0, 0]) if jacobian[0, 0] else np.inf
-        if amp_error < DF_AMP_TOL and abs(here[1]) < DF_G_TOL:
+        if amp_error < DF_AMP_TOL and abs(here[1]) < DF_G_TOL and abs(best["det"] - det_start) < DET_TOL:
             break
     else:
         raise FitError(f"code {code}: no rest point in {DF_STEPS} steps "
                        f"(loop current {here[0]:.3f} uA, conductance miss {100 * here[1]:.1f}%)")
     return {"a_set": point[0], "vctrl": point[1], "c_core": best["c"], "vcm": best["vcm"],
-            "g_core": best["g"],
+            "g_core": best["g"], "det": best["det"],
             "c_core_a": slope_amp[0] / steps[0], "vcm_a": slope_amp[1] / steps[0]}
 
 
@@ -412,7 +434,7 @@ def fit(out, df_codes=(0, 16, 31), vtune=None):
     # Each code's run starts from the last code's core, and is run again at
     # the frequency that its own core gives when that is more than 1% away.
     c_core, vcm, amp = C_CORE_START, 0.4, 0.7
-    start = None
+    start, det = None, None
     points = {}
     for code in df_codes:
         freq = None
@@ -426,8 +448,8 @@ def fit(out, df_codes=(0, 16, 31), vtune=None):
             g_tank = (at_freq(freqs, coil_y, freq).real + bank_y.real
                       + np.interp(vcm - vtune, volts, cv_loss))
             start = start or (0.7, vctrl_guess(vdd, code))
-            point = core_at(settings, folder, code, freq, g_tank, start)
-            c_core, vcm, amp = point["c_core"], point["vcm"], point["a_set"]
+            point = core_at(settings, folder, code, freq, g_tank, start, det)
+            c_core, vcm, amp, det = point["c_core"], point["vcm"], point["a_set"], point["det"]
             start = (amp, point["vctrl"])
             point.update(freq=freq, g_tank=g_tank)
         else:
@@ -456,7 +478,7 @@ def fit(out, df_codes=(0, 16, 31), vtune=None):
     params["c_core_a"] = float(np.mean([points[c]["c_core_a"] for c in df_codes]))
     params["vcm_a"] = float(np.mean([points[c]["vcm_a"] for c in df_codes]))
     params["gm_max"] = START_RESERVE * max(points[c]["g_tank"] for c in df_codes)
-    params["v_sat"] = 0.2
+    params.update(MODEL_FIXED)
     params["vth"] = vdd / 2
 
     write_model(folder / "vt_vco.model", params)

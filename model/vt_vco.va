@@ -55,7 +55,7 @@ module vt_vco(OUTP, OUTN, VTUNE, CODE0, CODE1, CODE2, CODE3, CODE4, VSS);
   parameter real v_sat    = 0.2      from (0:inf);
   parameter real r_cm     = 10e3     from (0:inf);
   parameter real tau_env  = 1e-9     from (0:inf);
-  parameter real tau_loop = 5e-9     from (0:inf);
+  parameter real tau_loop = 2e-9     from (0:inf);
 
   real b0, b1, b2, b3, b4, code, w16, w31;
   real m0_0, m0_1, m0_2, m0_3, m0_4, m0_5, m0_6, m0_7;
