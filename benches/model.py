@@ -19,8 +19,8 @@ FIRST_STOP = 30e-9
 STOP_STEP = 10e-9
 LAST_STOP = 130e-9
 WINDOW = 20                   # cycles in each of the two windows compared
-MODEL_STOP = 40e-9
-MODEL_CYCLES = 30
+MODEL_STOP = 45e-9
+MODEL_CYCLES = 20
 
 
 # ---------------------------------------------------------------------------
@@ -41,15 +41,16 @@ def model_freqs(folder, model_file, vdd, points):
              f".include {model_file}",
              "vtu vtune 0 0"] + code_sources(vdd) + [
              "Nvco outp outn vtune c0 c1 c2 c3 c4 0 vt_vco_fit",
-             # A start off balance, since a noiseless model never leaves its operating point.
-             ".ic v(outp)=0.7 v(outn)=0.3",
+             # Start at about the final swing with the loop at rest, since a
+             # noiseless model never leaves its operating point.
+             ".ic v(outp)=0.85 v(outn)=0.15",
              ".control",
              "set num_threads=1"]
-    start = MODEL_STOP - MODEL_CYCLES / 1.5e9
+    start = MODEL_STOP - MODEL_CYCLES / 1.8e9
     for index, (code, vtune) in enumerate(points):
         lines += code_alters(vdd, code) + [
             f"alter vtu dc = {vtune:.4f}",
-            f"tran 2p {MODEL_STOP:.3e} 0 2p",
+            f"tran 3p {MODEL_STOP:.3e} 0 3p uic",
             "let vd = v(outp) - v(outn)",
             f"meas tran ta when vd=0 rise=1 td={start:.4e}",
             f"meas tran tb when vd=0 rise={MODEL_CYCLES + 1} td={start:.4e}",

@@ -126,10 +126,12 @@ module vt_vco(OUTP, OUTN, VTUNE, CODE0, CODE1, CODE2, CODE3, CODE4, VSS);
     // Envelope: the mean of |vd| is 2A/pi.
     I(env) <+ 1e-3 * (tau_env * ddt(V(env)) + V(env) - `M_PI / 2 * sqrt(vd * vd + 1e-6));
 
-    // Amplitude loop: an integrator held between -3 and 3 by a stiff soft clamp,
-    // so that it starts near full gain at the operating point and cannot wind up.
+    // Amplitude loop: an integrator held between -3 and 3 by a stiff soft clamp.
+    // Its error fades out at zero amplitude and a slight leak pulls it to 0
+    // there, so that it starts at half gain instead of wound up to full.
     clamp = 0.05 * (ln(1 + limexp((V(ctl) - 3) / 0.05)) - ln(1 + limexp((-3 - V(ctl)) / 0.05)));
-    I(ctl) <+ 1e-3 * (tau_loop * ddt(V(ctl)) - (a_set - amp) / a_set + 100 * clamp);
+    I(ctl) <+ 1e-3 * (tau_loop * ddt(V(ctl)) - (a_set - amp) / a_set * amp / (amp + 0.05)
+                      + 1e-3 * V(ctl) + 100 * clamp);
     gain = 0.5 * gm_max * (1 + tanh(V(ctl)));
     I(OUTP, OUTN) <+ -gain * v_sat * tanh(vd / v_sat);
   end

@@ -61,6 +61,7 @@ The folders are listed below.
 | Folder | Contents |
 |---|---|
 | coil/ | coil generator and its geometry |
+| model/ | Verilog-A model of the oscillator and its parameter fit |
 | xschem/ | leaf cells |
 | layout/ | Magic scripts of the drawn cells, the finger merge and the own rule check |
 | spice/ | vt_core and valtank subcircuits |
