@@ -23,13 +23,13 @@ DF_VCTRL_STEP = 0.04
 DF_CYCLES = 20                             # cycles run, the last 10 analysed
 DF_WINDOW = 10
 DF_POINTS = 60                             # time steps a cycle
-DF_STEPS = 6
-DF_AMP_TOL = 0.002                         # V
+DF_STEPS = 8
+DF_AMP_TOL = 0.003                         # V
 DF_G_TOL = 0.02
 DF_SETTLE_CYCLES = 80
 DET_START = 0.3                            # V
 DET_SLOPE = -0.5                           # detector level against amplitude
-DET_TOL = 0.0015                           # V
+DET_TOL = 0.002                            # V
 C_CORE_START = 0.9e-12
 # Model settings that no simulation sets. The loop settles in about 20 ns
 # with these, and rings at half the time constant.
@@ -322,7 +322,27 @@ def describe(table, freq, amp, cycles=None):
             "c": quadrature / (amp * 2 * np.pi * freq),
             "vcm": np.trapezoid(table["vcm"][keep], t) / span,
             "iaac": np.trapezoid(table["iaac"][keep], t) / span,
-            "det": np.trapezoid(table["det"][keep], t) / span if "det" in table else math.nan}
+            "det": det_level(table, freq) if "det" in table else math.nan}
+
+
+def det_level(table, freq):
+    """Level that the detector's hold node is heading for.
+
+    Its means over the last three 5-cycle blocks are extrapolated as a
+    geometric series (Aitken), and the last block's mean is taken when they
+    do not form one."""
+    time = table["time"]
+    stop = time[-1]
+    blocks = []
+    for index in (3, 2, 1):
+        keep = (time >= stop - index * 5 / freq) & (time < stop - (index - 1) * 5 / freq + 1e-15)
+        t = time[keep]
+        blocks.append(np.trapezoid(table["det"][keep], t) / (t[-1] - t[0]))
+    first, second, third = blocks
+    step, next_step = second - first, third - second
+    if step * next_step > 0 and abs(next_step) < 0.9 * abs(step):
+        return third + next_step * next_step / (step - next_step)
+    return third
 
 
 def core_point(settings, folder, name, freq, runs, cycles=DF_CYCLES):
@@ -362,6 +382,9 @@ def core_at(settings, folder, code, freq, g_tank, start, det=None):
     jacobian = np.stack([(residual(found[1]) - here) / steps[0],
                          (residual(found[2]) - here) / steps[1]], axis=1)
     slope_amp = found[1]["c"] - found[0]["c"], found[1]["vcm"] - found[0]["vcm"]
+    det_slope = (found[1]["det"] - found[0]["det"]) / steps[0]
+    if not (3 * DET_SLOPE < det_slope < 0):
+        det_slope = DET_SLOPE
     best = found[0]
     for step in range(1, DF_STEPS + 1):
         try:
@@ -372,7 +395,7 @@ def core_at(settings, folder, code, freq, g_tank, start, det=None):
         point = point + move
         if not (0.2 < point[0] < 1.4 and 0 < point[1] < settings["vdd"]):
             raise FitError(f"code {code}: operating point left its range ({point[0]:.3f} V, {point[1]:.3f} V)")
-        det_start = best["det"] + DET_SLOPE * move[0]
+        det_start = best["det"] + det_slope * move[0]
         best = core_point(settings, folder, f"core{code}_{step}", freq, [(point[0], point[1], det_start)])[0]
         new = residual(best)
         jacobian += np.outer(new - here - jacobian @ move, move) / (move @ move)

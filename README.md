@@ -45,7 +45,7 @@ The coil model gives 2.00 nH and a Q of 14.2 at 2.44 GHz and 25 C ("valtank tank
 
 ## 2 Setup and test
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, Python 3 with NumPy, pytest and the klayout module, and the sign-off command `signoff`. Set up the Python packages and run every build, test and the whole sign-off with:
+The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim, OpenVAF, Icarus Verilog, xschem, Magic, KLayout, Python 3 with NumPy, pytest and the klayout module, and the sign-off command `signoff`. Set up the Python packages and run every build, test and the whole sign-off with:
 
 ```
 python3 -m pip install pytest numpy klayout
