@@ -23,13 +23,13 @@ DF_VCTRL_STEP = 0.04
 DF_CYCLES = 20                             # cycles run, the last 10 analysed
 DF_WINDOW = 10
 DF_POINTS = 60                             # time steps a cycle
-DF_STEPS = 8
+DF_STEPS = 12
 DF_AMP_TOL = 0.003                         # V
 DF_G_TOL = 0.02
 DF_SETTLE_CYCLES = 80
 DET_START = 0.3                            # V
 DET_SLOPE = -0.5                           # detector level against amplitude
-DET_TOL = 0.002                            # V
+DF_LONG_RUNS = 5
 C_CORE_START = 0.9e-12
 # Model settings that no simulation sets. The loop settles in about 20 ns
 # with these, and rings at half the time constant.
@@ -326,23 +326,11 @@ def describe(table, freq, amp, cycles=None):
 
 
 def det_level(table, freq):
-    """Level that the detector's hold node is heading for.
-
-    Its means over the last three 5-cycle blocks are extrapolated as a
-    geometric series (Aitken), and the last block's mean is taken when they
-    do not form one."""
+    """Mean level of the detector's hold node over the last five cycles."""
     time = table["time"]
-    stop = time[-1]
-    blocks = []
-    for index in (3, 2, 1):
-        keep = (time >= stop - index * 5 / freq) & (time < stop - (index - 1) * 5 / freq + 1e-15)
-        t = time[keep]
-        blocks.append(np.trapezoid(table["det"][keep], t) / (t[-1] - t[0]))
-    first, second, third = blocks
-    step, next_step = second - first, third - second
-    if step * next_step > 0 and abs(next_step) < 0.9 * abs(step):
-        return third + next_step * next_step / (step - next_step)
-    return third
+    keep = time >= time[-1] - 5 / freq
+    t = time[keep]
+    return np.trapezoid(table["det"][keep], t) / (t[-1] - t[0])
 
 
 def core_point(settings, folder, name, freq, runs, cycles=DF_CYCLES):
@@ -351,7 +339,7 @@ def core_point(settings, folder, name, freq, runs, cycles=DF_CYCLES):
             for index, (amp, _, _) in enumerate(runs)]
 
 
-def core_at(settings, folder, code, freq, g_tank, start, det=None):
+def core_at(settings, folder, code, freq, g_tank, start, det=None, prior=None):
     """Amplitude and VCTRL where the loop rests and the core cancels the tank's loss.
 
     Two conditions are solved together: the loop's output current is zero,
@@ -362,30 +350,45 @@ def core_at(settings, folder, code, freq, g_tank, start, det=None):
 
     The detector's hold node takes tens of cycles to reach its level, far
     longer than a run, so each run starts it from the level of the run
-    before, moved by half the change of amplitude. Without a level, one long
-    run finds it first."""
+    before, moved by the detector's slope with amplitude. Without a level,
+    one long run finds it first. The tail and bias nodes drift too, by up
+    to 10% of the conductance over 80 cycles at slow_cold, so once the short
+    runs come near, every later step is a long run. A search that follows
+    another (prior) starts with long runs from that one's Jacobian."""
     point = np.array(start, dtype=float)
-    if det is None:
-        settle = core_point(settings, folder, f"core{code}_settle", freq,
-                            [(point[0], point[1], DET_START)], DF_SETTLE_CYCLES)[0]
-        det = settle["det"]
-    steps = np.array([0.05, DF_VCTRL_STEP])
-    runs = [(point[0], point[1], det),
-            (point[0] + steps[0], point[1], det + DET_SLOPE * steps[0]),
-            (point[0], point[1] + steps[1], det)]
-    found = core_point(settings, folder, f"core{code}_0", freq, runs)
 
     def residual(result):
         return np.array([result["iaac"] * 1e6, (result["g"] + g_tank) / g_tank])
 
-    here = residual(found[0])
-    jacobian = np.stack([(residual(found[1]) - here) / steps[0],
-                         (residual(found[2]) - here) / steps[1]], axis=1)
-    slope_amp = found[1]["c"] - found[0]["c"], found[1]["vcm"] - found[0]["vcm"]
-    det_slope = (found[1]["det"] - found[0]["det"]) / steps[0]
-    if not (3 * DET_SLOPE < det_slope < 0):
-        det_slope = DET_SLOPE
-    best = found[0]
+    if prior is None:
+        if det is None:
+            settle = core_point(settings, folder, f"core{code}_settle", freq,
+                                [(point[0], point[1], DET_START)], DF_SETTLE_CYCLES)[0]
+            det = settle["det"]
+        steps = np.array([0.05, DF_VCTRL_STEP])
+        runs = [(point[0], point[1], det),
+                (point[0] + steps[0], point[1], det + DET_SLOPE * steps[0]),
+                (point[0], point[1] + steps[1], det)]
+        found = core_point(settings, folder, f"core{code}_0", freq, runs)
+        here = residual(found[0])
+        jacobian = np.stack([(residual(found[1]) - here) / steps[0],
+                             (residual(found[2]) - here) / steps[1]], axis=1)
+        slope_amp = ((found[1]["c"] - found[0]["c"]) / steps[0],
+                     (found[1]["vcm"] - found[0]["vcm"]) / steps[0])
+        det_slope = (found[1]["det"] - found[0]["det"]) / steps[0]
+        if not (3 * DET_SLOPE < det_slope < 0):
+            det_slope = DET_SLOPE
+        best = found[0]
+        settled = False
+    else:
+        jacobian = prior["jacobian"].copy()
+        slope_amp, det_slope = (prior["c_core_a"], prior["vcm_a"]), prior["det_slope"]
+        best = core_point(settings, folder, f"core{code}_0", freq,
+                          [(point[0], point[1], det)], DF_SETTLE_CYCLES)[0]
+        here = residual(best)
+        settled = True
+    amp_error = np.inf
+    long_runs = 0
     for step in range(1, DF_STEPS + 1):
         try:
             move = -np.linalg.solve(jacobian, here)
@@ -396,19 +399,33 @@ def core_at(settings, folder, code, freq, g_tank, start, det=None):
         if not (0.2 < point[0] < 1.4 and 0 < point[1] < settings["vdd"]):
             raise FitError(f"code {code}: operating point left its range ({point[0]:.3f} V, {point[1]:.3f} V)")
         det_start = best["det"] + det_slope * move[0]
-        best = core_point(settings, folder, f"core{code}_{step}", freq, [(point[0], point[1], det_start)])[0]
+        settled = settled or (step > 1 and amp_error < 2 * DF_AMP_TOL and abs(here[1]) < 2 * DF_G_TOL)
+        cycles = DF_SETTLE_CYCLES if settled else DF_CYCLES
+        long_runs += int(settled)
+        best = core_point(settings, folder, f"core{code}_{step}", freq,
+                          [(point[0], point[1], det_start)], cycles)[0]
         new = residual(best)
-        jacobian += np.outer(new - here - jacobian @ move, move) / (move @ move)
+        with open(Path(folder) / "search.log", "a") as log:
+            log.write(f"code {code} step {step} ({cycles} cycles): amplitude {point[0]:.4f} V, "
+                      f"VCTRL {point[1]:.4f} V, detector {det_start:.4f} V to {best['det']:.4f} V, "
+                      f"loop current {new[0]:.4f} uA, conductance miss {100 * new[1]:.2f}%\n")
+        # The first long run jumps by the drift of the short ones, which is no
+        # slope, so it does not update the Jacobian.
+        if long_runs != 1 or prior is not None:
+            jacobian += np.outer(new - here - jacobian @ move, move) / (move @ move)
         here = new
         amp_error = abs(here[0] / jacobian[0, 0]) if jacobian[0, 0] else np.inf
-        if amp_error < DF_AMP_TOL and abs(here[1]) < DF_G_TOL and abs(best["det"] - det_start) < DET_TOL:
+        if settled and amp_error < DF_AMP_TOL and abs(here[1]) < DF_G_TOL:
             break
+        if long_runs >= DF_LONG_RUNS:
+            raise FitError(f"code {code}: no rest point in {DF_LONG_RUNS} long runs "
+                           f"(loop current {here[0]:.3f} uA, conductance miss {100 * here[1]:.1f}%)")
     else:
         raise FitError(f"code {code}: no rest point in {DF_STEPS} steps "
                        f"(loop current {here[0]:.3f} uA, conductance miss {100 * here[1]:.1f}%)")
     return {"a_set": point[0], "vctrl": point[1], "c_core": best["c"], "vcm": best["vcm"],
-            "g_core": best["g"], "det": best["det"],
-            "c_core_a": slope_amp[0] / steps[0], "vcm_a": slope_amp[1] / steps[0]}
+            "g_core": best["g"], "det": best["det"], "jacobian": jacobian, "det_slope": det_slope,
+            "c_core_a": slope_amp[0], "vcm_a": slope_amp[1]}
 
 
 # ---------------------------------------------------------------------------
@@ -457,7 +474,7 @@ def fit(out, df_codes=(0, 16, 31), vtune=None):
     # Each code's run starts from the last code's core, and is run again at
     # the frequency that its own core gives when that is more than 1% away.
     c_core, vcm, amp = C_CORE_START, 0.4, 0.7
-    start, det = None, None
+    start, det, prior = None, None, None
     points = {}
     for code in df_codes:
         freq = None
@@ -471,7 +488,8 @@ def fit(out, df_codes=(0, 16, 31), vtune=None):
             g_tank = (at_freq(freqs, coil_y, freq).real + bank_y.real
                       + np.interp(vcm - vtune, volts, cv_loss))
             start = start or (0.7, vctrl_guess(vdd, code))
-            point = core_at(settings, folder, code, freq, g_tank, start, det)
+            point = core_at(settings, folder, code, freq, g_tank, start, det, prior)
+            prior = point
             c_core, vcm, amp, det = point["c_core"], point["vcm"], point["a_set"], point["det"]
             start = (amp, point["vctrl"])
             point.update(freq=freq, g_tank=g_tank)
