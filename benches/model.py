@@ -3,6 +3,7 @@
 #  model.py   vt_vco model against the transistors
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import re
 import sys
@@ -63,6 +64,8 @@ def model_freqs(folder, model_file, vdd, points):
              for m in re.finditer(r"^model point (\d+) (\S+)$", text, re.M)}
     if sorted(found) != list(range(len(points))):
         raise fit.FitError("model run: a frequency was not measured")
+    if not all(math.isfinite(freq) and freq > 0 for freq in found.values()):
+        raise fit.FitError("model run: a frequency is not a positive number")
     return [found[index] for index in range(len(points))]
 
 
