@@ -47,7 +47,7 @@ shell ln -sf $ROOT/build/rtl/vt_ctrl_cosim.vvp vt_ctrl_cosim.vvp
 altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
 altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
 save vdd xdut.outp xdut.outn div8 ctest code4 valid cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
-tran 10p 420n 0 10p
+tran 10p 450n 0 10p
 
 let vd = v(xdut.outp) - v(xdut.outn)
 let half = v(vdd)[0] / 2
@@ -64,15 +64,15 @@ foreach bit cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9
 end
 echo "count = $&count"
 
-* the window ran between about 115 and 315 ns
-meas tran ta when vd=0 rise=1 td=100n
-meas tran tb when vd=0 rise=501 td=100n
+* the window runs from about 155 to 355 ns, and count_valid rises near 430 ns
+meas tran ta when vd=0 rise=1 td=150n
+meas tran tb when vd=0 rise=501 td=150n
 let f_tank = 500 / (tb - ta)
 echo "f_tank = $&f_tank"
 
 * the tester's clock: DIV8 on 2 pF
-meas tran tc1 when v(ctest)=$&half rise=2 td=100n
-meas tran tc2 when v(ctest)=$&half rise=12 td=100n
+meas tran tc1 when v(ctest)=$&half rise=2 td=150n
+meas tran tc2 when v(ctest)=$&half rise=12 td=150n
 let ctest_ratio = f_tank * (tc2 - tc1) / 10
 echo "ctest_ratio = $&ctest_ratio"
 .endc
