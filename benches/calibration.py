@@ -12,6 +12,9 @@ from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build/rtl/vt_ctrl_cosim.vvp"
+sys.path.insert(0, str(ROOT / "benches"))
+
+from figures import parse_values  # noqa: E402
 
 TARGET_COUNT = 244
 TARGET_HZ    = 2.44e9
@@ -50,17 +53,8 @@ class CalibrationError(Exception):
 # ---------------------------------------------------------------------------
 
 def read_values(text):
-    """Every "name = number" line; a name printed twice keeps its last value."""
-    values = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        try:
-            values[match[1]] = float(match[2])
-        except ValueError:
-            continue
-    return values
+    """Every "name = number" line that ends with its number."""
+    return parse_values("\n".join(line for line in text.splitlines() if LINE.match(line)))
 
 
 def need(values, name):

@@ -26,21 +26,25 @@ class FigureError(Exception):
     pass
 
 
-def read_values(path):
+def parse_values(text):
     """Every "name = number" line; a name printed twice keeps its last value."""
+    values = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        try:
+            values[match[1]] = float(match[2])
+        except ValueError:
+            continue
+    return values
+
+
+def read_values(path):
     if not os.path.isfile(path):
         raise FigureError(f"{path}: no such file")
-    values = {}
     with open(path, errors="replace") as log:
-        for line in log:
-            match = LINE.match(line)
-            if not match:
-                continue
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                continue
-    return values
+        return parse_values(log.read())
 
 
 def need(values, name):

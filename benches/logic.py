@@ -36,7 +36,7 @@ def main():
 
     for bench in BENCHES:
         image = work / f"{bench}.vvp"
-        built = run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", bench,
+        built = run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", "tb", "-s", bench,
                      "-o", str(image), f"tb/{bench}.sv", *RTL])
         if built.returncode != 0:
             print(built.stdout + built.stderr, file=sys.stderr)

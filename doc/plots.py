@@ -12,6 +12,7 @@ Every plot is stamped with the run or model it comes from."""
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -23,7 +24,10 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "coil"))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import envelope  # noqa: E402
+import fit  # noqa: E402
+import model  # noqa: E402
 import vt_coil  # noqa: E402
 
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
@@ -138,6 +142,44 @@ def startup_plot(run):
     save(figure, "startup.png", f"{netlists(run / 'spec' / 'startup')}, startup bench at code 0, run of commit {commit()}")
 
 
+# ---------------------------------------------------------------------------
+#  Tuning curves
+# ---------------------------------------------------------------------------
+
+TUNING_POINTS = 7
+
+
+def tuning_plot(run):
+    """Every code against VTUNE at typ, on the model that the overlap bench fitted."""
+    card = run / "spec" / "overlap" / "typ" / "fit" / "vt_vco.model"
+    osdi = ROOT / "build" / "model" / "vt_vco.osdi"
+    for path in (card, osdi):
+        if not path.is_file():
+            raise PlotError(f"{path} not found")
+    match = re.search(r"\bvth\s*=\s*([-+0-9.eE]+)", card.read_text())
+    if not match:
+        raise PlotError(f"{card} has no vth")
+    vdd = 2 * float(match.group(1))
+    tunes = np.linspace(0.1, vdd - 0.1, TUNING_POINTS)
+    points = [(code, tune) for code in range(32) for tune in tunes]
+    with tempfile.TemporaryDirectory() as folder:
+        Path(folder, ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+        try:
+            freqs = np.array(model.model_freqs(folder, card, vdd, points)).reshape(32, TUNING_POINTS)
+        except fit.FitError as error:
+            raise PlotError(f"model run: {error}") from None
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    colours = plt.cm.viridis(np.linspace(0, 1, 32))
+    for code in range(32):
+        axis.plot(tunes, freqs[code] / 1e9, color=colours[code], linewidth=0.9)
+    axis.axhspan(2.30, 2.60, color="0.93", zorder=0)
+    axis.set_xlabel("VTUNE (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("codes 0 (bottom) to 31 (top)", fontsize=8)
+    axis.grid(alpha=0.3)
+    save(figure, "tuning.png", f"model fitted by the overlap bench at typ, run of commit {commit()}")
+
+
 def main(argv):
     global RUN_COMMIT
     run = Path(argv[0]).resolve() if argv else ROOT / "build" / "signoff" / "valtank"
@@ -147,6 +189,7 @@ def main(argv):
         coil_plot(ROOT / "build" / "coil" / "vt_coil.spice")
         amplitude_plot(run)
         startup_plot(run)
+        tuning_plot(run)
     except (PlotError, vt_coil.CoilError, envelope.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

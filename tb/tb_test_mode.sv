@@ -30,18 +30,8 @@ module tb_test_mode;
     end
   endtask
 
-  // Unknown output bits, sampled mid-cycle once reset has reached the outputs
-  logic [18:0] outputs, unknown_mask = '0;
-  logic        watching = 1'b0;
-
-  assign outputs = {code, cal_done, count, count_valid, atest_en, ctest_en};
-
-  initial #60 watching = 1'b1;
-
-  always @(negedge clk_ref)
-    if (watching)
-      for (int i = 0; i < 19; i++)
-        if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown_mask[i] = 1'b1;
+  // Unknown output bits
+  `include "unknown_outputs.svh"
 
   // Reference and a fixed 2.6 GHz oscillator
   always #12.5 clk_ref = ~clk_ref;
