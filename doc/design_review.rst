@@ -47,7 +47,8 @@ budget).
        high.
      - blocks model_agreement
      - Describing-function run of the core at each code's frequency.
-     - not built yet; the model comes with its own change
+     - model bench (model_agreement) at every corner, against the whole
+       oscillator with the core extracted
    * - R4
      - Detector followers on the tank's common mode, which falls with
        amplitude, give 25% spread of (DET - DET0) / A across codes. NBIAS
@@ -61,8 +62,8 @@ budget).
        of window phases end the search two codes from the best.
      - risks calibration
      - A sixth window counts code+1, and the nearer count wins.
-     - logic bench case at 2431.2 MHz and 2448.4 MHz over window phase;
-       the calibration row comes with the model
+     - logic bench case at 2431.2 MHz and 2448.4 MHz over window phase,
+       and the calibration bench (vt_ctrl against the model) at every corner
    * - R6
      - Budgets were per point and never counted; the whole run came to 210
        CPU-minutes.
