@@ -22,26 +22,32 @@ A complementary cross-coupled pair, fed by a PMOS tail under an amplitude loop, 
 
 ## 1 Results
 
-The table below gives the figures of one whole `signoff run signoff/valtank.toml` at commit d4987fb, with the pair, the tail and the bank drawn and extracted and the other cells simulated from their schematics. That run ended with SIGNOFF OPEN, since the rows of the parts not built yet are pending. Each figure is the worst over the five corners unless a corner is named. The full list of rows and their state is in the datasheet, section 4, and the drawn cells' own configurations are in section 8.
+The table below gives the figures of one run of the CI script on a clean clone of commit 0c0939e, with the pair, the tail and the bank drawn and extracted, the other cells simulated from their schematics, and the model fitted to those netlists at each corner. Every row of the specification was met, and `signoff run signoff/valtank.toml` ended with SIGNOFF PASS. Each figure is the worst over the five corners unless a corner is named. The datasheet (section 4) gives every row at every corner.
 
-| Row | Limit | Figure (extracted core) | Bench | State |
+| Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
-| coverage_low, f at code 0 | 2.30 GHz or less | 2.164 GHz (slow_cold) | tune | met |
-| coverage_high, f at code 31 | 2.60 GHz or more | 2.729 GHz (fast_hot) | tune | met |
-| amplitude_min, amplitude_max | 0.4 V to 1.0 V | 0.604 V (slow_cold) to 0.762 V (slow_hot) | amplitude | met |
-| amplitude with mismatch, codes 0 and 31, typ | 0.4 V to 1.0 V | 0.607 V to 0.784 V | amplitude | met |
-| startup_margin, gm ratio | 2.5 or more | 2.93 (slow_hot) | gm | met |
-| startup_time, t90 | 150 ns or less | 87.4 ns (slow_hot, code 0) | startup | met |
-| aac_stability, loop overshoot | 20% or less | 14.2% (slow_cold, code 31) | aac | met |
-| detector_linearity | 10% or less | 4.9% (fast_hot) | detector | met |
-| pushing, typ | 50 MHz/V or less | 10.5 MHz/V | pushing | met |
-| power, typ | 10 mW or less | 5.48 mW | power | met |
-| count_typ, count | 1 count or less | 0.47 at typ, 0.48 worst (slow_cold) | count | met |
-| div8_ratio (project row) | 0.995 to 1.005 | 1.0000 at every corner | tune | met |
-| phase_noise (stretch, estimate) | -110 dBc/Hz or less | -118.8 dBc/Hz (fast_hot) | phase_noise | met |
-| logic_bench, logic_reset | 0 | 0 and 0 | logic | met |
+| coverage_low, f at code 0 | 2.30 GHz or less | 2.164 GHz (slow_cold) | extracted core | tune |
+| coverage_high, f at code 31 | 2.60 GHz or more | 2.729 GHz (fast_hot) | extracted core | tune |
+| code_overlap | 0 MHz or more | 22.9 MHz (slow_hot) | model | overlap |
+| code_overlap_mismatch, 10 samples | 0 MHz or more | 36.6 MHz | model | overlap |
+| amplitude_min, amplitude_max | 0.4 V to 1.0 V | 0.604 V (slow_cold) to 0.762 V (slow_hot) | extracted core | amplitude |
+| amplitude with mismatch, codes 0 and 31, typ | 0.4 V to 1.0 V | 0.607 V to 0.784 V | extracted core | amplitude |
+| startup_margin, gm ratio | 2.5 or more | 2.93 (slow_hot) | extracted core | gm |
+| startup_time, t90 | 150 ns or less | 87.4 ns (slow_hot, code 0) | extracted core | startup |
+| aac_stability, loop overshoot | 20% or less | 14.2% (slow_cold, code 31) | extracted core | aac |
+| detector_linearity | 10% or less | 4.9% (fast_hot) | extracted core | detector |
+| pushing, typ | 50 MHz/V or less | 10.5 MHz/V | extracted core | pushing |
+| power, typ | 10 mW or less | 5.48 mW | extracted core | power |
+| count_typ, count | 1 count or less | 0.55 (typ) | extracted core with logic | count |
+| model_agreement | 1.5% or less | 0.53% (slow_hot) | model against extracted core | model |
+| calibration | 1 code or less | 1 code (slow_cold), 0 elsewhere | model with logic | calibration |
+| div8_ratio (project row) | 0.995 to 1.005 | 1.0000 at every corner | extracted core | tune |
+| phase_noise (stretch, estimate) | -110 dBc/Hz or less | -118.8 dBc/Hz (fast_hot) | extracted core | phase_noise |
+| logic_bench, logic_reset | 0 | 0 and 0 | logic in Icarus | logic |
+| flow_violations | 0 | 0 | routed logic | flow |
+| flow_slack_slow, flow_slack_fast | 0 ns or more | 0.150 ns and 0.110 ns | routed logic | flow |
 
-The coil model gives 2.00 nH and a Q of 14.2 at 2.44 GHz and 25 C ("valtank tank coil", section 4). The pair, the tail and the bank are drawn (datasheet, section 8), and their extraction is simulated in every bench. The Verilog-A model and the calibration and code-overlap rows are not built yet. The band search is simulated on transistors for one counting window only, so the choice of code by the logic is not yet shown against the model (the calibration row). They stand in signoff/pending with every other unmet item, and `make check` prints that list. The logic's stock OpenROAD flow is built (`make flow`), and its bench alone (`signoff sim signoff/valtank.toml flow` at commit 712e31e, routed layout with extracted parasitics) gave no violation and a worst slack of 0.150 ns at the slow corner and 0.110 ns at the fast one (datasheet, section 7.1). Its rows stay in the pending list until a whole run judges them.
+The coil model gives 2.00 nH and a Q of 14.2 at 2.44 GHz and 25 C ("valtank tank coil", section 4). The sign-off runs took 361.5 CPU-minutes against the simulation plan's 190, and the CI script 58 minutes on 8 cores. That budget stands in signoff/pending with the amplitude loop's slow settling at slow_hot, and `make check` prints the list.
 
 ## 2 Setup and test
 

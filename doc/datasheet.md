@@ -2,11 +2,27 @@
 
 ## 1 Description
 
-valtank is an LC VCO for the 2.4 GHz band on IHP SG13G2, built from sg13_lv transistors, cap_cmim, rppd and rhigh resistors and the kit's sg13_hv_svaricap varactor. It runs from 1.08 V to 1.32 V over -40 C to 125 C and covers 2.30 GHz to 2.60 GHz at every corner with a 5-bit bank and a varactor tuned by the PLL's charge pump.
+valtank is an LC VCO for the 2.4 GHz band on IHP SG13G2, built from sg13_lv transistors, cap_cmim, rppd and rhigh resistors and the kit's sg13_hv_svaricap varactor. It runs from 1.08 V to 1.32 V over -40 C to 125 C and covers 2.30 GHz to 2.60 GHz at every corner with a 5-bit bank and a varactor tuned by the PLL's charge pump. Band-selection logic searches the bank code against a 40 MHz reference, and a test mode forces the code and brings the detector voltage and the divided clock out to a production tester.
 
-A complementary cross-coupled pair drives the tank from a PMOS tail of up to 5 mA, and the start-up margin is taken at that full current. At power-up the amplitude loop's output starts at VSS, so the tail starts from zero and rises under the loop until the detector reads its setpoint. The tank therefore runs near 0.7 V differential peak at every code and corner, whatever its parallel resistance. A buffer drives the LO outputs, and three TSPC dividers make the divide-by-8 clock for the band-selection logic.
+A complementary cross-coupled pair drives the tank from a PMOS tail of up to 5 mA, and the start-up margin is taken at that full current. At power-up the amplitude loop's output starts at VSS, so the tail starts from zero and rises under the loop until the detector reads its setpoint. The tank therefore runs near 0.7 V differential peak at every code and corner, whatever its parallel resistance. A buffer drives the LO outputs, and three TSPC dividers make the divide-by-8 clock for the logic. The block diagram is shown below.
 
-The pair, the tail and the bank are drawn, and the figures in this datasheet come from their extraction with the other cells as schematics with estimated wire loads, unless a figure says otherwise. Each figure names the run that made it.
+```
+ IREF --> vt_tail <-- VCTRL <-- vt_aac <-- DET, REP <-- vt_detector --> ATESTP, ATESTN
+            |  PBIAS --> vt_bias --> NBIAS, VB
+           TAIL
+            |
+        vt_pair (PMOS)
+ OUTP +------+---------+-------------+ OUTN
+      | coil | vt_bank | vt_varactor |
+      |      | CODE    | VTUNE       |
+        vt_pair (NMOS)
+
+ OUTP/OUTN --> vt_buffer --> LOP, LON
+                         --> vt_div2 x3 --> DIV8 --> vt_ctrl --> CODE, ATEST_EN, CTEST_EN
+                                                 --> vt_ctest --> CTEST
+```
+
+The pair, the tail and the bank are drawn, and the transistor figures in this datasheet come from their extraction with the other cells as schematics with estimated wire loads. The model's figures come from vt_vco fitted at each corner to those same netlists. Each figure names the run that made it.
 
 ## 2 Pins
 
@@ -53,65 +69,66 @@ Every row is simulated at the five corners below. The slow corners are at 1.08 V
 | fast_cold | ff | 1.32 V | -40 C | bcs |
 | fast_hot | ff | 1.08 V | 125 C | wcs |
 
-The other crossings of these ranges were run once outside CI with `make crossings`, on the schematics before the core was drawn, and doc/crossings.md gives their figures.
+The other crossings of these ranges were run once outside CI with `make crossings`, on the schematics before the core was drawn, and the report "Crossings" gives their figures.
 
 ## 4 Electrical characteristics
 
-The table below gives every row of the specification with its limit and the figures of one whole `signoff run signoff/valtank.toml` at commit d4987fb, with the pair, the tail and the bank drawn and extracted (section 8) and the other cells simulated from their schematics with estimated wire loads. Where a row holds at one corner only, the other corners show a dash.
+The table below gives every row of the specification with its limit and the figures of one whole `signoff run signoff/valtank.toml` at commit 0c0939e (the CI script on a clean clone), at each of the five corners. The source column says what was simulated: the extracted core is the whole circuit with the pair, the tail and the bank extracted (section 9) and the other cells from their schematics with estimated wire loads, the model is vt_vco fitted to those netlists at the same corner (section 8), and the logic rows come from Icarus and from the stock OpenROAD flow. Where a row holds at one corner only, the other corners show a dash. Every row was met.
 
-| Row | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | State |
+| Row | Limit | Source | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| coverage_low, f at code 0, VTUNE 0.1 V (GHz) | 2.30 GHz or less | 2.047 | 1.992 | 2.164 | 2.096 | 1.946 | met |
-| coverage_high, f at code 31, VTUNE VDD - 0.1 V (GHz) | 2.60 GHz or more | 2.898 | 2.860 | 3.032 | 2.906 | 2.729 | met |
-| coverage_low_wide (stretch, typ, GHz) | 2.20 GHz or less | 2.047 | - | - | - | - | met |
-| coverage_high_wide (stretch, typ, GHz) | 2.70 GHz or more | 2.898 | - | - | - | - | met |
-| amplitude_min, amplitude_max, over 32 codes (V) | 0.4 V to 1.0 V | 0.685 to 0.687 | 0.721 to 0.762 | 0.604 to 0.606 | 0.629 to 0.631 | 0.643 to 0.711 | met |
-| amplitude_min_mismatch, amplitude_max_mismatch, codes 0 and 31, 10 samples (V) | 0.4 V to 1.0 V | 0.607 to 0.784 | - | - | - | - | met |
-| startup_margin, gm ratio, worst code | 2.5 or more | 6.12 | 2.93 | 4.77 | 10.16 | 3.74 | met |
-| startup_time, t90 at codes 0 and 31 (ns) | 150 ns or less | 46.6 to 51.4 | 70.9 to 87.4 | 79.2 to 82.6 | 41.7 to 50.2 | 64.6 to 66.5 | met |
-| aac_stability, worse of four steps at codes 0 and 31 (%) | 20% or less | 0.4 to 3.5 | 2.9 to 5.0 | 2.8 to 14.2 | 0.8 to 7.5 | 1.1 to 6.1 | met |
-| detector_linearity (%) | 10% or less | 3.76 | 3.57 | 4.66 | 4.69 | 4.86 | met |
-| pushing, worst of codes 0, 16, 31 (MHz/V) | 50 MHz/V or less | 10.5 | - | - | - | - | met |
-| power, code 16 (mW) | 10 mW or less | 5.48 | - | - | - | - | met |
-| phase_noise, estimate (stretch, dBc/Hz) | -110 dBc/Hz or less | -121.0 | -119.8 | -122.2 | -121.7 | -118.8 | met |
-| count_typ, count (counts) | 1 count or less | 0.47 | 0.07 | 0.48 | 0.42 | 0.23 | met |
-| div8_ratio, DIV8 x 8 over the tank at code 31 (project row) | 0.995 to 1.005 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 | met |
-| logic_bench, logic_reset | 0 | 0, 0 | - | - | - | - | met |
+| coverage_low, f at code 0, VTUNE 0.1 V (GHz) | 2.30 GHz or less | extracted core | 2.047 | 1.992 | 2.164 | 2.096 | 1.946 |
+| coverage_high, f at code 31, VTUNE VDD - 0.1 V (GHz) | 2.60 GHz or more | extracted core | 2.898 | 2.860 | 3.032 | 2.906 | 2.729 |
+| coverage_low_wide (stretch, GHz) | 2.20 GHz or less | extracted core | 2.047 | - | - | - | - |
+| coverage_high_wide (stretch, GHz) | 2.70 GHz or more | extracted core | 2.898 | - | - | - | - |
+| code_overlap, least of adjacent codes (MHz) | 0 MHz or more | model | 37.9 | 22.9 | 41.4 | 53.2 | 27.4 |
+| code_overlap_mismatch, 10 samples (MHz) | 0 MHz or more | model | 36.6 to 39.3 | - | - | - | - |
+| amplitude_min, amplitude_max, over 32 codes (V) | 0.4 V to 1.0 V | extracted core | 0.685 to 0.687 | 0.721 to 0.762 | 0.604 to 0.606 | 0.629 to 0.631 | 0.643 to 0.711 |
+| amplitude_min_mismatch, amplitude_max_mismatch, codes 0 and 31, 10 samples (V) | 0.4 V to 1.0 V | extracted core | 0.607 to 0.784 | - | - | - | - |
+| startup_margin, gm ratio, worst code | 2.5 or more | extracted core | 6.12 | 2.93 | 4.77 | 10.16 | 3.74 |
+| startup_time, t90 at codes 0 and 31 (ns) | 150 ns or less | extracted core | 46.6 to 51.4 | 70.9 to 87.4 | 79.2 to 82.6 | 41.7 to 50.2 | 64.6 to 66.5 |
+| aac_stability, worse of four steps at codes 0 and 31 (%) | 20% or less | extracted core | 0.4 to 3.2 | 2.9 to 5.0 | 2.8 to 14.2 | 0.8 to 7.5 | 1.1 to 6.1 |
+| detector_linearity (%) | 10% or less | extracted core | 3.76 | 3.57 | 4.66 | 4.69 | 4.86 |
+| pushing, worst of codes 0, 16, 31 (MHz/V) | 50 MHz/V or less | extracted core | 10.5 | - | - | - | - |
+| power, code 16 (mW) | 10 mW or less | extracted core | 5.48 | - | - | - | - |
+| phase_noise, estimate (stretch, dBc/Hz) | -110 dBc/Hz or less | extracted core | -121.0 | -119.8 | -122.2 | -121.7 | -118.8 |
+| count_typ, count (counts) | 1 count or less | extracted core with logic | 0.55 | 0.09 | 0.53 | 0.45 | 0.23 |
+| model_agreement, worst of codes 0, 16, 31 (%) | 1.5% or less | model against extracted core | 0.51 | 0.53 | 0.18 | 0.49 | 0.37 |
+| calibration, chosen against best code (codes) | 1 code or less | model with logic | 0 | 0 | 1 | 0 | 0 |
+| div8_ratio, DIV8 x 8 over the tank at code 31 (project row) | 0.995 to 1.005 | extracted core | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+| logic_bench, logic_reset | 0 | logic in Icarus | 0, 0 | - | - | - | - |
+| flow_violations | 0 | routed logic | 0 | - | - | - | - |
+| flow_slack_slow, flow_slack_fast (ns) | 0 ns or more | routed logic | 0.150, 0.110 | - | - | - | - |
 
-The gm bench also prints the tail's Vds at full current, which is 0.229 V at typ, 0.146 V at slow_hot, 0.052 V at slow_cold, 0.382 V at fast_cold and 0.322 V at fast_hot. At slow_cold the tail is in triode at full current, so the full current there is set by the headroom rather than by the mirror. With EN low the tester reads 0.560 V on ATESTP at typ and IREF of 100 uA, and 0.576 V on ATESTN at IREF of 115 uA (detector bench). The rows that come closest to their limits are coverage_high (2.729 GHz at fast_hot), startup_margin (2.93 at slow_hot) and the aac overshoot (14.2% at slow_cold, code 31, where the tank's parallel resistance, and with it the loop gain, is largest).
+The gm bench also prints the tail's Vds at full current, which is 0.229 V at typ, 0.146 V at slow_hot, 0.052 V at slow_cold, 0.382 V at fast_cold and 0.322 V at fast_hot. At slow_cold the tail is in triode at full current, so the full current there is set by the headroom rather than by the mirror. With EN low the tester reads 0.560 V on ATESTP at typ and IREF of 100 uA, and 0.576 V on ATESTN at IREF of 115 uA (detector bench). The rows that come closest to their limits are coverage_high (2.729 GHz at fast_hot), startup_margin (2.93 at slow_hot) and the aac overshoot (14.2% at slow_cold, code 31, where the tank's parallel resistance, and with it the loop gain, is largest). At slow_cold the search chose code 14 (2.455 GHz on the model) where code 13 (2.433 GHz) is nearest 2.44 GHz, because one count of the 32-cycle window is 10 MHz and the codes there are 22 MHz apart.
 
-The plots below come from the same run (extracted core) and from the coil model. They are written by `make plots` (doc/plots.py), which needs matplotlib.
+The plots below come from the same run and from the coil model. They are written by `make plots` (doc/plots.py), which needs matplotlib, and each names its source in its lower corner.
 
-![Amplitude against code at the five corners](plots/amplitude.png)
+![Tuning curves of every code at typ, model](plots/tuning.png)
 
-![Start-up envelope at code 0 at the five corners](plots/startup.png)
+![Amplitude against code at the five corners, extracted core](plots/amplitude.png)
 
-![Coil L and Q against frequency](plots/coil_lq.png)
-
-The rows below are not built yet and stand in the pending list (signoff/pending). They are not met.
-
-| Row | Limit | Reason |
-|---|---|---|
-| model_agreement | 1.5% or less | the Verilog-A model and its parameter extraction are not built yet |
-| calibration | 1 code or less | needs the model with the logic |
-| code_overlap, code_overlap_mismatch | 0 MHz or more | need the model |
-
-The flow rows (flow_violations, flow_slack_slow, flow_slack_fast) still stand in the pending list, because no whole run has judged them yet. Their figures from the flow bench alone are in section 7.
+![Start-up envelope at code 0 at the five corners, extracted core](plots/startup.png)
 
 The bench behind each figure is listed below.
 
 | Bench | What it runs |
 |---|---|
-| tune | whole circuit, code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V, run on in 20 ns steps until two successive 40-cycle frequencies agree within 0.5 MHz; DIV8 against the tank over the last 80 cycles at code 31 |
+| tune | whole circuit, code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V, run on in 20 ns steps until two successive 40-cycle frequencies agree within 0.5 MHz, and DIV8 against the tank over the last 80 cycles at code 31 |
 | amplitude | core, buffer and first two dividers at each of the 32 codes, envelope from 30 ns to 60 ns, extrapolated where it still closes in |
 | gm | AC admittance of the pair at full tail current against the rest of the tank, at each code's resonance, through ammeters in series with the pair |
-| startup | whole circuit from a 20 ns ramp of VDD, IREF, EN and VTUNE, with a seeded noise kick; final level from the last 30 ns, extrapolated where it still closes in |
+| startup | whole circuit from a 20 ns ramp of VDD, IREF, EN and VTUNE, with a seeded noise kick, final level from the last 30 ns |
 | aac | whole circuit, 10% steps of IREF up and down, first with ATEST_EN low and then high |
 | detector | whole circuit in test mode, the tester's reading with EN low and at codes 0, 16 and 31, each at IREF of 85, 100 and 115 uA, fitted through zero |
-| pushing, worst of codes 0, 16, 31 (MHz/V) | 50 MHz/V or less | 10.5 | - | - | - | - | met |
-| power, code 16 (mW) | 10 mW or less | 5.48 | - | - | - | - | met |
+| pushing | whole circuit at codes 0, 16 and 31, frequency at VDD less and more 60 mV |
+| power | whole circuit at code 16, supply current over a settled 40-cycle window |
+| phase_noise | Leeson estimate at code 16 from .noise at the regulated tail current and the loaded tank Q |
 | count | whole circuit with vt_ctrl in ngspice through d_cosim, test code 16, one 8-cycle window |
-| phase_noise, estimate (stretch, dBc/Hz) | -110 dBc/Hz or less | -121.0 | -119.8 | -122.2 | -121.7 | -118.8 | met |
+| model | fit at the corner, then the model and the whole circuit at codes 0, 16 and 31 with VTUNE at VDD/2 |
+| overlap | fit at the corner, then the model at every code with VTUNE at 0.1 V, VDD/2 and VDD - 0.1 V |
+| calibration | fit at the corner, then vt_ctrl through d_cosim against the model from reset with target 244, and the model at every code for the best one |
+| logic | the four logic testbenches in Icarus |
+| flow | the stock OpenROAD flow on vt_ctrl and its own timing session at the slow and the fast corner |
 
 ## 5 Tank and coil
 
@@ -122,6 +139,10 @@ The coil is a symmetric two-turn octagon of TopMetal2 with a GatPoly patterned s
 | 25 C | 2.00 nH | 14.2 |
 | -40 C | 1.99 nH | 18.1 |
 | 125 C | 2.01 nH | 10.8 |
+
+L and Q of the coil model against frequency are shown below at the three temperatures.
+
+![Coil L and Q against frequency, coil model](plots/coil_lq.png)
 
 The bank has 31 differential units in binary groups, each two 8.3 um cap_cmim in series with a 15 um NMOS switch, whose nodes are biased from the buffered code bit through rhigh. A unit switches its capacitance in when its code bit is low, so code 0 gives the lowest frequency. The varactor pair is two sg13_hv_svaricap of 9.74 um by 0.8 um with 10 fingers each, gates on the tank and well on VTUNE.
 
@@ -154,7 +175,7 @@ The reset is released through a two-stage synchroniser (vt_sync), and cal_start,
 
 vt_ctrl is placed and routed by the kit's stock OpenROAD flow on ihp-sg13g2 with the slang front end (`make flow`, flow/flow.py). The constraints are clk_ref at 25 ns, div8 at 2.5 ns and a derate of 0.95 early and 1.05 late. The crossings between the two clocks are bounded to 2.5 ns with set_max_delay and have no hold check, and the inputs other than the clocks are bounded to 25 ns. The clock tree is built with clusters of at most 8 sinks and buffers every 100 um, because the Liberty fanout limit of 8 applies to the clock root too (in a scratch run without these settings it drove 16 loads). The script reads the routed database and its OpenRCX parasitics in a timing session of its own at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corner. It also checks on the synthesised netlist that the first flop of each of the six synchronisers drives only its second flop, on the same clock.
 
-The table below gives the figures of `signoff sim signoff/valtank.toml flow` at commit 712e31e, from the routed layout with extracted parasitics.
+The table below gives the figures of the flow bench in the run of section 4 (commit 0c0939e), from the routed layout with extracted parasitics.
 
 | Figure | Value |
 |---|---|
@@ -163,9 +184,83 @@ The table below gives the figures of `signoff sim signoff/valtank.toml flow` at 
 | Worst setup and hold slack, slow corner | 0.150 ns (setup, div8 edge counter) |
 | Worst setup and hold slack, fast corner | 0.110 ns (hold, ack synchroniser) |
 
-## 8 Layout
+## 8 Model
 
-The cross-coupled pair, the tail and the bank are drawn by one Magic Tcl script each in layout/, which `make layout` runs. The other cells stay schematic, and the coil stays outside the drawn core. The table below gives each drawn cell.
+vt_vco (model/vt_vco.va) is a behavioural model of the oscillator for simulating the synthesizer around it. It is a differential LC tank driven by a tanh negative conductance whose gain is set by an amplitude loop. The tank holds the coil, one capacitance for each bank code, the core's capacitance and a varactor C-V evaluated at the tank's common mode. It uses no event or delay functions, because OpenVAF compiles continuous-time Verilog-A only, and a code change moves capacitance without injecting charge. `make model` compiles it into build/model/vt_vco.osdi, and it is instanced as `Nvco outp outn vtune code0 code1 code2 code3 code4 0 vt_vco_fit`.
+
+The model has the ports below, in this order.
+
+| Port | Direction | Description |
+|---|---|---|
+| OUTP, OUTN | inout | tank |
+| VTUNE | input | varactor well, draws no current |
+| CODE0 to CODE4 | input | bank code, high above vth, draw no current |
+| VSS | supply | reference |
+
+### 8.1 Equations
+
+The differential voltage is vd = V(OUTP) - V(OUTN). Each code bit is a smooth step, and the core's terms follow the code by straight lines between codes 0, 16 and 31.
+
+```
+b_k    = (1 + tanh((V(CODEk) - vth) / vth_w)) / 2
+C_bank = c_n, interpolated over the five bits (exactly c_n at code n)
+A      : tau_env dA/dt = (pi/2) |vd| - A
+C_core = c_core(code) + c_core_a (A - a_set(code))
+vcm    = vcm(code) + vcm_a (A - a_set(code))
+C_v(v) = cv_min + (cv_max - cv_min) (1 + tanh((v - cv_v0) / cv_w)) / 2 + cv_k v
+C_var  = (C_v(vcm + vd/2 - VTUNE) + C_v(vcm - vd/2 - VTUNE)) / 4
+I_tank = (c_coil + C_bank + C_core + C_var) dvd/dt
+V_coil = r_coil I_L + l_coil dI_L/dt
+I_neg  = -g v_sat tanh(vd / v_sat),   g = gm_max (1 + tanh x) / 2
+x      : tau_loop dx/dt = (a_set(code) - A) / a_set(code), held within -3 to 3
+```
+
+Each output returns to vcm through r_cm, which sets the common mode at DC. The two varactor gates are in series across the tank, each at its own instantaneous voltage against the well, so the averaging of C(V) over the swing comes out of the simulation. A noiseless run must start off balance, for example with `.ic v(outp)=0.85 v(outn)=0.15` and `uic`.
+
+### 8.2 Parameters
+
+The parameters come from block simulations at the corner being judged, through the same corner header and cell netlists that signoff gives every bench, so the drawn cells' extraction reaches the model. model/fit.py runs them and writes one card, `.model vt_vco_fit vt_vco (...)`. The coil is run in AC across the band, the bank in AC at each of its 32 codes, and the varactor in AC driven differentially at 33 biases. The core (pair, tail, bias, detector, loop, buffer and first divider, without coil, bank or varactor) is driven by a differential sine at the resonance of codes 0, 16 and 31, and a Newton search finds the amplitude at which the loop's output rests and the core's conductance cancels the tank's loss. The fundamental of the drive current gives the core's capacitance, and the mean of the outputs the common mode. The design note "valtank VCO model", section 2, gives the fit's details. v_sat (0.2 V), vth_w (0.01 V), r_cm (10 kohm), tau_env (1 ns) and tau_loop (2 ns) are fixed.
+
+The table below gives the main parameters that the model bench fitted at each corner in the run of section 4 (commit 0c0939e, extracted core). The bank's 32 capacitances fall evenly from c0 to c31, and vth is half the corner's supply.
+
+| Parameter | Meaning | Unit | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| l_coil | coil inductance | nH | 1.993 | 2.001 | 1.985 | 1.985 | 2.001 |
+| r_coil | coil series resistance | ohm | 2.16 | 2.84 | 1.68 | 1.68 | 2.84 |
+| c_coil | coil winding capacitance | fF | 9.0 | 9.0 | 10.5 | 10.5 | 9.0 |
+| c0 | bank at code 0 | fF | 1697 | 1855 | 1537 | 1538 | 1856 |
+| c16 | bank at code 16 | fF | 992 | 1072 | 913 | 910 | 1070 |
+| c31 | bank at code 31 | fF | 330 | 338 | 329 | 322 | 334 |
+| cv_min | varactor gate, least | fF | 412 | 406 | 405 | 418 | 419 |
+| cv_max | varactor gate, greatest | fF | 788 | 755 | 774 | 823 | 801 |
+| cv_v0 | varactor C-V centre | V | -0.24 | -0.24 | -0.25 | -0.24 | -0.23 |
+| cv_w | varactor C-V width | V | 0.53 | 0.60 | 0.51 | 0.48 | 0.57 |
+| c_core0 | core at code 0 | fF | 935 | 933 | 796 | 960 | 1062 |
+| c_core31 | core at code 31 | fF | 957 | 965 | 822 | 974 | 1113 |
+| c_core_a | core against amplitude | fF/V | 709 | 563 | 645 | 777 | 569 |
+| vcm0 | common mode at code 0 | V | 0.331 | 0.373 | 0.321 | 0.297 | 0.318 |
+| vcm31 | common mode at code 31 | V | 0.319 | 0.356 | 0.305 | 0.291 | 0.324 |
+| a_set0 | loop's amplitude at code 0 | V | 0.706 | 0.743 | 0.603 | 0.655 | 0.667 |
+| a_set31 | loop's amplitude at code 31 | V | 0.713 | 0.782 | 0.612 | 0.657 | 0.752 |
+| gm_max | gain at full loop output | mS | 11.2 | 15.9 | 8.7 | 8.3 | 16.1 |
+
+### 8.3 Agreement
+
+The model bench compares the model's frequency with that of the whole circuit on transistors (extracted core) at codes 0, 16 and 31 with VTUNE at VDD/2. The table below gives the model's error in the same run. The model runs low by up to 0.53%, more at the top of the band, against the 1.5% of model_agreement.
+
+| Corner | Code 0 | Code 16 | Code 31 |
+|---|---|---|---|
+| typ | -0.21% | -0.37% | -0.51% |
+| slow_hot | -0.19% | -0.35% | -0.53% |
+| slow_cold | +0.04% | -0.12% | -0.18% |
+| fast_cold | -0.15% | -0.30% | -0.49% |
+| fast_hot | -0.12% | -0.29% | -0.37% |
+
+The model's ranges at each code overlap their neighbours by 22.9 MHz or more at every corner, least between codes 0 and 1 (overlap bench), so VTUNE can reach every frequency between the band's edges with some code. The tuning curves at typ are shown in section 4.
+
+## 9 Layout
+
+The cross-coupled pair, the tail and the bank are drawn by one Magic Tcl script each in layout/, which `make layout` runs. The other cells stay schematic, and the coil stays outside the drawn core. The table below gives each drawn cell, with the area that signoff printed for it (area_um2) in the run of section 4.
 
 | Cell | Size | Area | Arrangement |
 |---|---|---|---|
@@ -173,11 +268,11 @@ The cross-coupled pair, the tail and the bank are drawn by one Magic Tcl script 
 | vt_tail | 89.0 x 39.2 um | 3489 um2 | the tail and its diode in one array of 102 fingers of 4 um, the diode's two in the middle; the PBIAS and NB1 mirrors each interdigitated ABBA |
 | vt_bank | 216.7 x 101.6 um | 22020 um2 | 31 units and one dummy in a 4 x 8 array, each bit point-symmetric about the centre, the LSB with the dummy as its partner; TopMetal2 tank straps; the code inverters at the left edge |
 
-The pair's fingers are painted rather than placed with the kit's generator, because the generator draws each device in a diffusion of its own, and the two halves of each pair share one source diffusion a row. The tail and the bank use the kit's generators. Magic writes the kit's resistors without their EXTBlock layer (and rhigh without nSD), so the tail and bank scripts add those layers over the resistor with KLayout's Python module after writing the GDS. The tail array has no end dummies, because signoff's LVS drops only dummies whose gate is shorted too.
+The pair's fingers are painted rather than placed with the kit's generator, because the generator draws each device in a diffusion of its own, and the two halves of each pair share one source diffusion a row. The tail and the bank use the kit's generators. Magic writes the kit's resistors without their EXTBlock layer (and rhigh without nSD), so the tail script adds those layers over the resistor with KLayout's Python module after writing the GDS, and the bank script with KLayout in batch mode. The tail array has no end dummies, because signoff's LVS drops only dummies whose gate is shorted too.
 
 Each cell has its own configuration (signoff/vt_pair.toml, vt_tail.toml, vt_bank.toml) in which the kit's KLayout DRC deck, LVS by netgen and Magic's capacitance extraction run, and which holds its one row on the extracted cell (coverage_high for the pair and the bank, startup_time at code 0 for the tail). The project's own script (layout/rules.py) measures LU.b over every part of each N+ area and the wide-line spaces of Metal1 to TopMetal2 on the drawn GDS. It found no violation in any of the three cells.
 
-Magic gives each finger its own transistor. The extraction is simulated with identical parallel fingers merged into one device with m, which the kit's model multiplies exactly, and with each capacitor under 0.1 fF between two inner nets split into two to VSS (layout/reduce_extraction.py, design failure note "Extracted fingers slowed every bench, and ng changed their capacitance"). In a scratch AC run at fast_hot the merged netlists gave the same differential capacitance and conductance as Magic's own, and the split capacitors moved the tune bench at typ by 0.02 MHz. Even so, a point of the extracted core takes about 45% longer than the schematics did. The drawn bank adds much more tank capacitance than its schematic estimated, 334 fF differential at code 31 against 126 fF (design failure note "The drawn bank carries four times the estimated tank wiring"), and the drawn pair adds about 111 fF of wiring to each tank node.
+Magic gives each finger its own transistor. The extraction is simulated with identical parallel fingers merged into one device with m, which the kit's model multiplies exactly, and with each capacitor under 0.1 fF between two inner nets split into two to VSS (layout/reduce_extraction.py, design failure note "Extracted fingers slowed every bench, and ng changed their capacitance"). In a scratch AC run at fast_hot, on the layouts of commit dc20858, the merged netlists gave the same differential capacitance and conductance as Magic's own, and the split capacitors moved the tune bench at typ by 0.02 MHz. Even so, a point of the extracted core takes about 45% longer than the schematics did, and the transient benches solve it with KLU, which cut a point by a third. The drawn bank adds much more tank capacitance than its schematic estimated, 334 fF differential at code 31 against 126 fF (design failure note "The drawn bank carries four times the estimated tank wiring"), and the drawn pair adds about 111 fF of wiring to each tank node (a sum over Magic's extraction of the pair, made while it was drawn at commit dc20858).
 
 ![vt_pair](plots/layout_vt_pair.png)
 
@@ -185,14 +280,27 @@ Magic gives each finger its own transistor. The extraction is simulated with ide
 
 ![vt_bank](plots/layout_vt_bank.png)
 
-## 9 Verification status
+## 10 Verification status
 
-The logic testbenches in tb/ (counter known answers, test mode, reset, band search with a second search after a finished one) run in Icarus from `python3 benches/logic.py`, which prints failures and unknown_outputs. Every bench counts the output bits that are ever unknown once reset has reached the outputs. The flow script's parsers and its synchroniser check have known-answer tests on small cases (tests/cases/flow). A one-stage vt_sync was caught by the synchroniser check in a scratch run of the flow, and is not kept as a fault because the flow bench is the longest logic run. The coil generator, the envelope and figure scripts, the start-up kick and the measurements written inside the decks have pytest suites in tests/. The deck tests run each deck's own measurement lines on ideal stand-ins with known answers (tests/cases/decks).
+Every figure of section 4 comes from one run of the CI script (`.ci/run`) on a clean clone of commit 0c0939e with an empty HOME, which built everything from source, ran the tests and then `signoff run` on each configuration. valtank.toml ended with SIGNOFF PASS, with 24 of its 24 rows met. The configurations of the drawn cells each ended with SIGNOFF PASS. Their rows, on the same extracted netlists, gave coverage_high of 2.729 GHz at fast_hot for vt_pair and vt_bank, and startup_time at code 0 of 50.2 ns (fast_cold) to 87.4 ns (slow_hot) for vt_tail.
 
-Five planted faults are run by `signoff run`: a counter window one reference cycle short, a new cal_start that leaves cal_done high, and an edge counter that starts each window at 2, which the logic bench catches, a tail device at a quarter of its width in both its schematic and its layout script, which fails startup_margin, and one bank unit wired to the gate lines of the wrong bit in the layout script, which LVS of vt_bank catches. The project's own layout rule check (layout/rules.py) has known-answer tests on small drawn cases, passing and failing, and the extraction reduction has its own (tests/cases/rules, tests/cases/reduce).
+The logic testbenches in tb/ (counter known answers, test mode, reset, band search with a second search after a finished one) run in Icarus from `python3 benches/logic.py`, which prints failures and unknown_outputs. Every bench counts the output bits that are ever unknown once reset has reached the outputs. The flow script's parsers and its synchroniser check have known-answer tests on small cases (tests/cases/flow). A one-stage vt_sync was caught by the synchroniser check in a scratch run of the flow, and is not kept as a fault because the flow bench is the longest logic run. The model's fit has known-answer and bad-input tests (tests/cases/fit), and so has the calibration bench's reading of its runs (tests/cases/calibration). The coil generator, the envelope and figure scripts, the start-up kick, the extraction reduction, the project's layout rule check and the measurements written inside the decks have pytest suites in tests/. The deck tests run each deck's own measurement lines on ideal stand-ins with known answers (tests/cases/decks).
 
-The whole `signoff run signoff/valtank.toml` above ended with SIGNOFF OPEN: every row that failed stands in the pending list. In the same `make check` at commit d4987fb the configurations of the drawn cells each ended with SIGNOFF PASS. Their rows, on the same extracted netlists, gave coverage_high of 2.729 GHz at fast_hot for vt_pair and vt_bank, and startup_time at code 0 of 50.2 ns (fast_cold) to 87.4 ns (slow_hot) for vt_tail. The whole check took 411.7 CPU-minutes (64 minutes of wall time on 8 cores), against the 150 CPU-minute budget of the simulation plan, so the budget is not met. The extracted core costs about 45% more time a point than the schematics did, and the amplitude bench at 32 codes, five corners and 20 mismatch samples is the largest part.
+Six planted faults are run by `signoff run`, and every one was caught in the run above.
 
-The crossings of the specification's ranges were run once outside CI (doc/crossings.md) on the schematics before the core was drawn, and every row of the tune, gm, detector and startup benches held at each of them. They have not been rerun on the extracted core. Mismatch was run for the amplitude rows only, with 10 fixed-seed samples at typ, and the drawn cells' mismatch enters through the kit's models of their devices (the merged fingers' mismatch scales with m).
+| Fault | Where | Caught by |
+|---|---|---|
+| counter window one reference cycle short | RTL | logic_bench |
+| a new cal_start leaves cal_done high | RTL | logic_bench |
+| the edge counter starts each window at 2 | RTL | logic_bench |
+| tail device at a quarter of its width | schematic and layout script of vt_tail | startup_margin |
+| both varactors with one finger | schematic of vt_varactor | code_overlap (model) |
+| one bank unit on the gate lines of the wrong bit | layout script of vt_bank | LVS of vt_bank |
+
+The varactor fault was first tried with half the fingers, which left code_overlap at +3.8 MHz at slow_hot, so the fault that is kept uses one finger.
+
+The sign-off runs took 361.5 CPU-minutes together, and the whole CI script 58 minutes of wall time on 8 cores. That is against the 190 CPU-minutes and 30 minutes of the simulation plan, so the budget is not met, and CI can finish within 120 minutes only on 4 cores or more. valtank.toml took 327 CPU-minutes of it, and the three drawn cells' configurations 35. By the wall time of their run folders, the model, overlap and calibration benches take about 240, 95 and 145 s a point against the plan's 120, 40 and 60 s, most of it in the fit's describing-function search and in the transistor runs, which wait for the amplitude loop. Three attempts to cut the time are recorded (doc/attempts), and the item stands in the pending list.
+
+The crossings of the specification's ranges were run once outside CI (the report "Crossings", written by `make crossings`) on the schematics before the core was drawn, and every row of the tune, gm, detector and startup benches held at each of them. They have not been rerun on the extracted core. Mismatch was run for the amplitude rows with 10 fixed-seed samples at typ, and for code_overlap_mismatch through the bank's AC in the model's fit. The drawn cells' mismatch enters through the kit's models of their devices, and the merged fingers' mismatch scales with m.
 
 At slow_hot, code 0, the amplitude loop closes its last few percent slowly, with a time constant near 37 ns. A faster compensation rang at slow_cold, code 31, so it was not kept (design failure note "Amplitude loop speed-up rings at slow_cold, code 31"). The benches that read a frequency run on until it is still, and this item stands in the pending list.
