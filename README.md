@@ -51,14 +51,14 @@ The coil model gives 2.00 nH and a Q of 14.2 at 2.44 GHz and 25 C ("valtank tank
 
 ## 2 Setup and test
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim, OpenVAF, Icarus Verilog, xschem, Magic, KLayout, Python 3 with NumPy, pytest and the klayout module, and the sign-off command `signoff`. Set up the Python packages and run every build, test and the whole sign-off with:
+The project needs the IHP SG13G2 kit under $PDK_ROOT, the stock OpenROAD flow under $FLOW_HOME with its ihp-sg13g2 platform, Yosys and OpenROAD, ngspice 45 with d_cosim, OpenVAF, Icarus Verilog, xschem, Magic, KLayout, Python 3 with NumPy, pytest and the klayout module, and the sign-off command `signoff`. Set up the Python packages and run every build, test and the whole sign-off with:
 
 ```
 python3 -m pip install pytest numpy klayout
 make check
 ```
 
-`make check` builds the netlists, the layouts and their extraction, the coil model and the logic from source, runs the pytest suite, the logic testbenches and the project's own layout rule check, then runs `signoff run` on every configuration in signoff/ (valtank.toml and one for each drawn cell), prints signoff/pending and the CPU time of the sign-off runs together. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs the same commands through `.ci/run`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make plots` redraws the datasheet's plots in doc/plots from a finished sign-off run, and needs matplotlib (`python3 -m pip install matplotlib`).
+`make check` builds the netlists, the layouts and their extraction, the coil model, the Verilog-A model and the logic from source, runs the pytest suite, the logic testbenches and the project's own layout rule check, then runs `signoff run` on every configuration in signoff/ (valtank.toml and one for each drawn cell), prints signoff/pending and the CPU time of the sign-off runs together. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs the same commands through `.ci/run`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI, and writes the report "Crossings" (doc/crossings.md). `make plots` redraws the datasheet's plots in doc/plots from a finished sign-off run, and needs matplotlib (`python3 -m pip install matplotlib`).
 
 ## 3 Repository
 
@@ -77,4 +77,4 @@ The folders are listed below.
 | flow/ | stock OpenROAD flow settings, SDC and script of the logic |
 | tests/ | pytest suites, test cases and planted faults |
 | crossings/ | configuration of the crossings and the script that reports them |
-| doc/ | datasheet, design review, block notes, design failure notes, plots and their scripts |
+| doc/ | datasheet, design review, block notes, model note, design failure notes, attempt records, plots and their scripts |
