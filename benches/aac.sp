@@ -5,13 +5,18 @@
 .include spice/valtank.spice
 .include benches/loads.inc
 .include benches/code.inc
+.include benches/prestart.inc
 
 .param code=0
+
+* Code 0 runs at the lowest tuning voltage and code 31 at the highest, the
+* lowest and the highest parallel resistance of the tank.
+.param vtune_v={code > 15 ? vdd - 0.1 : 0.1}
 
 * IREF steps up and back down with ATEST_EN low, then again with the
 * detector's test copy switched onto the tester's 10 pF.
 vdd    vdd    0  {vdd}
-vtu    vtsrc  0  {vdd/2}
+vtu    vtsrc  0  {vtune_v}
 ven    en     0  {vdd}
 vaten  aten   0  pwl(0 0 300n 0 301n {vdd})
 vcten  cten   0  0
@@ -19,10 +24,7 @@ iref   iref   0  pwl(0 100u 100n 100u 101n 110u 200n 110u 201n 100u
 +                      360n 100u 361n 110u 460n 110u 461n 100u)
 xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten ctest valtank
 
-* Start near the regulated state. The loop's output lies near 0.46 V at
-* 1.08 V, falls by half the supply's rise, and sits higher at low codes.
-.param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
-.ic v(xdut.xcore.vctrl)={vctrl_start} v(vtune)={vdd/2}
+.ic v(vtune)={vtune_v}
 
 * A 0.2 pC differential kick starts the oscillation near its final amplitude.
 ikick  xdut.outp xdut.outn pulse(0 2m 0 50p 50p 100p 1)

@@ -25,10 +25,14 @@ xwd2   div2 0  cparasitic c=5f
 xwd4   div4 0  cparasitic c=10f
 rct    ctest 0 1meg
 
-* Start near the regulated state. The loop's output lies near 0.46 V at
-* 1.08 V, falls by half the supply's rise, and sits higher at low codes.
-.param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
-.ic v(xcore.vctrl)={vctrl_start} v(vtune)={vdd/2}
+* Start near the regulated state, as benches/prestart.inc does
+vrsup  rsup   0  {vdd}
+irep   rsup   vrep  {44u + 26u*(1 - code/31)}
+xrep   vrep   vrep  0  0  sg13_lv_nmos w=100u l=0.3u ng=25
+srep   vrep   xcore.vctrl  sctl  0  prestart
+vsctl  sctl   0  pwl(0 1 1n 1 1.01n 0)
+.model prestart sw vt=0.5 vh=0 ron=10 roff=1e12
+.ic v(vtune)={vdd/2}
 
 * A 0.2 pC differential kick starts the oscillation near its final
 * amplitude. An initial condition across the tank would put its voltage

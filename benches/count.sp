@@ -5,6 +5,7 @@
 .include spice/valtank.spice
 .include spice/vt_ctrl_cosim.spice
 .include benches/loads.inc
+.include benches/prestart.inc
 
 * The whole circuit runs in test mode: the logic forces test code 16 onto the
 * bank and raises ATEST_EN and CTEST_EN, so the detector and the divided clock
@@ -30,11 +31,8 @@ xctrl  clk rst div8 lo lo lo hi hi hi hi lo hi lo lo hi hi hi lo lo lo lo
 +      cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 valid aten cten
 +      vt_ctrl_cosim
 
-* Start near the regulated state. The loop's output lies near 0.46 V at
-* 1.08 V, falls by half the supply's rise, and sits higher at low codes.
 .param code=16
-.param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
-.ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.outp)=0.8 v(xdut.outn)=0.3 v(vtune)={vdd/2}
+.ic v(xdut.outp)=0.8 v(xdut.outn)=0.3 v(vtune)={vdd/2}
 
 * KLU runs the extracted bank a third faster
 .options klu

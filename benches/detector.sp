@@ -5,6 +5,7 @@
 .include spice/valtank.spice
 .include benches/loads.inc
 .include benches/code.inc
+.include benches/prestart.inc
 
 .param code=0 enable=0 first=120n seg=60n
 
@@ -21,10 +22,7 @@ vcten  cten   0  0
 iref   iref   0  pwl(0 85u {first} 85u {first + 1n} 100u {first + seg} 100u {first + seg + 1n} 115u)
 xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten ctest valtank
 
-* Start near the regulated state. The loop's output lies near 0.46 V at
-* 1.08 V, falls by half the supply's rise, and sits higher at low codes.
-.param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
-.ic v(xdut.xcore.vctrl)={vctrl_start} v(vtune)={vdd/2}
+.ic v(vtune)={vdd/2}
 
 * A 0.2 pC differential kick starts the oscillation near its final amplitude.
 ikick  xdut.outp xdut.outn pulse(0 2m 0 50p 50p 100p 1)

@@ -4,7 +4,7 @@
 """Reads the differential tank voltage that a bench wrote with wrdata and
 prints figures of its envelope as "name = number" lines.
 
-    python3 envelope.py startup FILE [--stop SECONDS]
+    python3 envelope.py startup FILE [--enable FILE] [--stop SECONDS]
     python3 envelope.py aac FILE --steps START:STOP ... [--stop SECONDS]
     python3 envelope.py settled FILE --window T0 T1 [--stop SECONDS]
 """
@@ -18,6 +18,7 @@ import numpy as np
 
 BAND = 0.10             # start-up band around the settled amplitude
 SETTLED = 0.01          # envelope drift allowed over the last window
+SETTLE_BAND = 0.01      # band around the final envelope after a step
 LAST_WINDOW = 10e-9     # window that defines the settled amplitude
 ROUNDING = 1e-6         # stop time's rounding in a wave file
 
@@ -147,6 +148,48 @@ def overshoot(times, peaks, step, end):
     return max(0.0, (extreme - final) / change * 100), initial, final
 
 
+def tail_level(times, peaks, end, last):
+    """Level and ratio of a tail that closing took as still, extrapolated
+    when its three windows close in as one exponential by more than 0.1%,
+    however slowly."""
+    edges = np.linspace(end - 3 * LAST_WINDOW, end, 4)
+    means = [float(peaks[(times > low) & (times <= high)].mean()) for low, high in zip(edges[:-1], edges[1:])]
+    step, change = means[1] - means[0], means[2] - means[1]
+    if abs(step) < 1e-3 * abs(last) or not 0 < change / step < 0.95:
+        return last, 0.0
+    ratio = change / step
+    return last + change * ratio / (1 - ratio), ratio
+
+
+def settling_time(times, peaks, step, end):
+    """Time from the step until the envelope, averaged over each pair of half
+    cycles, last leaves the band around its final level.
+
+    The final level is the one that closing extrapolates over the step's last
+    three windows, so a slow tail that is still moving counts. An envelope
+    still outside the band at the end enters it later on the same
+    exponential, so the time may lie after the window."""
+    final, last, ratio = closing(times, peaks, end - 3 * LAST_WINDOW, end)
+    if ratio == 0.0:
+        final, ratio = tail_level(times, peaks, end, last)
+    after = (times > step) & (times <= end)
+    if after.sum() < 4:
+        raise MeasureError(f"fewer than four half cycles after the step at {step * 1e9:g} ns")
+    pair_times = times[after][1:]
+    pair_peaks = (peaks[after][1:] + peaks[after][:-1]) / 2
+    outside = np.abs(pair_peaks - final) > SETTLE_BAND * final
+    if not outside.any():
+        return float(pair_times[0] - step)
+    index = int(np.flatnonzero(outside)[-1])
+    if index + 1 < len(pair_times):
+        return float(pair_times[index + 1] - step)
+    distance = abs(final - last)
+    if not 0 < ratio < 1 or distance <= SETTLE_BAND * final:
+        raise MeasureError(f"the envelope leaves its band at {end * 1e9:g} ns")
+    middle = end - LAST_WINDOW / 2
+    return float(middle + LAST_WINDOW * math.log(SETTLE_BAND * final / distance) / math.log(ratio) - step)
+
+
 # ---------------------------------------------------------------------------
 #  Command line
 # ---------------------------------------------------------------------------
@@ -156,6 +199,7 @@ def main(argv=None):
     parser.add_argument("figure", choices=["startup", "aac", "settled"])
     parser.add_argument("wave")
     parser.add_argument("--steps", nargs="+", default=[])
+    parser.add_argument("--enable", help="wave of the start from EN, with the supply up")
     parser.add_argument("--window", type=float, nargs=2)
     parser.add_argument("--stop", type=float)
     parser.add_argument("--prefix", default="")
@@ -172,13 +216,24 @@ def main(argv=None):
 
         if args.figure == "startup":
             t90, final = start_up_time(times, peaks, end)
+            print(f"supply ramp: t90 {t90 * 1e9:.3f} ns, final {final:.4f} V")
+            if args.enable:
+                enable = args.enable
+                if not os.path.isabs(enable) and "SIGNOFF_DIR" in os.environ:
+                    enable = os.path.join(os.environ["SIGNOFF_DIR"], enable)
+                en_time, en_value = read_wave(enable, args.stop)
+                en_times, en_peaks = envelope(en_time, en_value)
+                en_t90, en_final = start_up_time(en_times, en_peaks, float(en_time[-1]))
+                print(f"start from EN: t90 {en_t90 * 1e9:.3f} ns, final {en_final:.4f} V")
+                print(f"{args.prefix}en_peak_v = {en_peaks.max():.4f}")
+                t90 = max(t90, en_t90)
             print(f"{args.prefix}t90_ns = {t90 * 1e9:.3f}")
             print(f"{args.prefix}final_v = {final:.4f}")
 
         elif args.figure == "aac":
             if not args.steps:
                 raise MeasureError("aac needs the step times")
-            worst = -math.inf
+            worst = slowest = -math.inf
             for window in args.steps:
                 try:
                     step, stop = (float(text) for text in window.split(":"))
@@ -189,9 +244,13 @@ def main(argv=None):
                 if not 0 < step < stop <= end:
                     raise MeasureError(f"step window '{window}' lies outside the run")
                 percent, initial, final = overshoot(times, peaks, step, stop)
-                print(f"step {step * 1e9:g} ns: {initial:.4f} V to {final:.4f} V, overshoot {percent:.2f} %")
+                settle = settling_time(times, peaks, step, stop)
+                print(f"step {step * 1e9:g} ns: {initial:.4f} V to {final:.4f} V, overshoot {percent:.2f} %, "
+                      f"within {100 * SETTLE_BAND:g}% after {settle * 1e9:.1f} ns")
                 worst = max(worst, percent)
+                slowest = max(slowest, settle)
             print(f"{args.prefix}overshoot_pct = {worst:.3f}")
+            print(f"{args.prefix}settle_ns = {slowest * 1e9:.2f}")
 
         else:
             if not args.window:

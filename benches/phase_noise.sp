@@ -5,9 +5,9 @@
 .include spice/valtank.spice
 .include benches/loads.inc
 .include benches/code.inc
+.include benches/prestart.inc
 
 .param code=16
-.param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
 .param vctrl_hold=0.5 rhold=1e15
 
 vdd    vdd    0  {vdd}
@@ -18,7 +18,7 @@ vcten  cten   0  0
 iref   iref   0  100u
 xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten ctest valtank
 
-.ic v(xdut.xcore.vctrl)={vctrl_start} v(vtune)={vdd/2}
+.ic v(vtune)={vdd/2}
 ikick  xdut.outp xdut.outn pulse(0 2m 0 50p 50p 100p 1)
 
 * The loop's output is held at its regulated value for the small-signal

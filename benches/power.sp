@@ -5,6 +5,7 @@
 .include spice/valtank.spice
 .include benches/loads.inc
 .include benches/code.inc
+.include benches/prestart.inc
 
 .param code=16
 
@@ -16,10 +17,7 @@ vcten  cten   0  0
 iref   iref   0  100u
 xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten ctest valtank
 
-* Start near the regulated state. The loop's output lies near 0.46 V at
-* 1.08 V, falls by half the supply's rise, and sits higher at low codes.
-.param vctrl_start={0.46 - 0.5*(vdd - 1.08) + 0.05*(0.5 - code/31)}
-.ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.outp)=0.8 v(xdut.outn)=0.3 v(vtune)={vdd/2}
+.ic v(xdut.outp)=0.8 v(xdut.outn)=0.3 v(vtune)={vdd/2}
 
 * KLU runs the extracted bank a third faster
 .options klu

@@ -33,6 +33,16 @@ WIDE_LINE_SPACE = {"TopMetal2": (5.0 * UM, 50.0 * UM, 5.0 * UM)}
 
 SHAPES = {"octagon": 8, "square": 4}
 
+# The skin loops match the strip's own current distribution at this
+# frequency and the stack's sheet resistance. Their resistance follows the
+# sheet parameter, which keeps them close at the other corners.
+SKIN_FREQUENCY = 2.44e9
+
+# Metals whose sheet resistance the netlist takes as a parameter, so that a
+# corner can set it (ohm per square, SG13G2 Process Specification section
+# 2.13). The stack's RPSQ is the parameter's default.
+SHEET_PARAMETERS = {"TopMetal2": "rsq_tm2", "TopMetal1": "rsq_tm1"}
+
 
 class CoilError(Exception):
     pass
@@ -216,6 +226,9 @@ KEYS = {
     "underpass_layer":      "layer",
     "underpass_length_um":  "length",
     "underpass_vias":       "count",
+    "lead_length_um":       "length",
+    "lead_width_um":        "length",
+    "lead_spacing_um":      "length",
     "shield":               "flag",
     "shield_layer":         "layer",
     "shield_finger_um":     "length",
@@ -238,6 +251,9 @@ class Geometry:
     underpass_layer: str
     underpass_length: float
     underpass_vias: int
+    lead_length: float
+    lead_width: float
+    lead_spacing: float
     shield: bool
     shield_layer: str
     shield_finger: float
@@ -250,6 +266,14 @@ class Geometry:
     @property
     def pitch(self):
         return self.width + self.spacing
+
+    @property
+    def lead_pitch(self):
+        return self.lead_width + self.lead_spacing
+
+    def side(self, turn):
+        """Length of one side of a turn's centreline."""
+        return 2 * self.apothem(turn) * math.tan(math.pi / SHAPES[self.shape])
 
     def apothem(self, turn):
         return self.outer / 2 - self.width / 2 - turn * self.pitch
@@ -302,12 +326,15 @@ def load_geometry(path, stack):
     value = {key: _check_value(key, kind, source[key], stack) for key, kind in KEYS.items()}
 
     geometry = Geometry(
-        value["shape"], value["turns"], value["width_um"], value["spacing_um"], value["outer_um"],
-        value["layer"], value["tc1_ppm_per_k"] * 1e-6, value["underpass_layer"],
-        value["underpass_length_um"], value["underpass_vias"], value["shield"],
-        value["shield_layer"], value["shield_finger_um"], value["shield_slot_um"],
-        value["shield_margin_um"], value["substrate_ohm_cm"] * 1e-2, value["substrate_tie_gap_um"],
-        source,
+        shape=value["shape"], turns=value["turns"], width=value["width_um"], spacing=value["spacing_um"],
+        outer=value["outer_um"], layer=value["layer"], tc1=value["tc1_ppm_per_k"] * 1e-6,
+        underpass_layer=value["underpass_layer"], underpass_length=value["underpass_length_um"],
+        underpass_vias=value["underpass_vias"], lead_length=value["lead_length_um"],
+        lead_width=value["lead_width_um"], lead_spacing=value["lead_spacing_um"], shield=value["shield"],
+        shield_layer=value["shield_layer"], shield_finger=value["shield_finger_um"],
+        shield_slot=value["shield_slot_um"], shield_margin=value["shield_margin_um"],
+        resistivity=value["substrate_ohm_cm"] * 1e-2, tie_gap=value["substrate_tie_gap_um"],
+        source=source,
     )
     check_geometry(geometry, stack)
     return geometry
@@ -336,6 +363,30 @@ def check_geometry(geometry, stack):
             raise CoilError(f"spacing_um: {geometry.spacing / UM:g} um is below the {space / UM:g} um space "
                             f"beside a {metal.name} line wider than {wide / UM:g} um")
 
+    if geometry.lead_width < metal.wmin:
+        raise CoilError(f"lead_width_um: {geometry.lead_width / UM:g} um is below the "
+                        f"{metal.wmin / UM:g} um minimum of {metal.name}")
+    if geometry.lead_spacing < metal.smin:
+        raise CoilError(f"lead_spacing_um: {geometry.lead_spacing / UM:g} um is below the "
+                        f"{metal.smin / UM:g} um minimum of {metal.name}")
+    if geometry.layer in WIDE_LINE_SPACE:
+        wide, run, space = WIDE_LINE_SPACE[geometry.layer]
+        if geometry.lead_width > wide and geometry.lead_length > run and geometry.lead_spacing < space:
+            raise CoilError(f"lead_spacing_um: {geometry.lead_spacing / UM:g} um is below the "
+                            f"{space / UM:g} um space beside a {metal.name} line wider than {wide / UM:g} um")
+    across = geometry.lead_pitch + geometry.lead_width
+    room = geometry.side(0) - geometry.width
+    if across > room:
+        raise CoilError(f"lead_width_um: the leads are {across / UM:g} um across at "
+                        f"{geometry.lead_spacing / UM:g} um spacing, wider than the {room / UM:.1f} um "
+                        f"that the outer turn's side leaves")
+
+    if geometry.turns > 1:
+        room = geometry.side(geometry.turns - 1) - geometry.width
+        if geometry.underpass_length > room:
+            raise CoilError(f"underpass_length_um: {geometry.underpass_length / UM:g} um is longer than the "
+                            f"{room / UM:.1f} um that the inner turn's side leaves")
+
     underpass = stack.conductors[geometry.underpass_layer]
     if underpass.top > metal.bottom:
         raise CoilError(f"underpass_layer: {underpass.name} is not below {metal.name}")
@@ -351,7 +402,7 @@ def check_geometry(geometry, stack):
 
 
 # ---------------------------------------------------------------------------
-#  Turn outlines
+#  Conductor paths
 # ---------------------------------------------------------------------------
 
 def unit_outline(shape):
@@ -378,6 +429,103 @@ def half_turn(shape, apothem, side):
 
 def path_length(points):
     return float(np.sum(np.linalg.norm(np.diff(points, axis=0), axis=1)))
+
+
+def offset_path(points, distance):
+    """The path moved sideways in its plane, to the left of its direction,
+    with mitred corners."""
+    steps = np.diff(points[:, :2], axis=0)
+    steps /= np.linalg.norm(steps, axis=1)[:, None]
+    normals = np.column_stack([-steps[:, 1], steps[:, 0]])
+    shifts = np.empty((len(points), 2))
+    shifts[0], shifts[-1] = normals[0], normals[-1]
+    for k in range(1, len(points) - 1):
+        mitre = normals[k - 1] + normals[k]
+        mitre /= np.linalg.norm(mitre)
+        shifts[k] = mitre / (mitre @ normals[k])
+    moved = np.array(points, dtype=float)
+    moved[:, :2] += distance * shifts
+    return moved
+
+
+def strand_offsets(width, count=3):
+    return width * ((np.arange(count) + 0.5) / count - 0.5)
+
+
+@dataclass
+class Run:
+    """A stretch of one conductor on one layer, as a centreline path."""
+    points: np.ndarray
+    layer: Conductor
+    width: float
+
+    @property
+    def length(self):
+        return path_length(self.points)
+
+    def strands(self, count):
+        return [offset_path(self.points, offset) for offset in strand_offsets(self.width, count)]
+
+
+def _crossing(geometry, outer):
+    """Side of the axis (-1 below, 1 above), winding direction along x and
+    centre height of the crossing of a turn with the next turn inward."""
+    side = -1 if outer % 2 == 0 else 1
+    return side, -side, side * (geometry.apothem(outer) + geometry.apothem(outer + 1)) / 2
+
+
+def half_turn_runs(half, geometry, stack, omit):
+    """Runs of one half-turn, with the port gap and its half of each crossing.
+
+    At a crossing the winding leaves its track underpass_length / 2 before
+    the axis and runs diagonally to the next track. The inward path stays on
+    the coil's layer, the outward one dips to the underpass, and each
+    diagonal is split at the axis between the half-turns it joins.
+    """
+    metal = stack.conductors[geometry.layer]
+    underpass = stack.conductors[geometry.underpass_layer]
+    drop = (metal.bottom + metal.thickness / 2) - (underpass.bottom + underpass.thickness / 2)
+    turn, part = half["turn"], half["part"]
+    points = [tuple(point) for point in half_turn(geometry.shape, half["apothem"], half["side"])]
+    head, tail = [], []
+
+    # Port gap
+    gap = 0.0 if "gap" in omit else geometry.lead_pitch / 2
+    if turn == 0 and part == "a":
+        points[0] = (-gap, points[0][1], 0.0)
+    if turn == 0 and part == "b":
+        points[-1] = (gap, points[-1][1], 0.0)
+
+    # Crossings
+    if "jog" not in omit:
+        reach = geometry.underpass_length / 2
+        if part == "a" and turn > 0:
+            side, direction, middle = _crossing(geometry, turn - 1)
+            points[:1] = [(0.0, middle, 0.0), (direction * reach, side * half["apothem"], 0.0)]
+        if part == "a" and turn < geometry.turns - 1:
+            side, direction, middle = _crossing(geometry, turn)
+            points[-1:] = [(-direction * reach, side * half["apothem"], 0.0), (0.0, middle, 0.0)]
+        if part == "b" and turn < geometry.turns - 1:
+            side, direction, middle = _crossing(geometry, turn)
+            points[0] = (direction * reach, side * half["apothem"], 0.0)
+            head = [Run(np.array([(0.0, middle, -drop), (direction * reach, side * half["apothem"], -drop)]),
+                        underpass, geometry.width)]
+        if part == "b" and turn > 0:
+            side, direction, middle = _crossing(geometry, turn - 1)
+            points[-1] = (-direction * reach, side * half["apothem"], 0.0)
+            tail = [Run(np.array([(-direction * reach, side * half["apothem"], -drop), (0.0, middle, -drop)]),
+                        underpass, geometry.width)]
+    return head + [Run(np.array(points), metal, geometry.width)] + tail
+
+
+def lead_run(geometry, stack, port):
+    """The lead from the outer turn's centreline to the core, in the
+    direction of the winding: into the coil at P, out of it at N."""
+    x = (-1 if port == "P" else 1) * geometry.lead_pitch / 2
+    near = geometry.apothem(0)
+    far = near + geometry.width / 2 + geometry.lead_length
+    ends = [(x, far, 0.0), (x, near, 0.0)] if port == "P" else [(x, near, 0.0), (x, far, 0.0)]
+    return Run(np.array(ends), stack.conductors[geometry.layer], geometry.lead_width)
 
 
 # ---------------------------------------------------------------------------
@@ -426,46 +574,94 @@ def _collinear_touching(start1, end1, start2, end2):
     return touching and abs(unit1 @ unit2) > 1 - 1e-12
 
 
-def strand_offsets(width, count=3):
-    return width * ((np.arange(count) + 0.5) / count - 0.5)
+def _segments(runs):
+    pieces = []
+    for run in runs:
+        strands = run.strands(3)
+        for k in range(len(run.points) - 1):
+            pieces.append((run.points[k], run.points[k + 1], run,
+                           [(strand[k], strand[k + 1]) for strand in strands]))
+    return pieces
 
 
-def partial_matrix(halves, geometry, stack):
-    """Partial inductance matrix of the half-turns, in chain order."""
-    metal = stack.conductors[geometry.layer]
-    offsets = strand_offsets(geometry.width)
-    strands = [[half_turn(geometry.shape, half["apothem"] + offset, half["side"]) for offset in offsets]
-               for half in halves]
-    centre = [half_turn(geometry.shape, half["apothem"], half["side"]) for half in halves]
-
-    count = len(halves)
+def partial_matrix(conductors):
+    """Partial inductance matrix of conductors, each given as its runs in series."""
+    segments = [_segments(runs) for runs in conductors]
+    count = len(conductors)
     matrix = np.zeros((count, count))
     for p in range(count):
         for q in range(p, count):
             total = 0.0
-            for k in range(len(centre[p]) - 1):
-                for m in range(len(centre[q]) - 1):
-                    a1, b1 = centre[p][k], centre[p][k + 1]
-                    a2, b2 = centre[q][m], centre[q][m + 1]
+            for k, (a1, b1, run1, strands1) in enumerate(segments[p]):
+                for m, (a2, b2, run2, strands2) in enumerate(segments[q]):
+                    size1 = (run1.width, run1.layer.thickness)
                     if p == q and k == m:
-                        total += segment_self(np.linalg.norm(b1 - a1), geometry.width, metal.thickness)
+                        total += segment_self(np.linalg.norm(b1 - a1), *size1)
                     elif p == q and m < k:
                         continue
-                    elif _collinear_touching(a1, b1, a2, b2):
+                    elif (size1 == (run2.width, run2.layer.thickness)
+                          and _collinear_touching(a1, b1, a2, b2)):
                         first, second = np.linalg.norm(b1 - a1), np.linalg.norm(b2 - a2)
-                        total += (segment_self(first + second, geometry.width, metal.thickness)
-                                  - segment_self(first, geometry.width, metal.thickness)
-                                  - segment_self(second, geometry.width, metal.thickness)) / 2
+                        total += (segment_self(first + second, *size1) - segment_self(first, *size1)
+                                  - segment_self(second, *size1)) / 2
                     else:
-                        pair = 0.0
-                        for strand1 in strands[p]:
-                            for strand2 in strands[q]:
-                                pair += filament_mutual(strand1[k], strand1[k + 1],
-                                                        strand2[m], strand2[m + 1])
-                        pair /= len(offsets) ** 2
+                        pair = np.mean([filament_mutual(s1, e1, s2, e2)
+                                        for s1, e1 in strands1 for s2, e2 in strands2])
                         total += 2 * pair if p == q else pair
             matrix[p, q] = matrix[q, p] = total
     return matrix
+
+
+# ---------------------------------------------------------------------------
+#  Skin effect
+# ---------------------------------------------------------------------------
+
+def rectangle_gmd(side1, side2):
+    """Geometric mean distance of a rectangle from itself (Maxwell)."""
+    ratio = side1 / side2
+    return math.exp(0.5 * math.log(side1 ** 2 + side2 ** 2)
+                    - ratio ** 2 / 12 * math.log(1 + 1 / ratio ** 2)
+                    - 1 / (12 * ratio ** 2) * math.log(1 + ratio ** 2)
+                    + 2 * ratio / 3 * math.atan(1 / ratio) + 2 / (3 * ratio) * math.atan(ratio) - 25 / 12)
+
+
+def strip_internal(width, thickness, sheet, frequency, across=48, through=12):
+    """Change of an isolated strip's series impedance per length from its DC
+    resistance and uniform-current inductance, as (ohm/m, H/m).
+
+    The cross-section is a grid of filaments, finer toward the surfaces,
+    that share the current as their resistance and mutual inductance set.
+    """
+    def edges(count, size):
+        return (1 - np.cos(np.pi * np.arange(count + 1) / count)) / 2 * size
+
+    x_edges, z_edges = edges(across, width), edges(through, thickness)
+    x, z = np.meshgrid((x_edges[1:] + x_edges[:-1]) / 2, (z_edges[1:] + z_edges[:-1]) / 2, indexing="ij")
+    dx, dz = np.meshgrid(np.diff(x_edges), np.diff(z_edges), indexing="ij")
+    x, z, dx, dz = x.ravel(), z.ravel(), dx.ravel(), dz.ravel()
+    distance = np.hypot(x[:, None] - x[None], z[:, None] - z[None])
+    np.fill_diagonal(distance, [rectangle_gmd(a, b) for a, b in zip(dx, dz)])
+    inductance = -MU0 / (2 * math.pi) * np.log(distance)
+    resistance = sheet * thickness / (dx * dz)
+    omega = 2 * math.pi * frequency
+    admittance = np.linalg.solve(np.diag(resistance) + 1j * omega * inductance, np.ones(len(x))).sum()
+    share = dx * dz / (width * thickness)
+    change = 1 / admittance - sheet / width - 1j * omega * (share @ inductance @ share)
+    return change.real, change.imag / omega
+
+
+def skin_fit(width, thickness, sheet):
+    """High-frequency drop of L per length and time constant of a loop that
+    matches the strip's own solution at SKIN_FREQUENCY.
+
+    A loop of time constant tau coupled by M adds w^2 M^2 / (Rs + j w Ls):
+    with drop = M^2 / Ls and x = w tau, dR = drop w x / (1 + x^2) and
+    dL = -drop x^2 / (1 + x^2).
+    """
+    omega = 2 * math.pi * SKIN_FREQUENCY
+    resistance, inductance = strip_internal(width, thickness, sheet, SKIN_FREQUENCY)
+    x = -omega * inductance / resistance
+    return -inductance * (1 + x * x) / (x * x), x / omega
 
 
 # ---------------------------------------------------------------------------
@@ -483,12 +679,13 @@ def field_z(points, starts, ends, currents):
     return MU0 / (4 * math.pi) * (cross * (n1 + n2) / denominator) @ currents
 
 
-def half_turn_source(half, geometry):
+def conductor_source(runs):
+    """Five strands across each run, sharing the unit current."""
     starts, ends = [], []
-    for offset in strand_offsets(geometry.width, 5):
-        points = half_turn(geometry.shape, half["apothem"] + offset, half["side"])
-        starts.append(points[:-1])
-        ends.append(points[1:])
+    for run in runs:
+        for strand in run.strands(5):
+            starts.append(strand[:-1])
+            ends.append(strand[1:])
     starts, ends = np.vstack(starts), np.vstack(ends)
     return starts, ends, np.full(len(starts), 1 / 5)
 
@@ -515,9 +712,22 @@ def region_flux(shape, inner, outer, height, source):
     return total
 
 
+def strip_flux(low, high, height, source):
+    """Flux through the rectangle between two corners (x, y), at a height."""
+    across, across_w = _graded_nodes(high[0] - low[0])
+    along, along_w = _graded_nodes(high[1] - low[1])
+    x, y = np.meshgrid(low[0] + across, low[1] + along, indexing="ij")
+    points = np.column_stack([x.ravel(), y.ravel(), np.full(x.size, height)])
+    return float(field_z(points, *source) @ np.outer(across_w, along_w).ravel())
+
+
 # ---------------------------------------------------------------------------
 #  Model
 # ---------------------------------------------------------------------------
+
+# Items that build_model can leave out, to size each against the whole model
+OPTIONAL_ITEMS = ("leads", "lead_capacitance", "lead_crowding", "gap", "jog", "skin")
+
 
 @dataclass
 class Model:
@@ -541,96 +751,145 @@ def _chain(geometry):
         side = first_side if part == "a" else ("right" if first_side == "left" else "left")
         halves.append({"index": k, "turn": turn, "part": part, "side": side,
                        "apothem": geometry.apothem(turn),
-                       "name": f"{turn + 1}{part}"})
+                       "name": f"{turn + 1}{part}", "kind": "half"})
     return halves
 
 
-def build_model(geometry, stack):
+def build_model(geometry, stack, omit=()):
+    omit = set(omit)
+    unknown = omit - set(OPTIONAL_ITEMS)
+    if unknown:
+        raise CoilError(f"build_model: unknown item {', '.join(sorted(unknown))}")
     turns = geometry.turns
     metal = stack.conductors[geometry.layer]
     underpass = stack.conductors[geometry.underpass_layer]
     shield = stack.conductors[geometry.shield_layer]
+    leads = "leads" not in omit
     halves = _chain(geometry)
-    nodes = ["P"] + [f"n{k}" for k in range(1, 2 * turns)] + ["N"]
+    if leads:
+        nodes = [f"n{k}" for k in range(2 * turns + 1)]
+        labels = {"P": "p", **{node: str(k) for k, node in enumerate(nodes)}, "N": "n"}
+    else:
+        nodes = ["P"] + [f"n{k}" for k in range(1, 2 * turns)] + ["N"]
+        labels = {node: str(k) for k, node in enumerate(nodes)}
     for half in halves:
-        half["length"] = path_length(half_turn(geometry.shape, half["apothem"], half["side"]))
+        half["runs"] = half_turn_runs(half, geometry, stack, omit)
         half["start"], half["end"] = nodes[half["index"]], nodes[half["index"] + 1]
         half["top"], half["bottom"] = ((half["start"], half["end"]) if half["side"] == "left"
                                        else (half["end"], half["start"]))
-    turn_length = [2 * path_length(half_turn(geometry.shape, geometry.apothem(i), "left"))
+        half["middle"] = f"m{half['index']}"
+    chain = list(halves)
+    if leads:
+        chain.insert(0, {"name": "leadp", "kind": "lead", "runs": [lead_run(geometry, stack, "P")],
+                         "start": "P", "end": nodes[0], "middle": "lp", "port": "p"})
+        chain.append({"name": "leadn", "kind": "lead", "runs": [lead_run(geometry, stack, "N")],
+                      "start": nodes[-1], "end": "N", "middle": "ln", "port": "n"})
+    for conductor in chain:
+        conductor["length"] = sum(run.length for run in conductor["runs"])
+    closed_halves = [[Run(half_turn(geometry.shape, half["apothem"], half["side"]), metal, geometry.width)]
+                     for half in halves]
+    closed_length = [path_length(runs[0].points) for runs in closed_halves]
+    turn_length = [sum(length for half, length in zip(halves, closed_length) if half["turn"] == i)
                    for i in range(turns)]
 
     elements = []
 
     section = "turns"
 
-    def add(kind, name, node1, node2, value, note, model=None):
+    def add(kind, name, node1, node2, value, note, model=None, terms=None):
+        """terms: a metal resistance as (layer, squares) pairs, with None as
+        the layer of a fixed resistance."""
         elements.append({"kind": kind, "name": name, "nodes": (node1, node2), "value": value,
-                         "note": note, "model": model, "section": section})
+                         "note": note, "model": model, "section": section, "terms": terms})
 
-    # Half-turns
-    partial = partial_matrix(halves, geometry, stack)
+    # Series path
+    partial = partial_matrix([conductor["runs"] for conductor in chain])
     via = stack.via_between(underpass.name, metal.name) if turns > 1 else None
-    underpass_r = 0.0
-    if via:
-        underpass_r = (underpass.sheet * geometry.underpass_length / geometry.width
-                       + 2 * via.resistance / geometry.underpass_vias)
     inductor_names = []
-    for half in halves:
-        resistance = metal.sheet * half["length"] / geometry.width
-        note = f"{metal.sheet:g} ohm/sq, {half['length'] / UM:.1f} um x {geometry.width / UM:g} um"
-        crossing = half["part"] == "b" and half["turn"] < turns - 1
-        if crossing:
-            resistance += underpass_r
-            note += f", {underpass.name} underpass {underpass_r:.3g} ohm"
-        middle = f"m{half['index']}"
-        add("R", f"R{half['name']}", half["start"], middle, resistance, note, "vt_coil_metal")
-        add("L", f"L{half['name']}", middle, half["end"], partial[half["index"], half["index"]],
-            f"partial self, turn {half['turn'] + 1} {half['side']} half")
-        inductor_names.append(f"L{half['name']}")
+    for k, conductor in enumerate(chain):
+        squares = {metal.name: 0.0}
+        for run in conductor["runs"]:
+            squares[run.layer.name] = squares.get(run.layer.name, 0.0) + run.length / run.width
+        terms = [(layer, count) for layer, count in squares.items()]
+        vias = sum(1 for run in conductor["runs"] if run.layer is underpass)
+        crossing = conductor["kind"] == "half" and conductor["part"] == "b" and conductor["turn"] < turns - 1
+        if "jog" in omit and crossing:
+            terms.append((underpass.name, geometry.underpass_length / geometry.width))
+            vias = 2
+        if vias:
+            terms.append((None, vias * via.resistance / geometry.underpass_vias))
+        resistance = sum(count * (stack.conductors[layer].sheet if layer else 1.0) for layer, count in terms)
+        width = conductor["runs"][0].width
+        if conductor["kind"] == "lead":
+            note = f"{conductor['length'] / UM:.1f} um x {width / UM:g} um lead to the core"
+        else:
+            note = f"{squares[metal.name] * width / UM:.1f} um x {width / UM:g} um"
+        if vias:
+            note += f", {underpass.name} underpass with {vias * geometry.underpass_vias} {via.name}"
+        note += f", {resistance:.4g} ohm at the stack's sheet"
+        add("R", f"R{conductor['name']}", conductor["start"], conductor["middle"], resistance, note,
+            "vt_coil_metal", terms)
+        if conductor["kind"] == "lead":
+            note = "partial self of the lead"
+        else:
+            note = f"partial self, turn {conductor['turn'] + 1} {conductor['side']} half"
+        add("L", f"L{conductor['name']}", conductor["middle"], conductor["end"], partial[k, k], note)
+        inductor_names.append(f"L{conductor['name']}")
 
     # Oxide and plate network
     section = "plates"
     below = shield.top if geometry.shield else 0.0
     height = metal.bottom - below
     screen = geometry.spacing / (geometry.spacing + height)
-    per_length = []
-    for turn in range(turns):
-        outer_edge = 1.0 if turn == 0 else screen
-        inner_edge = 1.0 if turn == turns - 1 else screen
-        per_length.append(line_capacitance(stack, metal, below, geometry.width, (outer_edge, inner_edge)))
+    lead_screen = geometry.lead_spacing / (geometry.lead_spacing + height)
 
-    footprint = geometry.width + 2 * height
-    plate_c = {node: 0.0 for node in nodes}
-    plate_g = {node: 0.0 for node in nodes}
-    for half in halves:
-        share = half["length"] / 2
-        capacitance = per_length[half["turn"]] * share
+    plate_c = {node: 0.0 for node in labels}
+    plate_g = {node: 0.0 for node in labels}
+    for conductor in chain:
+        if conductor["kind"] == "lead":
+            # The shield, or the tie ring, runs on beside the leads to the core.
+            if "lead_capacitance" in omit:
+                continue
+            edges = (1.0, lead_screen)
+            reach = geometry.lead_width / 2
+        else:
+            turn = conductor["turn"]
+            edges = (1.0 if turn == 0 else screen, 1.0 if turn == turns - 1 else screen)
+            reach = geometry.outer / 2 - conductor["apothem"]
+        capacitance = sum(run.length * line_capacitance(stack, run.layer, below, run.width,
+                                                        edges if run.layer is metal else (1.0, 1.0))
+                          for run in conductor["runs"])
+        length = conductor["length"]
+        width = conductor["runs"][0].width
         if geometry.shield:
-            reach = geometry.outer / 2 - half["apothem"] + geometry.shield_margin
-            conductance = (share * geometry.shield_finger
+            reach += geometry.shield_margin
+            conductance = (length * geometry.shield_finger
                            / (shield.sheet * reach * (geometry.shield_finger + geometry.shield_slot)))
         else:
-            reach = geometry.outer / 2 - half["apothem"] + geometry.tie_gap
-            conductance = math.pi * share / (geometry.resistivity * math.log(1 + 4 * reach / footprint))
-        for node in (half["start"], half["end"]):
-            plate_c[node] += capacitance
-            plate_g[node] += conductance
+            reach += geometry.tie_gap
+            footprint = width + 2 * height
+            conductance = math.pi * length / (geometry.resistivity * math.log(1 + 4 * reach / footprint))
+        for node in (conductor["start"], conductor["end"]):
+            plate_c[node] += capacitance / 2
+            plate_g[node] += conductance / 2
 
-    for k, node in enumerate(nodes):
-        plate = f"g{k}" if geometry.shield else f"b{k}"
+    for node, label in labels.items():
+        if plate_c[node] == 0.0:
+            continue
         if geometry.shield:
-            add("C", f"Cg{k}", node, plate, plate_c[node], f"oxide to {shield.name} shield, with fringe")
-            add("R", f"Rg{k}", plate, "SUB", 1 / plate_g[node], f"{shield.name} shield fingers to the frame")
+            add("C", f"Cg{label}", node, f"g{label}", plate_c[node],
+                f"oxide to {shield.name} shield, with fringe")
+            add("R", f"Rg{label}", f"g{label}", "SUB", 1 / plate_g[node],
+                f"{shield.name} shield fingers to the frame")
         else:
-            add("C", f"Cb{k}", node, plate, plate_c[node], "oxide to substrate, with fringe")
-            add("R", f"Rb{k}", plate, "SUB", 1 / plate_g[node], "substrate spreading to the tie ring")
-            add("C", f"Cs{k}", plate, "SUB", EPS_SILICON * EPS0 * geometry.resistivity * plate_g[node],
-                "silicon beside its spreading resistance")
+            add("C", f"Cb{label}", node, f"b{label}", plate_c[node], "oxide to substrate, with fringe")
+            add("R", f"Rb{label}", f"b{label}", "SUB", 1 / plate_g[node],
+                "substrate spreading to the tie ring")
+            silicon = EPS_SILICON * EPS0 * geometry.resistivity * plate_g[node]
+            add("C", f"Cs{label}", f"b{label}", "SUB", silicon, "silicon beside its spreading resistance")
     if not geometry.shield:
         for half in halves:
-            k = half["index"]
-            add("R", f"Rl{k}", f"b{k}", f"b{k + 1}",
+            add("R", f"Rl{half['index']}", f"b{labels[half['start']]}", f"b{labels[half['end']]}",
                 6 * geometry.resistivity * half["length"] / (geometry.width * geometry.outer),
                 "substrate path along the half-turn, 6 rho l / w D")
 
@@ -647,33 +906,39 @@ def build_model(geometry, stack):
         for side in ("left", "right"):
             first = next(h for h in halves if h["turn"] == turn and h["side"] == side)
             second = next(h for h in halves if h["turn"] == turn + 1 and h["side"] == side)
-            run = (first["length"] + second["length"]) / 2
+            run = (closed_length[first["index"]] + closed_length[second["index"]]) / 2
             wall = EPS0 * side_er * metal.thickness * run / geometry.spacing
             couple(first["top"], second["top"], wall / 2)
             couple(first["bottom"], second["bottom"], wall / 2)
         crossing_a = nodes[turn + 1]
         crossing_b = nodes[2 * turns - 1 - turn]
         overlap = column_capacitance(stack, underpass.top, metal.bottom) * geometry.width ** 2
+        if "jog" not in omit:
+            overlap /= math.sin(2 * math.atan2(geometry.pitch, geometry.underpass_length))
         couple(crossing_a, crossing_b, overlap)
     for (node1, node2), value in sorted(coupling_c.items()):
         add("C", f"Cw_{node1}_{node2}", node1, node2, value, "sidewall between turns and crossover overlap")
+    if leads and "lead_capacitance" not in omit:
+        wall = EPS0 * side_er * metal.thickness * geometry.lead_length / geometry.lead_spacing
+        add("C", "Cw_P_N", "P", "N", wall / 2, "sidewall between the leads, core end")
+        add("C", f"Cw_{nodes[0]}_{nodes[-1]}", nodes[0], nodes[-1], wall / 2,
+            "sidewall between the leads, coil end")
 
     # Substrate eddy loops
     section = "eddy"
     depth = metal.bottom + metal.thickness / 2 + geometry.outer / 12
-    sources = [half_turn_source(half, geometry) for half in halves]
+    sources = [conductor_source(conductor["runs"]) for conductor in chain]
+    closed_partial = partial_matrix(closed_halves)
     closed = np.zeros((turns, turns))
     for i in range(turns):
         for j in range(turns):
-            closed[i, j] = sum(partial[p["index"], q["index"]] for p in halves for q in halves
+            closed[i, j] = sum(closed_partial[p["index"], q["index"]] for p in halves for q in halves
                                if p["turn"] == i and q["turn"] == j)
     eddy_names = []
-    eddy_mutual = np.zeros((turns, 2 * turns))
+    eddy_mutual = np.zeros((turns, len(chain)))
     for i in range(turns):
-        apothem = geometry.apothem(i)
-        for half in halves:
-            eddy_mutual[i, half["index"]] = region_flux(geometry.shape, 0.0, apothem, -depth,
-                                                        sources[half["index"]])
+        for k, source in enumerate(sources):
+            eddy_mutual[i, k] = region_flux(geometry.shape, 0.0, geometry.apothem(i), -depth, source)
         add("L", f"Le{i + 1}", "SUB", f"e{i + 1}", closed[i, i],
             f"substrate loop under turn {i + 1}, self of the turn")
         add("R", f"Re{i + 1}", f"e{i + 1}", "SUB",
@@ -684,37 +949,85 @@ def build_model(geometry, stack):
     section = "crowding"
     crowd_names = []
     crowd_self = []
-    crowd_mutual = np.zeros((turns, 2 * turns))
+    crowd_mutual = []
     if turns > 1:
+        # A strip takes no flux from a conductor that joins it, whose field
+        # is singular inside it. The leads join the outer turn.
         for i in range(turns):
             apothem = geometry.apothem(i)
-            for half in halves:
-                if half["turn"] != i:
-                    crowd_mutual[i, half["index"]] = region_flux(
-                        geometry.shape, apothem - geometry.width / 2, apothem + geometry.width / 2, 0.0,
-                        sources[half["index"]])
+            row = np.zeros(len(chain))
+            for k, (conductor, source) in enumerate(zip(chain, sources)):
+                joined = conductor.get("turn", 0) == i
+                if not joined:
+                    row[k] = region_flux(geometry.shape, apothem - geometry.width / 2,
+                                         apothem + geometry.width / 2, 0.0, source)
             inductance = MU0 * turn_length[i] * math.log(4) / math.pi
-            crowd_self.append(inductance)
             add("L", f"Lc{i + 1}", "SUB", f"c{i + 1}", inductance, "crowding loop, mu0 l ln(4) / pi")
             add("R", f"Rc{i + 1}", f"c{i + 1}", "SUB", 8 * metal.sheet * turn_length[i] / geometry.width,
-                "crowding loop, current in a quarter of the width", "vt_coil_metal")
+                "crowding loop, current in a quarter of the width", "vt_coil_metal",
+                [(metal.name, 8 * turn_length[i] / geometry.width)])
             crowd_names.append(f"Lc{i + 1}")
+            crowd_self.append(inductance)
+            crowd_mutual.append(row)
+    if leads and "lead_crowding" not in omit:
+        # The strip starts at the outer edge of the turn, where the lead leaves it.
+        start = geometry.apothem(0) + geometry.width / 2
+        for lead in (chain[0], chain[-1]):
+            x = lead["runs"][0].points[0, 0]
+            low = (x - geometry.lead_width / 2, start)
+            high = (x + geometry.lead_width / 2, start + geometry.lead_length)
+            joined = (lead, chain[1] if lead is chain[0] else chain[-2])
+            row = np.array([0.0 if any(conductor is other for other in joined)
+                            else strip_flux(low, high, 0.0, source)
+                            for conductor, source in zip(chain, sources)])
+            inductance = MU0 * geometry.lead_length * math.log(4) / math.pi
+            name = f"c{lead['port']}"
+            add("L", f"L{name}", "SUB", name, inductance, "lead crowding loop, mu0 l ln(4) / pi")
+            add("R", f"R{name}", name, "SUB", 8 * metal.sheet * geometry.lead_length / geometry.lead_width,
+                "lead crowding loop, current in a quarter of the width", "vt_coil_metal",
+                [(metal.name, 8 * geometry.lead_length / geometry.lead_width)])
+            crowd_names.append(f"L{name}")
+            crowd_self.append(inductance)
+            crowd_mutual.append(row)
+
+    # Skin loops
+    section = "skin"
+    loop_names, loop_self, loop_mutual = list(crowd_names), list(crowd_self), list(crowd_mutual)
+    if "skin" not in omit:
+        fits = {}
+        for k, conductor in enumerate(chain):
+            runs = [run for run in conductor["runs"] if run.layer is metal]
+            length = sum(run.length for run in runs)
+            width = runs[0].width
+            if width not in fits:
+                fits[width] = skin_fit(width, metal.thickness, metal.sheet)
+            drop, tau = fits[width]
+            inductance = MU0 * length * math.log(4) / math.pi
+            name = f"s{conductor.get('port', conductor['name'])}"
+            add("L", f"L{name}", "SUB", name, inductance, "skin loop, mu0 l ln(4) / pi")
+            add("R", f"R{name}", name, "SUB", inductance / tau, "skin loop, fitted to the strip's own solution",
+                "vt_coil_metal", [(metal.name, inductance / tau / metal.sheet)])
+            row = np.zeros(len(chain))
+            row[k] = math.sqrt(drop * length * inductance)
+            loop_names.append(f"L{name}")
+            loop_self.append(inductance)
+            loop_mutual.append(row)
 
     # Inductance matrix
-    names = inductor_names + eddy_names + crowd_names
+    names = inductor_names + eddy_names + loop_names
     size = len(names)
     matrix = np.zeros((size, size))
-    halves_count = 2 * turns
-    matrix[:halves_count, :halves_count] = partial
-    eddy = slice(halves_count, halves_count + turns)
+    count = len(chain)
+    matrix[:count, :count] = partial
+    eddy = slice(count, count + turns)
     matrix[eddy, eddy] = closed
-    matrix[eddy, :halves_count] = eddy_mutual
-    matrix[:halves_count, eddy] = eddy_mutual.T
-    if crowd_names:
-        crowd = slice(halves_count + turns, size)
-        matrix[crowd, crowd] = np.diag(crowd_self)
-        matrix[crowd, :halves_count] = crowd_mutual
-        matrix[:halves_count, crowd] = crowd_mutual.T
+    matrix[eddy, :count] = eddy_mutual
+    matrix[:count, eddy] = eddy_mutual.T
+    if loop_names:
+        loops = slice(count + turns, size)
+        matrix[loops, loops] = np.diag(loop_self)
+        matrix[loops, :count] = np.array(loop_mutual)
+        matrix[:count, loops] = np.array(loop_mutual).T
 
     couplings = []
     for p in range(size):
@@ -766,10 +1079,32 @@ def _coupling_note(first, second):
     if first.startswith("Le"):
         return "eddy loops, as between their turns"
     if second.startswith("Le"):
-        return "B flux of the half-turn through the eddy loop"
+        return "B flux of the conductor through the eddy loop"
     if second.startswith("Lc"):
-        return "B flux of the half-turn through the strip"
-    return "Neumann partial mutual of the half-turns"
+        return "B flux of the conductor through the strip"
+    if second.startswith("Ls"):
+        return "skin loop of the conductor"
+    return "Neumann partial mutual"
+
+
+def sheet_defaults(stack):
+    """(parameter, ohm per square) of each parameterised metal in the stack."""
+    return [(name, stack.conductors[layer].sheet) for layer, name in SHEET_PARAMETERS.items()
+            if layer in stack.conductors]
+
+
+def resistance_expression(terms, stack):
+    """A metal resistance as a sum of sheet parameter times squares; a layer
+    with no parameter takes the stack's sheet resistance as a number."""
+    parts = []
+    for layer, squares in terms:
+        if layer is None:
+            parts.append(f"{squares:.6g}")
+        elif layer in SHEET_PARAMETERS:
+            parts.append(f"{SHEET_PARAMETERS[layer]}*{squares:.6g}")
+        else:
+            parts.append(f"{stack.conductors[layer].sheet * squares:.6g}")
+    return "+".join(parts)
 
 
 def netlist_counts(model):
@@ -788,8 +1123,9 @@ def netlist_text(model):
         rule,
         "*  vt_coil.spice   lumped coil model written by vt_coil.py",
         rule,
-        "* Ports P and N are the coil ends. SUB is the substrate and shield ground",
-        "* and must be tied to the circuit ground.",
+        "* Ports P and N are the ends of the leads at the core, so the subcircuit",
+        "* is the tank inductor as the core sees it. SUB is the substrate and",
+        "* shield ground and must be tied to the circuit ground.",
         "*",
     ]
     for key in KEYS:
@@ -799,17 +1135,22 @@ def netlist_text(model):
         f"*   {'metal stack':<22} {Path(stack.path).name}",
         f"*   {'elements, nodes':<22} {elements}, {nodes} internal",
         f"*   {'low-frequency L':<22} {model.summary['inductance_dc'] * 1e9:.4f} nH",
+        "*",
+        "* The metal resistances follow the sheet resistance parameters below,",
+        "* whose defaults are the stack's. A deck sets them for its corner on the",
+        "* instance, as rsq_tm2={rsq_tm2}.",
         "",
-        ".subckt vt_coil P N SUB",
+        ".subckt vt_coil P N SUB " + " ".join(f"{name}={value:g}" for name, value in sheet_defaults(stack)),
         f".model vt_coil_metal r (tnom={TNOM:g} tc1={geometry.tc1:.6g})",
     ]
 
     sections = [
-        ("turns", "Half-turns, P to N"),
+        ("turns", "Leads and half-turns, P to N"),
         ("plates", "Oxide and shield" if geometry.shield else "Oxide and substrate"),
-        ("walls", "Turn to turn"),
+        ("walls", "Turn to turn and lead to lead"),
         ("eddy", "Substrate eddy loops"),
         ("crowding", "Current-crowding loops"),
+        ("skin", "Skin loops"),
     ]
     for section, title in sections:
         chosen = [e for e in model.elements if e["section"] == section]
@@ -822,6 +1163,8 @@ def netlist_text(model):
                 value = _format_inductance(element["value"])
             elif element["kind"] == "C":
                 value = f"{element['value'] * 1e15:.6g}f"
+            elif element["terms"]:
+                value = f"{element['model']} r={{{resistance_expression(element['terms'], stack)}}}"
             elif element["model"]:
                 value = f"{element['model']} r={element['value']:.6g}"
             else:
@@ -850,14 +1193,35 @@ def write_netlist(model, output):
 #  ngspice AC run
 # ---------------------------------------------------------------------------
 
-def differential_impedance(netlist, frequencies, temperature=25.0, sweep=None):
-    """Z between P and N with SUB grounded, at each frequency and over a sweep."""
+def subcircuit_parameters(netlist):
+    """Parameter defaults on the .subckt vt_coil line of a netlist."""
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "vt_coil"]:
+            return dict(field.split("=", 1) for field in fields[2:] if "=" in field)
+    raise CoilError(f"{netlist}: no .subckt vt_coil line")
+
+
+def differential_impedance(netlist, frequencies, temperature=25.0, sweep=None, parameters=None):
+    """Z between P and N with SUB grounded, at each frequency and over a sweep.
+
+    parameters sets subcircuit parameters on the instance, as a corner does.
+    """
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise CoilError("ngspice is not on PATH")
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise CoilError(f"netlist {netlist} not found")
+    parameters = dict(parameters or {})
+    known = subcircuit_parameters(netlist)
+    for name, value in parameters.items():
+        if name not in known:
+            raise CoilError(f"--param: vt_coil has no parameter {name}, "
+                            f"it has {', '.join(known) or 'none'}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise CoilError(f"--param: {name} must be a positive number, got {value!r}")
+    instance = " ".join(["Xcoil p n 0 vt_coil"] + [f"{name}={value!r}" for name, value in parameters.items()])
 
     with tempfile.TemporaryDirectory(prefix="vt_coil_") as work:
         control = ["set num_threads=1"]
@@ -873,7 +1237,7 @@ def differential_impedance(netlist, frequencies, temperature=25.0, sweep=None):
         deck = [
             "* vt_coil differential AC",
             f".include \"{netlist}\"",
-            "Xcoil p n 0 vt_coil",
+            instance,
             "Vp p 0 dc 0 ac 0.5",
             "Vn n 0 dc 0 ac 0.5 180",
             f".temp {temperature!r}",
@@ -913,17 +1277,23 @@ def differential_impedance(netlist, frequencies, temperature=25.0, sweep=None):
 
 
 def self_resonance(curve):
+    """First frequency where the coil turns capacitive.
+
+    The susceptance is interpolated, since it passes zero smoothly where the
+    reactance jumps through infinity.
+    """
     frequency, impedance = curve
-    reactance = impedance.imag
+    susceptance = (1 / impedance).imag
     for k in range(len(frequency) - 1):
-        if reactance[k] > 0 >= reactance[k + 1]:
-            share = reactance[k] / (reactance[k] - reactance[k + 1])
+        if susceptance[k] < 0 <= susceptance[k + 1]:
+            share = susceptance[k] / (susceptance[k] - susceptance[k + 1])
             return float(math.exp(math.log(frequency[k]) + share * math.log(frequency[k + 1] / frequency[k])))
     return None
 
 
-def report(netlist, frequency, temperature):
-    (impedance,), curve = differential_impedance(netlist, [frequency], temperature, (1e8, 2e11, 40))
+def report(netlist, frequency, temperature, parameters=None):
+    (impedance,), curve = differential_impedance(netlist, [frequency], temperature, (1e8, 2e11, 40),
+                                                 parameters)
     omega = 2 * math.pi * frequency
     lines = [f"coil_l_nh = {impedance.imag / omega * 1e9:.4f}",
              f"coil_q = {impedance.imag / impedance.real:.3f}",
@@ -945,6 +1315,24 @@ def default_stack():
     return str(Path(root) / STACK_IN_KIT)
 
 
+def parse_parameters(settings):
+    parameters = {}
+    for setting in settings:
+        name, equals, text = setting.partition("=")
+        if not equals or not re.fullmatch(r"[a-z_][a-z0-9_]*", name):
+            raise CoilError(f"--param: expected NAME=VALUE, got {setting!r}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise CoilError(f"--param: {name} must be a positive number, got {text!r}") from None
+        if not (math.isfinite(value) and value > 0):
+            raise CoilError(f"--param: {name} must be a positive number, got {text!r}")
+        if name in parameters:
+            raise CoilError(f"--param: {name} given twice")
+        parameters[name] = value
+    return parameters
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the lumped coil model from its geometry.")
     parser.add_argument("geometry", help="geometry file (TOML)")
@@ -953,20 +1341,29 @@ def main(argv=None):
     parser.add_argument("--report", type=float, metavar="HZ",
                         help="print L, Q, R and SRF from an ngspice AC run at this frequency")
     parser.add_argument("--temp", type=float, default=25.0, help="temperature of the AC run (C)")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="set a parameter on the instance of the AC run, as rsq_tm2=0.0145 (repeatable)")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.report is not None and not arguments.report > 0:
             raise CoilError(f"--report: frequency must be positive, got {arguments.report:g}")
+        parameters = parse_parameters(arguments.param)
+        if parameters and arguments.report is None:
+            raise CoilError("--param: only the AC run of --report takes parameters")
         stack = read_stack(arguments.stack or default_stack())
         geometry = load_geometry(arguments.geometry, stack)
         model = build_model(geometry, stack)
+        known = [name for name, _ in sheet_defaults(stack)]
+        for name in parameters:
+            if name not in known:
+                raise CoilError(f"--param: vt_coil has no parameter {name}, it has {', '.join(known)}")
         write_netlist(model, arguments.output)
         elements, nodes = netlist_counts(model)
         print(f"vt_coil: wrote {arguments.output}, {elements} elements, {nodes} internal nodes",
               file=sys.stderr)
         if arguments.report is not None:
-            for line in report(arguments.output, arguments.report, arguments.temp):
+            for line in report(arguments.output, arguments.report, arguments.temp, parameters):
                 print(line)
     except CoilError as error:
         print(f"vt_coil: error: {error}", file=sys.stderr)

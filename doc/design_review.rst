@@ -10,9 +10,10 @@ after the first cut was measured. Each finding below is a case worked
 through the plan or the first cut that broke it, with the fix now in the
 design and the test or sign-off run that covers it. Findings R1 to R7 came
 from the first review, C1 to C3 from the second, V1 to V8 from the review of
-the first cut's results, and D1 to D5 from the review of the changed plan
+the first cut's results, D1 to D5 from the review of the changed plan
 (five corners, mismatch rows, the drawn cells' configurations and the new
-budget).
+budget), and E1 to E3 with E3a from the review of the release at the true
+worst case.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +238,51 @@ budget).
        frequency at code 31, VTUNE = VDD - 0.1 V, at every corner. It
        found the buffer failing at 3.34 GHz at slow_cold (V1).
      - tune bench, row div8_ratio
+   * - E1
+     - The corners held the coil at typical metal. With TopMetal2 and
+       TopMetal1 at the process specification's maximum sheet resistance
+       the coil's Q at 125 C fell from 10.8 to 8.7, and startup_margin at
+       slow_hot fell from 2.93 to 2.458.
+     - misses startup_margin
+     - Every corner carries rsq_tm2 and rsq_tm1, and every metal resistance
+       of the coil model (turns, underpass, crowding and skin loops, and
+       the tank run to the core) is written on them. The tank run's
+       inductance, the gap at the ports, the jog at the crossover and the
+       skin effect are in the model. The tail diode's limit was raised from
+       100 to 400 uA and the loop control device was widened, for more
+       start-up current where the tail runs out of headroom.
+     - tests/test_coil.py (resistance against rsq_tm2 and rsq_tm1, each
+       added element against an independent formula); gm bench at every
+       corner with the corner's coil; row startup_margin_target
+   * - E2
+     - The gm and aac benches held VTUNE at VDD/2. At slow_cold, code 31,
+       VTUNE = VDD - 0.1 V, with the minimum metal, the loop overshot by
+       23.6%.
+     - misses aac_stability
+     - The gm bench takes the worse of VTUNE = 0.1 V and VDD - 0.1 V at
+       every code. The aac and startup benches run code 0 at 0.1 V and
+       code 31 at VDD - 0.1 V.
+     - gm, aac and startup benches; rows aac_overshoot_target and
+       aac_settling
+   * - E3
+     - The loop's gain followed the tank's parallel resistance, so the
+       compensation that was stable at the highest resistance was slow at
+       the lowest.
+     - misses aac_stability, keeps loop_settling open
+     - The loop control device runs undegenerated in weak and moderate
+       inversion, so the tail current grows nearly exponentially with
+       VCTRL and the plant's gain follows the amplitude rather than the
+       resistance. The compensation is 1.6 pF with a 5 kohm zero. The
+       spread left over (slow settling at the hot corners, code 0, where
+       the tail is near its headroom) is recorded in the design failure
+       note "Amplitude loop gain over the band".
+     - aac bench; rows aac_stability, aac_overshoot_target, aac_settling
+   * - E3a
+     - With EN low the loop wound its output up to the rail, so EN rising
+       started the tail at full current: the envelope peaked at 1.28 V at
+       fast_cold, code 31.
+     - risks amplitude_max and startup_time at a mode change
+     - A switch in vt_aac holds VCTRL at VSS while EN is low, so the loop
+       starts from the tail off, as from a supply ramp.
+     - startup bench, second run from EN with the operating point taken
+       with EN low; rows en_start_peak and startup_time

@@ -113,8 +113,8 @@ load vt_tail
 # ---------------------------------------------------------------------------
 #  Floorplan
 # ---------------------------------------------------------------------------
-# Rows from the bottom: control devices and the RC, the NMOS mirror, the
-# PMOS reference mirror with the enable switches, the tail array. Routes
+# Rows from the bottom: control devices, the NMOS mirror, the PMOS
+# reference mirror with the enable switches, the tail array. Routes
 # between rows run on Metal4 in a column at the right.
 
 set array_x   42.0
@@ -229,16 +229,17 @@ rect nwell 3.4 18.6 [expr {max($tail_x2, 56.0) + 1.8}] 39.2
 
 set nm_w     1.0
 set nm_l     0.5
-set codes    [mirror_codes {A B B A A B B A A B B A A B B A A B B A A B B A A B B A A B B A A B B A A B B A}]
+set codes    [mirror_codes {B B A B B B B A B B B B A B B B B A B B B B A B B}]
 set nm_nf    [expr {[llength $codes] - 1}]
 set nm_y     [expr {$row3_y + $nm_w / 2.0 + 0.095}]
+set nm_x1    [strip_x $array_x $nm_nf $nm_l 0]
 set nm_x2    [strip_x $array_x $nm_nf $nm_l $nm_nf]
 
 mos mn nmos $nm_w $nm_l $nm_nf $array_x $nm_y $short_vias
 strips $nm_w $nm_l $array_x $nm_y $codes 15.5 13.4
 
 # TGL bus, VSS bus with its substrate tie
-rect m2 7.0 12.4 [expr {$nm_x2 + 0.2}] 13.4
+rect m2 [expr {$nm_x1 - 0.2}] 12.4 [expr {$nm_x2 + 0.2}] 13.4
 rect m1 0.0 14.0 [expr {$nm_x2 + 0.3}] 15.5
 tie ps 0.3 14.2 [expr {$nm_x2 + 0.3}] 15.3
 
@@ -249,38 +250,42 @@ rect m2 $nm_x2 [expr {$nb1_rail - 0.145}] [expr {$nb1_x + 0.4}] [expr {$nb1_rail
 via_stack {via2 via3} [expr {$nb1_x - 0.3}] [expr {$nb1_rail - 0.145}] [expr {$nb1_x + 0.3}] [expr {$nb1_rail + 0.145}]
 
 # ---------------------------------------------------------------------------
-#  Control row: RC, MNC, MIN and MOFF
+#  Control row: MNC, MIN and MOFF
 # ---------------------------------------------------------------------------
 
-# The poly resistor keeps its own substrate ring, which lands on the VSS rail.
-set rc_x     7.5
-set rc_y     6.9
-load vt_tail_rc
-box 0 0 0 0
-sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] {w 2 l 8 bar 0 doports 0}]
-place rc $rc_x $rc_y
-rect m1 [expr {$rc_x - 1.0}] 1.2 [expr {$rc_x + 1.0}] [expr {$rc_y - 4.9}]
+set mnc_w    4.0
+set mnc_l    0.3
+set mnc_nf   25
+set mnc_x    12.5
+set mnc_y    [expr {$row4_y + $mnc_w / 2.0 + 0.095}]
+set mnc_x1   [strip_x $mnc_x $mnc_nf $mnc_l 0]
+set mnc_x2   [strip_x $mnc_x $mnc_nf $mnc_l $mnc_nf]
+set codes    {}
+for {set k 0} {$k <= $mnc_nf} {incr k} {
+    lappend codes [expr {$k % 2 ? "B" : "V"}]
+}
 
-# TGL from the top contact, TGR from the bottom one
-rect m2 [expr {$rc_x - 0.2}] [expr {$rc_y + 4.1}] [expr {$rc_x + 0.2}] 12.6
-rect m2 [expr {$rc_x + 0.5}] [expr {$rc_y - 4.425}] 10.7 [expr {$rc_y - 4.055}]
-rect m2 10.3 [expr {$rc_y - 4.425}] 10.7 5.8
-via_stack {via1} 10.3 5.2 10.7 5.8
+mos mnc nmos $mnc_w $mnc_l $mnc_nf $mnc_x $mnc_y
+strips $mnc_w $mnc_l $mnc_x $mnc_y $codes 6.0 [lindex $tg_bus 1]
+set vctrl_rail [rail_y $mnc_w $mnc_y]
+port_label VCTRL m2 [expr {$mnc_x - 1.0}] [expr {$vctrl_rail - 0.145}] \
+    [expr {$mnc_x + 1.0}] [expr {$vctrl_rail + 0.145}]
 
-set mnc_x    15.5
-set mnc_y    [expr {$row4_y + 1.0 + 0.095}]
-mos mnc nmos 2.0 0.3 10 $mnc_x $mnc_y
-strips 2.0 0.3 $mnc_x $mnc_y {V B V B V B V B V B V} 6.0 [lindex $tg_bus 1]
-rect m1 10.1 5.0 19.4 6.0
-rect m2 12.58 [lindex $tg_bus 0] 19.2 [lindex $tg_bus 1]
-via_stack {via2} 18.8 [lindex $tg_bus 0] 19.2 [lindex $tg_bus 1]
-rect m3 18.8 [lindex $tg_bus 0] [expr {$tg_x + 0.3}] [lindex $tg_bus 1]
-set vctrl_rail [rail_y 2.0 $mnc_y]
-port_label VCTRL m2 14.5 [expr {$vctrl_rail - 0.145}] 16.5 [expr {$vctrl_rail + 0.145}]
+# TG bus, out on Metal3
+set tg_via   [expr {$mnc_x2 + 0.2}]
+rect m2 [expr {$mnc_x1 + [pitch $mnc_l] - 0.2}] [lindex $tg_bus 0] [expr {$tg_via + 0.2}] [lindex $tg_bus 1]
+via_stack {via2} [expr {$tg_via - 0.2}] [lindex $tg_bus 0] [expr {$tg_via + 0.2}] [lindex $tg_bus 1]
+rect m3 [expr {$tg_via - 0.2}] [lindex $tg_bus 0] [expr {$tg_x + 0.3}] [lindex $tg_bus 1]
+
+# TGL: sources on a Metal1 bar, up on Metal2 to the mirror's drain bus
+set tgl_x    [expr {$mnc_x2 + 0.8}]
+rect m1 [expr {$mnc_x1 - 0.3}] 5.0 [expr {$tgl_x + 0.3}] 6.0
+rect m2 [expr {$tgl_x - 0.2}] 5.2 [expr {$tgl_x + 0.2}] 12.6
+via_stack {via1} [expr {$tgl_x - 0.2}] 5.2 [expr {$tgl_x + 0.2}] 5.8
 
 # MIN: EN gate, ENB drain. Its strips are too short for the gate's Metal2
 # pad beside them, so the gate leaves on Metal1.
-set min_x    24.0
+set min_x    24.5
 set min_y    [expr {$row4_y + 0.25 + 0.095}]
 set min_d    [strip_x $min_x 1 0.13 1]
 mos min nmos 0.5 0.13 1 $min_x $min_y {viagate 0}
@@ -295,7 +300,7 @@ via_stack {via1 via2} [expr {$min_x - 0.2}] [lindex $min_gate 0] [expr {$min_x +
 rect m3 [expr {$min_x - 0.2}] [lindex $min_gate 0] [expr {$en_x + 0.3}] [lindex $min_gate 1]
 
 # MOFF: ENB gate, NB1 drain
-set moff_x   28.0
+set moff_x   28.5
 set moff_y   [expr {$row4_y + 0.5 + 0.095}]
 set moff_d   [strip_x $moff_x 1 0.13 1]
 mos moff nmos 1.0 0.13 1 $moff_x $moff_y
@@ -347,19 +352,6 @@ port_label VSS m3 0.0 6.0 3.0 8.0
 # ---------------------------------------------------------------------------
 #  Output
 # ---------------------------------------------------------------------------
-# Magic has no layer for EXTBlock (111/0), without which the rppd is no
-# device, so it is added over the resistor with KLayout's Python module.
 
 gds write vt_tail
-set heads [format "%.3f, %.3f, %.3f, %.3f" [expr {$rc_x - 1.18}] [expr {$rc_y - 4.61}] \
-    [expr {$rc_x + 1.18}] [expr {$rc_y + 4.61}]]
-set script {
-import klayout.db as db
-layout = db.Layout()
-layout.read("vt_tail.gds")
-top = layout.cell("vt_tail")
-top.shapes(layout.layer(111, 0)).insert(db.DBox(HEADS))
-layout.write("vt_tail.gds")
-}
-exec python3 -c [string map [list HEADS $heads] $script]
 quit -noprompt

@@ -54,6 +54,8 @@ def corner():
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "temp": float(os.environ["SIGNOFF_TEMP"]),
             "name": os.environ.get("SIGNOFF_CORNER", ""),
+            "rsq_tm2": float(os.environ["SIGNOFF_RSQ_TM2"]),
+            "rsq_tm1": float(os.environ["SIGNOFF_RSQ_TM1"]),
         }
     except (KeyError, ValueError) as error:
         raise FitError(f"corner setting missing or unreadable: {error}")
@@ -112,7 +114,7 @@ def varactor_hot_fix(instance):
 def coil_ac(settings, folder):
     lines = deck_head(settings, "coil admittance") + [
         f".include {ROOT / 'build/coil/vt_coil.spice'}",
-        "xcoil p n 0 vt_coil",
+        f"xcoil p n 0 vt_coil rsq_tm2={settings['rsq_tm2']!r} rsq_tm1={settings['rsq_tm1']!r}",
         "vp p 0 dc 0 ac 0.5",
         "vn n 0 dc 0 ac -0.5",
         ".control",
@@ -263,11 +265,9 @@ def core_deck(settings, folder, freq, runs, cycles):
         "xtail   vdd iref en vctrl tail 0 vt_tail",
         "xbias   vdd iref nbias vb 0 vt_bias",
         "xdet    outp outn vb iref det rep aten atestp atestn vdd 0 vt_detector",
-        "xaac    det rep nbias iref vctrl vdd 0 vt_aac",
+        "xaac    det rep nbias iref en vctrl vdd 0 vt_aac",
         "xbuf    outp outn nbias lop lon cko vdd 0 vt_buffer",
         "xdiv1   cko div2 vdd 0 vt_div2",
-        "xwp     outp 0 cparasitic c=20f",
-        "xwn     outn 0 cparasitic c=20f",
         "xwi     iref 0 cparasitic c=30f",
         "xwb     nbias 0 cparasitic c=30f",
         "xwc     vctrl 0 cparasitic c=10f",
@@ -455,7 +455,9 @@ def bank_cap(freqs, bank, params, c_other):
 
 
 def vctrl_guess(vdd, code):
-    return 0.46 - 0.5 * (vdd - 1.08) + 0.05 * (0.5 - code / 31)
+    # The tail control device runs in weak inversion, so its regulated gate
+    # sits near 0.3 V and moves with process more than with the supply.
+    return 0.30 - 0.1 * (vdd - 1.2) + 0.03 * (0.5 - code / 31)
 
 
 def fit(out, df_codes=(0, 16, 31), vtune=None):

@@ -9,6 +9,7 @@
 
 * tank
 xcoil   OUTP OUTN VSS                                   vt_coil
++       rsq_tm2={rsq_tm2} rsq_tm1={rsq_tm1}
 xbank   OUTP OUTN CODE0 CODE1 CODE2 CODE3 CODE4 VDD VSS vt_bank
 xvar    OUTP OUTN VTUNE VSS                             vt_varactor
 xpair   PAIRP PAIRN TAIL VSS                            vt_pair
@@ -24,15 +25,12 @@ xbias   VDD IREF NBIAS VB VSS                           vt_bias
 
 * amplitude loop
 xdet    OUTP OUTN VB IREF DET REP ATEST_EN ATESTP ATESTN VDD VSS vt_detector
-xaac    DET REP NBIAS IREF VCTRL VDD VSS                vt_aac
+xaac    DET REP NBIAS IREF EN VCTRL VDD VSS             vt_aac
 
 * wire loads
-* Only the runs between the cells are estimated here. The tank runs about
-* 150 um from the coil to the pair and the bank, and the bias nets cross the
-* core. The tail strap and the tank wiring inside the pair and the bank come
-* from their extraction.
-xwp     OUTP  VSS  cparasitic  c=20f
-xwn     OUTN  VSS  cparasitic  c=20f
+* Only the bias and loop nets that cross the core are estimated here. The
+* 150 um tank run from the coil is part of the coil model, and the tail strap
+* and the tank wiring inside the pair and the bank come from their extraction.
 xwi     IREF  VSS  cparasitic  c=30f
 xwb     NBIAS VSS  cparasitic  c=30f
 xwc     VCTRL VSS  cparasitic  c=10f

@@ -19,6 +19,9 @@ HEADER = [".param vdd=1.2", ".temp 27", ".option method=gear"]
 SETTINGS = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 KIT_ONLY = ("altermod", "shell")
 
+# starts the loop with a copy of the kit's transistor, which a stand-in lacks
+KIT_INCLUDES = ("benches/prestart.inc",)
+
 # KLU stops with "out of memory" on the stand-ins, so they keep the default solver
 SOLVER = [".options", "klu"]
 
@@ -40,6 +43,8 @@ def run(folder, deck, stand_ins, **params):
         words = line.split() or [""]
         if words[0] == ".include" and words[1].startswith("spice/"):
             line = f".include {CASES / stand_ins[words[1]]}"
+        elif words[0] == ".include" and words[1] in KIT_INCLUDES:
+            continue
         elif words[0] == ".include":
             shutil.copy(ROOT / words[1], folder / words[1])
         if words[0] not in KIT_ONLY and words != SOLVER:

@@ -131,8 +131,33 @@ def test_aac_reports_the_worse_of_two_steps(tmp_path, capsys, order):
     path = write(tmp_path / "w.txt", time, carrier(time, 0.70 + up - down))
     assert envelope.main(["aac", path, "--steps", "100e-9:450e-9", "450e-9:800e-9"]) == 0
     printed = capsys.readouterr().out
-    worst = float(printed.split("overshoot_pct = ")[1])
+    worst = float(printed.split("overshoot_pct = ")[1].split()[0])
     assert worst == pytest.approx(100 * math.exp(-0.3 * math.pi / math.sqrt(1 - 0.09)), abs=1.0)
+
+
+def first_order_steps(tau, stop=300e-9):
+    time = np.arange(0, stop, STEP)
+    rise = 0.07 * np.where(time > 100e-9, 1 - np.exp(-np.clip(time - 100e-9, 0, None) / tau), 0.0)
+    return time, 0.70 + rise
+
+
+def test_settling_time_of_a_first_order_step(tmp_path, capsys):
+    time, level = first_order_steps(10e-9)
+    path = write(tmp_path / "w.txt", time, carrier(time, level))
+    assert envelope.main(["aac", path, "--steps", "100e-9:300e-9"]) == 0
+    printed = capsys.readouterr().out
+    settle = float(printed.split("settle_ns = ")[1].split()[0])
+    assert settle == pytest.approx(10 * math.log(0.07 / (0.01 * 0.77)), abs=0.6)
+
+
+def test_settling_time_of_a_slow_tail_is_extrapolated(tmp_path, capsys):
+    time, level = first_order_steps(60e-9)
+    path = write(tmp_path / "w.txt", time, carrier(time, level))
+    assert envelope.main(["aac", path, "--steps", "100e-9:220e-9"]) == 0
+    printed = capsys.readouterr().out
+    settle = float(printed.split("settle_ns = ")[1].split()[0])
+    assert settle > 120
+    assert settle == pytest.approx(60 * math.log(0.07 / (0.01 * 0.77)), rel=0.1)
 
 
 def test_a_step_that_moves_nothing_fails(tmp_path):

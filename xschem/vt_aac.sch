@@ -11,9 +11,10 @@ C {ipin.sym} -400 -500 0 0 {name=p1 lab=DET}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=REP}
 C {ipin.sym} -400 -440 0 0 {name=p3 lab=NBIAS}
 C {ipin.sym} -400 -410 0 0 {name=p4 lab=PBIAS}
-C {opin.sym} -400 -380 0 0 {name=p5 lab=VCTRL}
-C {iopin.sym} -400 -350 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -400 -320 0 0 {name=p7 lab=VSS}
+C {ipin.sym} -400 -380 0 0 {name=p8 lab=EN}
+C {opin.sym} -400 -350 0 0 {name=p5 lab=VCTRL}
+C {iopin.sym} -400 -320 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -400 -290 0 0 {name=p7 lab=VSS}
 T {Setpoint} 0 -530 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -420 0 0 {name=RSET w=1e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -450 0 1 {name=l1 lab=REP}
@@ -69,13 +70,33 @@ C {lab_pin.sym} 1120 -120 0 1 {name=l30 lab=VSS}
 T {Mirror load, L 2 um for output resistance:
 DC gain near 40 dB} 1160 -140 0 0 0.2 0.2 {}
 T {Compensation} 1500 -530 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1500 -300 0 0 {name=RZ w=0.5e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -300 0 0 {name=RZ w=1e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -330 0 1 {name=l31 lab=VCTRL}
 C {lab_pin.sym} 1500 -270 0 1 {name=l32 lab=CZ}
-C {sg13g2_pr/cap_cmim.sym} 1500 -150 0 0 {name=CZC model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 -150 0 0 {name=CZC model=cap_cmim w=32.5e-6 l=32.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -180 0 1 {name=l33 lab=CZ}
 C {lab_pin.sym} 1500 -120 0 1 {name=l34 lab=VSS}
-T {0.8 pF to VSS, with the 10 kohm zero near 20 MHz for phase margin
-against the tail-gate and detector poles. To VSS, because the tail
-control device is referenced to VSS: a supply ramp then leaves
-VCTRL at zero and the tail off.} 1540 -250 0 0 0.2 0.2 {}
+T {1.6 pF to VSS with a 5 kohm zero near 20 MHz. The crossover
+stays below the tank-envelope and tail-gate poles at slow_cold,
+where the loop's gain is highest. To VSS, so that a supply ramp
+leaves VCTRL at zero and the tail off.} 1540 -250 0 0 0.2 0.2 {}
+T {Enable} 2100 -530 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -420 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -450 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 2080 -420 0 0 {name=l41 lab=EN}
+C {lab_pin.sym} 2120 -390 0 1 {name=l42 lab=ENB}
+C {lab_pin.sym} 2120 -420 0 1 {name=l43 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -270 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -300 0 1 {name=l44 lab=ENB}
+C {lab_pin.sym} 2080 -270 0 0 {name=l45 lab=EN}
+C {lab_pin.sym} 2120 -240 0 1 {name=l46 lab=VSS}
+C {lab_pin.sym} 2120 -270 0 1 {name=l47 lab=VSS}
+T {EN input inverter, minimum size} 2160 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -270 0 0 {name=MCL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -300 0 1 {name=l48 lab=VCTRL}
+C {lab_pin.sym} 2380 -270 0 0 {name=l49 lab=ENB}
+C {lab_pin.sym} 2420 -240 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 2420 -270 0 1 {name=l51 lab=VSS}
+T {Holds VCTRL at VSS while EN is low. The loop then starts
+from the tail off when EN rises, as it does from a supply ramp,
+rather than from a wound-up full current.} 2460 -350 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ so code 0 is the lowest frequency. Bias resistors to the buffered bit hold the s
 when on and at VDD when off, where the junctions are reverse biased and the off capacitance is least.
 Bit k has 2^k units as an instance array, each with its own mismatch draw.} 0 -560 0 0 0.2 0.2 {}
 T {8.3 um MIMs: about 104 fF each, 52 fF in series. With about 5 fF off, one LSB is near 47 fF,
-and 31 of them span 2.08 to 3.14 GHz at typ, which leaves room for the spread of the corners.} 0 -460 0 0 0.2 0.2 {}
+and 31 of them span about 2.0 to 2.9 GHz at typ on the extracted layout, which leaves room for the spread of the corners.} 0 -460 0 0 0.2 0.2 {}
 T {Switch 6 fingers of 2.5 um at L 0.13 um: 17 ohm on, unit Q near 50 at 2.4 GHz,
 5 fF of junction off.} 0 -410 0 0 0.2 0.2 {}
 T {44 kohm rhigh bias: shunts the off junction only lightly at 2.4 GHz.} 0 -360 0 0 0.2 0.2 {}

@@ -25,8 +25,8 @@ C {lab_pin.sym} 0 -390 0 1 {name=l2 lab=GP}
 C {sg13g2_pr/cap_cmim.sym} 200 -420 0 0 {name=CC2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -450 0 1 {name=l3 lab=OUTN}
 C {lab_pin.sym} 200 -390 0 1 {name=l4 lab=GN}
-T {97 fF, five times the follower's gate:
-passes 90% of the tank swing} 240 -470 0 0 0.2 0.2 {}
+T {97 fF, about five times the follower's gate,
+so that about 5/6 of the tank swing reaches it} 240 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 -280 0 0 {name=RB1 w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -310 0 1 {name=l5 lab=GP}
 C {lab_pin.sym} 0 -250 0 1 {name=l6 lab=VB}

@@ -40,7 +40,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 260 -380 0 0 {name=M1 l=0.5u w=20u ng=20 m=1 mode
 N 280 -460 280 -410 {lab=VDD}
 N 280 -410 280 -380 {lab=VDD}
 T {1:1 copy, 100 uA} 300 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -20 0 1 {name=MN1 l=0.5u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -20 0 1 {name=MN1 l=0.5u w=10u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 280 -20 280 10 {lab=VSS}
 N 280 10 280 60 {lab=VSS}
 N 280 -350 280 -120 {lab=NB1}
@@ -49,29 +49,29 @@ N 280 -80 280 -50 {lab=NB1}
 N 320 -20 320 -80 {lab=NB1}
 N 320 -80 280 -80 {lab=NB1}
 C {lab_wire.sym} 240 -120 0 0 {name=l1 lab=NB1}
-T {Wide, in weak inversion, so that MN2
-limits at 100 uA with under 0.1 V across it} 340 -100 0 0 0.2 0.2 {}
+T {A quarter of MN2, so that MN2 limits at 400 uA, far above
+the loop's range. The diode's high gate drive then drives the
+tail hard into triode at start-up, where headroom sets its current.} 340 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -20 0 0 {name=MN2 l=0.5u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 680 -20 680 10 {lab=VSS}
 N 680 10 680 60 {lab=VSS}
 N 320 -20 640 -20 {lab=NB1}
-T {Copy of MN1: holds the tail diode at 100 uA,
-the full tail current, whatever VCTRL asks} 820 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 680 -140 0 0 {name=RC w=2e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Four times MN1: caps the tail diode at 400 uA
+whatever VCTRL asks} 820 -50 0 0 0.2 0.2 {}
+N 680 -170 680 -110 {lab=TGL}
 N 680 -50 680 -110 {lab=TGL}
 C {lab_wire.sym} 680 -80 0 0 {name=l2 lab=TGL}
-T {About 1 kohm: linearises VCTRL to tail current
-and sets the loop's plant gain near 12 mS/V} 820 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 -230 0 0 {name=MNC l=0.3u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 680 -200 680 -170 {lab=TGR}
-C {lab_wire.sym} 680 -190 0 0 {name=l3 lab=TGR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -230 0 0 {name=MNC l=0.3u w=100u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 680 -200 680 -170 {lab=TGL}
 N 580 -230 640 -230 {lab=VCTRL}
 N 680 -230 760 -230 {lab=VSS}
 C {lab_pin.sym} 760 -230 0 1 {name=l4 lab=VSS}
 T {Current limit and loop control} 820 -270 0 0 0.3 0.3 {}
-T {Loop control. VCTRL at VSS leaves the tail off, so the
-oscillator starts under the loop's control from below.
-L 0.3 um for its halo-lowered threshold.} 820 -240 0 0 0.2 0.2 {}
+T {Loop control, wide and undegenerated, so that it runs in weak
+and moderate inversion over the loop's range. The tail current then
+grows nearly as exp(VCTRL / n Vt), and the amplitude's slope against
+VCTRL follows the amplitude rather than the tank's parallel resistance.
+VCTRL at VSS leaves the tail off.} 820 -240 0 0 0.2 0.2 {}
 T {Tail} 620 -580 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -380 0 1 {name=MTD l=0.3u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 680 -460 680 -410 {lab=VDD}

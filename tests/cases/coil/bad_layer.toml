@@ -12,6 +12,9 @@ tc1_ppm_per_k        = 3800
 underpass_layer      = "TopMetal1"
 underpass_length_um  = 40.0
 underpass_vias       = 36
+lead_length_um       = 150.0
+lead_width_um        = 20.0
+lead_spacing_um      = 5.0
 shield               = true
 shield_layer         = "GatPoly"
 shield_finger_um     = 2.0

@@ -12,6 +12,9 @@ tc1_ppm_per_k        = 3800
 underpass_layer      = "TopMetal1"
 underpass_length_um  = 32.0
 underpass_vias       = 25
+lead_length_um       = 100.0
+lead_width_um        = 10.0
+lead_spacing_um      = 5.0
 shield               = false
 shield_layer         = "Metal1"
 shield_finger_um     = 2.0
