@@ -16,11 +16,12 @@ C {opin.sym} -400 -350 0 0 {name=p5 lab=VCTRL}
 C {iopin.sym} -400 -320 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -290 0 0 {name=p7 lab=VSS}
 T {Setpoint} 0 -530 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -420 0 0 {name=RSET w=1e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -420 0 0 {name=RSET w=1e-6 l=6.52e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -450 0 1 {name=l1 lab=REP}
 C {lab_pin.sym} 0 -390 0 1 {name=l2 lab=REF}
-T {About 10.4 kohm with 20 uA: REF sits 0.21 V below the zero-amplitude
-level, which holds the tank near 0.7 V peak differential} 40 -460 0 0 0.2 0.2 {}
+T {About 9.4 kohm of rhigh with 20 uA: REF sits 0.19 V below the zero-amplitude
+level at 25 C. The rhigh's -2300 ppm/K lowers the amplitude at the hot corners,
+where the tail is near its headroom, and raises it at the cold ones} 40 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MSET l=0.5u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 1 {name=l3 lab=REF}
 C {lab_pin.sym} -20 -250 0 0 {name=l4 lab=NBIAS}
@@ -70,13 +71,13 @@ C {lab_pin.sym} 1120 -120 0 1 {name=l30 lab=VSS}
 T {Mirror load, L 2 um for output resistance:
 DC gain near 40 dB} 1160 -140 0 0 0.2 0.2 {}
 T {Compensation} 1500 -530 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1500 -300 0 0 {name=RZ w=1e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -300 0 0 {name=RZ w=0.83e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -330 0 1 {name=l31 lab=VCTRL}
 C {lab_pin.sym} 1500 -270 0 1 {name=l32 lab=CZ}
-C {sg13g2_pr/cap_cmim.sym} 1500 -150 0 0 {name=CZC model=cap_cmim w=32.5e-6 l=32.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 -150 0 0 {name=CZC model=cap_cmim w=36.3e-6 l=36.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -180 0 1 {name=l33 lab=CZ}
 C {lab_pin.sym} 1500 -120 0 1 {name=l34 lab=VSS}
-T {1.6 pF to VSS with a 5 kohm zero near 20 MHz. The crossover
+T {2.0 pF to VSS with a 6 kohm zero near 13 MHz. The crossover
 stays below the tank-envelope and tail-gate poles at slow_cold,
 where the loop's gain is highest. To VSS, so that a supply ramp
 leaves VCTRL at zero and the tail off.} 1540 -250 0 0 0.2 0.2 {}
