@@ -4,7 +4,7 @@
 
 valtank is an LC VCO for the 2.4 GHz band on IHP SG13G2, built from sg13_lv transistors, cap_cmim, rppd and rhigh resistors and the kit's sg13_hv_svaricap varactor. It runs from 1.08 V to 1.32 V over -40 C to 125 C and covers 2.30 GHz to 2.60 GHz at every corner with a 5-bit bank and a varactor tuned by the PLL's charge pump. Band-selection logic searches the bank code against a 40 MHz reference, and a test mode forces the code and brings the detector voltage and the divided clock out to a production tester.
 
-A complementary cross-coupled pair drives the tank from a PMOS tail of up to 5 mA, and the start-up margin is taken at that full current. At power-up the amplitude loop's output starts at VSS, so the tail starts from zero and rises under the loop until the detector reads its setpoint. The tank therefore runs near 0.7 V differential peak at every code and corner, whatever its parallel resistance. A buffer drives the LO outputs, and three TSPC dividers make the divide-by-8 clock for the logic. The block diagram is shown below.
+A complementary cross-coupled pair drives the tank from a PMOS tail. At start-up the tail is driven as hard as its headroom allows, and the start-up margin is taken there. In regulation the amplitude loop sets the tail current through a control device in weak inversion, so the current grows nearly exponentially with the loop's output and the loop's gain follows the amplitude rather than the tank's parallel resistance. At power-up, and whenever EN is low, the loop's output is held at VSS, so the tail starts from zero and rises under the loop until the detector reads its setpoint. The tank therefore runs between about 0.6 and 0.75 V differential peak at every code and corner. A buffer drives the LO outputs, and three TSPC dividers make the divide-by-8 clock for the logic. The block diagram is shown below.
 
 ```
  IREF --> vt_tail <-- VCTRL <-- vt_aac <-- DET, REP <-- vt_detector --> ATESTP, ATESTN
@@ -59,17 +59,17 @@ The logic vt_ctrl (rtl/vt_ctrl.sv) has the ports below. Its clock is a 40 MHz re
 
 ## 3 Operating corners
 
-Every row is simulated at the five corners below. The slow corners are at 1.08 V for headroom, and the passives (resistors, MIM capacitors, HBT) are set against the band edges: slow_cold takes the smaller capacitance, which raises code 0 most, and fast_hot the larger, which lowers code 31 most.
+Every row is simulated at the five corners below. The slow corners are at 1.08 V for headroom, and the passives (resistors, MIM capacitors, HBT) are set against the band edges: slow_cold takes the smaller capacitance, which raises code 0 most, and fast_hot the larger, which lowers code 31 most. The coil's TopMetal2 and TopMetal1 take the SG13G2 process specification's target sheet resistance at typ, its maximum with the wcs passives and its minimum with the bcs passives, where the tank's loss is highest and lowest.
 
-| Corner | Process | VDD | Temperature | Passives |
-|---|---|---|---|---|
-| typ | tt | 1.20 V | 25 C | typical |
-| slow_hot | ss | 1.08 V | 125 C | wcs |
-| slow_cold | ss | 1.08 V | -40 C | bcs |
-| fast_cold | ff | 1.32 V | -40 C | bcs |
-| fast_hot | ff | 1.08 V | 125 C | wcs |
+| Corner | Process | VDD | Temperature | Passives | TopMetal2, TopMetal1 |
+|---|---|---|---|---|---|
+| typ | tt | 1.20 V | 25 C | typical | 11, 18 mohm/sq |
+| slow_hot | ss | 1.08 V | 125 C | wcs | 14.5, 21 mohm/sq |
+| slow_cold | ss | 1.08 V | -40 C | bcs | 7.5, 15 mohm/sq |
+| fast_cold | ff | 1.32 V | -40 C | bcs | 7.5, 15 mohm/sq |
+| fast_hot | ff | 1.08 V | 125 C | wcs | 14.5, 21 mohm/sq |
 
-The other crossings of these ranges were run once outside CI with `make crossings`, on the schematics before the core was drawn, and the report "Crossings" gives their figures.
+The other crossings of these ranges were run once outside CI with `make crossings`, on the schematics before the core was drawn and with the coil at typical metal, and the report "Crossings" gives their figures. They have not been rerun on the present circuit.
 
 ## 4 Electrical characteristics
 
@@ -116,9 +116,9 @@ The bench behind each figure is listed below.
 |---|---|
 | tune | whole circuit, code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V, run on in 20 ns steps until two successive 40-cycle frequencies agree within 0.5 MHz, and DIV8 against the tank over the last 80 cycles at code 31 |
 | amplitude | core, buffer and first two dividers at each of the 32 codes, envelope from 30 ns to 60 ns, extrapolated where it still closes in |
-| gm | AC admittance of the pair at full tail current against the rest of the tank, at each code's resonance, through ammeters in series with the pair |
-| startup | whole circuit from a 20 ns ramp of VDD, IREF, EN and VTUNE, with a seeded noise kick, final level from the last 30 ns |
-| aac | whole circuit, 10% steps of IREF up and down, first with ATEST_EN low and then high |
+| gm | AC admittance of the pair at full tail current against the rest of the tank, at each code's resonance, through ammeters in series with the pair, at VTUNE of 0.1 V and VDD - 0.1 V, the worse of the two |
+| startup | whole circuit from a 20 ns ramp of VDD, IREF, EN and VTUNE, and again with the supply up and EN rising at 1 ns from an operating point with EN low, each with a seeded noise kick; code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V; final level from the last 30 ns; t90 is the later of the two starts |
+| aac | whole circuit, 10% steps of IREF up and down, first with ATEST_EN low and then high; code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V; overshoot, and the time until the envelope stays within 1% of its level extrapolated from the last 30 ns of each step |
 | detector | whole circuit in test mode, the tester's reading with EN low and at codes 0, 16 and 31, each at IREF of 85, 100 and 115 uA, fitted through zero |
 | pushing | whole circuit at codes 0, 16 and 31, frequency at VDD less and more 60 mV |
 | power | whole circuit at code 16, supply current over a settled 40-cycle window |
@@ -132,13 +132,13 @@ The bench behind each figure is listed below.
 
 ## 5 Tank and coil
 
-The coil is a symmetric two-turn octagon of TopMetal2 with a GatPoly patterned shield, 300 um across, 12 um wide with 8.5 um spacing. Its lumped model is generated from the geometry and the kit's metal stack, as "valtank tank coil", section 3, describes. The model gives the figures below at 2.44 GHz, from the generator's ngspice AC run of the netlist (`--report 2.44e9` with `--temp` at each temperature).
+The coil is a symmetric two-turn octagon of TopMetal2 with a GatPoly patterned shield, 300 um across, 12 um wide with 8.5 um spacing, reached from the core by a 150 um pair of TopMetal2 leads 20 um wide and 5 um apart. Its lumped model is generated from the geometry and the kit's metal stack, as "valtank tank coil", section 3, describes. It holds the leads, the gap at the ports, the jog at the crossover and the skin effect, and every metal resistance in it follows the corner's sheet resistance of TopMetal2 and TopMetal1. The model gives the figures below at 2.44 GHz, seen from the core, each at the temperature of the corners that run there and with their metal. They come from the generator's ngspice AC run of the netlist (`--report 2.44e9` with `--temp` and `--param rsq_tm2=...`, `--param rsq_tm1=...` as in the row).
 
-| Temperature | L | Q |
-|---|---|---|
-| 25 C | 2.00 nH | 14.2 |
-| -40 C | 1.99 nH | 18.1 |
-| 125 C | 2.01 nH | 10.8 |
+| Temperature | Metal (TopMetal2, TopMetal1) | L | Q | R |
+|---|---|---|---|---|
+| -40 C | 7.5, 15 mohm/sq (slow_cold, fast_cold) | 2.014 nH | 18.2 | 1.70 ohm |
+| 25 C | 11, 18 mohm/sq (typ) | 2.045 nH | 11.4 | 2.76 ohm |
+| 125 C | 14.5, 21 mohm/sq (slow_hot, fast_hot) | 2.074 nH | 7.61 | 4.18 ohm |
 
 L and Q of the coil model against frequency are shown below at the three temperatures.
 
@@ -148,7 +148,11 @@ The bank has 31 differential units in binary groups, each two 8.3 um cap_cmim in
 
 ## 6 Amplitude loop and detector
 
-The detector reads the tank through 97 fF coupling capacitors onto PMOS followers biased at VB, so DET sits at the lowest gate voltage plus Vsg. A replica follower on VB gives the zero-amplitude level REP. The loop amplifier vt_aac compares DET with REP less the drop of a 20 uA setpoint current in a kit rppd, and drives the tail's control device. Its compensation is a series rppd and cap_cmim to VSS, which also gives the soft start, since the control voltage starts at VSS and the tail at zero.
+The detector reads the tank through 97 fF coupling capacitors onto PMOS followers biased at VB, so DET sits at the lowest gate voltage plus Vsg. A replica follower on VB gives the zero-amplitude level REP. The loop amplifier vt_aac compares DET with REP less the drop of a 20 uA setpoint current in 9.4 kohm of rhigh, and drives VCTRL, the gate of the tail's control device MNC. The rhigh's temperature coefficient of -2300 ppm/K lowers the amplitude at the hot corners, where the tail is near its headroom, and raises it at the cold ones.
+
+MNC is 100 um wide at L 0.3 um with no degeneration, so over the loop's range it runs in weak and moderate inversion, and the tail current grows nearly as exp(VCTRL / n Vt). The amplitude's slope against VCTRL is then close to the amplitude over n Vt, whatever the tank's parallel resistance, which spreads about four to one over code, temperature and metal. A linear control made the loop's gain follow that resistance (design failure note "Amplitude loop gain over the band"). What remains is the temperature slope of n Vt, and at the hot corners, code 0, a tail near its headroom. The compensation is 2.0 pF of cap_cmim with a 6 kohm rppd zero, to VSS. In series with MNC, MN2 caps the tail diode's current at 400 uA, which lets the tail run into triode at start-up (section 4, tail Vds).
+
+The control voltage starts at VSS at power-up, and a switch holds it there while EN is low (design failure note "Wound-up start from EN"), so a start from EN is as soft as a start from the supply.
 
 The tester never sees DET or REP. A test copy of the followers, their hold capacitor and the replica drives ATESTP and ATESTN directly. While ATEST_EN is low its supply is switched off and both outputs are held at VSS.
 
@@ -265,10 +269,10 @@ The cross-coupled pair, the tail and the bank are drawn by one Magic Tcl script 
 | Cell | Size | Area | Arrangement |
 |---|---|---|---|
 | vt_pair | 38.2 x 39.0 um | 1486 um2 | two rows of 5 um fingers for each pair, halves alternating ABAB then BABA, so each pair is common-centroid; tank nodes on Metal1 bars between the rows and four Metal5 straps |
-| vt_tail | 89.0 x 39.2 um | 3489 um2 | the tail and its diode in one array of 102 fingers of 4 um, the diode's two in the middle; the PBIAS and NB1 mirrors each interdigitated ABBA |
+| vt_tail | 89.0 x 39.2 um | 3489 um2 | the tail and its diode in one array of 102 fingers of 4 um, the diode's two in the middle; the PBIAS mirror interdigitated ABBA, the NB1 mirror 1:4 with one diode strip in every five; MNC 25 fingers of 4 um |
 | vt_bank | 216.7 x 101.6 um | 22020 um2 | 31 units and one dummy in a 4 x 8 array, each bit point-symmetric about the centre, the LSB with the dummy as its partner; TopMetal2 tank straps; the code inverters at the left edge |
 
-The pair's fingers are painted rather than placed with the kit's generator, because the generator draws each device in a diffusion of its own, and the two halves of each pair share one source diffusion a row. The tail and the bank use the kit's generators. Magic writes the kit's resistors without their EXTBlock layer (and rhigh without nSD), so the tail script adds those layers over the resistor with KLayout's Python module after writing the GDS, and the bank script with KLayout in batch mode. The tail array has no end dummies, because signoff's LVS drops only dummies whose gate is shorted too.
+The pair's fingers are painted rather than placed with the kit's generator, because the generator draws each device in a diffusion of its own, and the two halves of each pair share one source diffusion a row. The tail and the bank use the kit's generators. Magic writes the kit's resistors without their EXTBlock layer (and rhigh without nSD), so the bank script adds those layers over its resistors with KLayout in batch mode. The tail has no resistor. The tail array has no end dummies, because signoff's LVS drops only dummies whose gate is shorted too.
 
 Each cell has its own configuration (signoff/vt_pair.toml, vt_tail.toml, vt_bank.toml) in which the kit's KLayout DRC deck, LVS by netgen and Magic's capacitance extraction run, and which holds its one row on the extracted cell (coverage_high for the pair and the bank, startup_time at code 0 for the tail). The project's own script (layout/rules.py) measures LU.b over every part of each N+ area and the wide-line spaces of Metal1 to TopMetal2 on the drawn GDS. It found no violation in any of the three cells.
 

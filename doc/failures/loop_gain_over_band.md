@@ -12,7 +12,10 @@ Each was run with `signoff sim` of a 300 ns copy of the aac bench (two IREF step
 1. An exponential converter in vt_aac: the amplifier's output drove a weak-inversion NMOS (100u/0.5u) whose current was mirrored into a diode-connected copy of MNC and its resistor, which set VCTRL. At slow_cold the loop went into a limit cycle with a period near 70 ns, and the envelope fell to 0.05 V. The copy's node has a conductance proportional to its current, so whenever the loop turned the tail down the node slowed to tens of nanoseconds and the loop lost its phase.
 2. MNC undegenerated and widened (100u and 400u at L 0.3 um) with the compensation kept at 0.8 pF and 10 kohm. The hot corners now settled within about 60 ns, but slow_cold overshot by 26 to 42%, because the undegenerated device's slope at -40 C (n Vt near 26 mV) raised the loop gain there.
 3. The tail mirror doubled to 800u for start-up current (diode 4u or 16u). The tail gate's capacitance doubled, its pole fell towards the loop's crossover, and the overshoot rose to 25 to 56% at typ and slow_cold. The tail was left at 400u.
-4. MNC 100u undegenerated with the compensation at 1.6 pF and a 5 kohm zero (kept, with the diode limit raised to 400 uA for start-up): overshoot 0.6 to 15.4% on the extracted core over the five corners, settling within 1% in 13 to 25 ns at the cold corners and typ. At the hot corners, code 0, a slow tail remains: slow_hot took about 300 ns and fast_hot about 116 ns to come within 1% of the extrapolated level.
+4. MNC 100u undegenerated with the compensation at 1.6 pF and a 5 kohm zero, and the diode limit raised to 400 uA for start-up: overshoot 0.6 to 15.4% on the extracted core over the five corners, settling within 1% in 13 to 25 ns at the cold corners and typ. At the hot corners, code 0, a slow tail remained: slow_hot took about 300 ns and fast_hot about 116 ns to come within 1% of the extrapolated level. There the loop regulates at about 95% of the current that the tail's headroom allows, so the tail sits in triode and its gain from VCTRL falls.
+5. The compensation raised to 2.0 pF with a 4 kohm zero: the overshoot at slow_cold fell to 1.7 and 7.9% (codes 0 and 31), but slow_hot, code 0, took 149 ns.
+6. The setpoint resistor RSET moved from rppd (+170 ppm/K) to rhigh (-2300 ppm/K), so that the amplitude falls at the hot corners and rises at the cold ones, and the tail at slow_hot, code 0, keeps more headroom. At 10.4 kohm slow_hot, code 0, took 116 ns; at 9.4 kohm 85 ns, but slow_cold, code 31, overshot by 10.9%.
+7. Kept: RSET 9.4 kohm of rhigh, 2.0 pF with a 6 kohm zero. In the 300 ns copy it gave 8.8% at slow_cold, code 31, and 98 ns at slow_hot, code 0 (78 ns at fast_hot, code 0).
 
 ## Status
-The locked limit of aac_stability holds at every corner. The project's targets of 10% overshoot and 100 ns settling do not yet hold at slow_cold (overshoot) and at the hot corners, code 0 (settling). Both stand in signoff/pending with their figures. The remaining spread is the temperature slope of the weak-inversion control (n Vt), and at the hot corners, code 0, a tail current near its headroom, where the tail mirror's gain falls.
+Both targets hold with little margin in the 300 ns copy: the overshoot at slow_cold, code 31, and the settling at slow_hot, code 0, pull against each other through the compensation. What remains is the temperature slope of the weak-inversion control (n Vt), which raises the loop's gain at the cold corners, and at the hot corners, code 0, a tail near its headroom. The sign-off's figures for the rows aac_overshoot_target and aac_settling are in the datasheet.
