@@ -96,8 +96,36 @@ T {EN input inverter, minimum size} 2160 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -270 0 0 {name=MCL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -300 0 1 {name=l48 lab=VCTRL}
 C {lab_pin.sym} 2380 -270 0 0 {name=l49 lab=ENB}
-C {lab_pin.sym} 2420 -240 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 2420 -240 0 1 {name=l50 lab=VPRE}
 C {lab_pin.sym} 2420 -270 0 1 {name=l51 lab=VSS}
-T {Holds VCTRL at VSS while EN is low. The loop then starts
-from the tail off when EN rises, as it does from a supply ramp,
-rather than from a wound-up full current.} 2460 -350 0 0 0.2 0.2 {}
+T {Holds VCTRL at VPRE while EN is low. The loop then starts
+from a small tail current when EN rises, as it does from a supply
+ramp, rather than from a wound-up full current.} 2460 -350 0 0 0.2 0.2 {}
+T {Start level} 2800 -530 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -420 0 0 {name=MPB l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -450 0 1 {name=l52 lab=VDD}
+C {lab_pin.sym} 2780 -420 0 0 {name=l53 lab=PBIAS}
+C {lab_pin.sym} 2820 -390 0 1 {name=l54 lab=VFL}
+C {lab_pin.sym} 2820 -420 0 1 {name=l55 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -300 0 0 {name=MFLR l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -330 0 1 {name=l60 lab=VFL}
+C {lab_pin.sym} 2780 -300 0 0 {name=l61 lab=VFL}
+C {lab_pin.sym} 2820 -270 0 1 {name=l62 lab=VPRE}
+C {lab_pin.sym} 2820 -300 0 1 {name=l63 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -180 0 0 {name=MPRE l=0.3u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -210 0 1 {name=l56 lab=VPRE}
+C {lab_pin.sym} 2780 -180 0 0 {name=l57 lab=VPRE}
+C {lab_pin.sym} 2820 -150 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} 2820 -180 0 1 {name=l59 lab=VSS}
+T {A quarter of the tail's MNC at about 1.2 uA from a long PBIAS
+unit: VPRE is where MNC passes about 5 uA, a tail near 0.25 mA,
+just below the loop's range.} 2860 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -300 0 0 {name=MFL l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -330 0 1 {name=l64 lab=VDD}
+C {lab_pin.sym} 3180 -300 0 0 {name=l65 lab=VFL}
+C {lab_pin.sym} 3220 -270 0 1 {name=l66 lab=VCTRL}
+C {lab_pin.sym} 3220 -300 0 1 {name=l67 lab=VSS}
+T {Floor: a copy of MFLR holds VCTRL at VPRE or above, so that
+after a supply ramp the loop starts from VPRE rather than slewing
+0.35 V up from VSS on the compensation capacitor. In regulation
+VCTRL lies 80 mV or more above VPRE and MFL passes under 0.2 uA.} 3260 -240 0 0 0.2 0.2 {}
