@@ -282,7 +282,10 @@ worst case.
        started the tail at full current: the envelope peaked at 1.28 V at
        fast_cold, code 31.
      - risks amplitude_max and startup_time at a mode change
-     - A switch in vt_aac holds VCTRL at VSS while EN is low, so the loop
-       starts from the tail off, as from a supply ramp.
+     - A switch in vt_aac holds VCTRL at a start level VPRE (a tail near
+       0.25 mA) while EN is low, and a floor keeps it there or above after
+       a supply ramp, so both starts begin from the same small current.
+       The start from EN still peaks above 1.0 V at the fast corners
+       (design failure note "Wound-up start from EN").
      - startup bench, second run from EN with the operating point taken
-       with EN low; rows en_start_peak and startup_time
+       with EN low; rows en_start_peak (open) and startup_time

@@ -4,7 +4,7 @@
 
 valtank is an LC VCO for the 2.4 GHz band on IHP SG13G2, built from sg13_lv transistors, cap_cmim, rppd and rhigh resistors and the kit's sg13_hv_svaricap varactor. It runs from 1.08 V to 1.32 V over -40 C to 125 C and covers 2.30 GHz to 2.60 GHz at every corner with a 5-bit bank and a varactor tuned by the PLL's charge pump. Band-selection logic searches the bank code against a 40 MHz reference, and a test mode forces the code and brings the detector voltage and the divided clock out to a production tester.
 
-A complementary cross-coupled pair drives the tank from a PMOS tail. At start-up the tail is driven as hard as its headroom allows, and the start-up margin is taken there. In regulation the amplitude loop sets the tail current through a control device in weak inversion, so the current grows nearly exponentially with the loop's output and the loop's gain follows the amplitude rather than the tank's parallel resistance. At power-up, and whenever EN is low, the loop's output is held at VSS, so the tail starts from zero and rises under the loop until the detector reads its setpoint. The tank therefore runs between about 0.6 and 0.75 V differential peak at every code and corner. A buffer drives the LO outputs, and three TSPC dividers make the divide-by-8 clock for the logic. The block diagram is shown below.
+A complementary cross-coupled pair drives the tank from a PMOS tail. At start-up the tail is driven as hard as its headroom allows, and the start-up margin is taken there. In regulation the amplitude loop sets the tail current through a control device in weak inversion, so the current grows nearly exponentially with the loop's output and the loop's gain follows the amplitude rather than the tank's parallel resistance. At power-up, and whenever EN is low, the loop's output is held at a start level just below its range, so the tail starts from a small current and rises under the loop until the detector reads its setpoint. The tank therefore runs between about 0.6 and 0.75 V differential peak at every code and corner. A buffer drives the LO outputs, and three TSPC dividers make the divide-by-8 clock for the logic. The block diagram is shown below.
 
 ```
  IREF --> vt_tail <-- VCTRL <-- vt_aac <-- DET, REP <-- vt_detector --> ATESTP, ATESTN
@@ -32,7 +32,7 @@ The top subcircuit valtank (spice/valtank.spice) has the ports below.
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | IREF | input | 100 uA drawn out of the pin by the reference |
-| EN | input | enables the tail, while the bias and detector stay on |
+| EN | input | enables the tail, while the bias and detector stay on; while it is low the amplitude loop is held at its start level, so a rising EN starts the oscillator as a supply ramp does |
 | VTUNE | input | 0.1 V to VDD - 0.1 V |
 | CODE0 to CODE4 | input | bank code, 0 is the lowest frequency |
 | LOP, LON | output | rail-to-rail LO, 100 fF load each |
@@ -73,34 +73,38 @@ The other crossings of these ranges were run once outside CI with `make crossing
 
 ## 4 Electrical characteristics
 
-The table below gives every row of the specification with its limit and the figures of one whole `signoff run signoff/valtank.toml` at commit 0c0939e (the CI script on a clean clone), at each of the five corners. The source column says what was simulated: the extracted core is the whole circuit with the pair, the tail and the bank extracted (section 9) and the other cells from their schematics with estimated wire loads, the model is vt_vco fitted to those netlists at the same corner (section 8), and the logic rows come from Icarus and from the stock OpenROAD flow. Where a row holds at one corner only, the other corners show a dash. Every row was met.
+The table below gives every row of the specification with its limit, and the project's target rows, with the figures of one whole `signoff run signoff/valtank.toml` at commit ebf3cb6 (the CI script on a clean clone), at each of the five corners with the coil at each corner's metal. The source column says what was simulated: the extracted core is the whole circuit with the pair, the tail and the bank extracted (section 9) and the other cells from their schematics with estimated wire loads, the model is vt_vco fitted to those netlists at the same corner (section 8), and the logic rows come from Icarus and from the stock OpenROAD flow. Where a row holds at one corner only, the other corners show a dash. Every row of the specification was met. Of the project's targets, startup_margin_target and en_start_peak were not, and they stand in signoff/pending.
 
 | Row | Limit | Source | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| coverage_low, f at code 0, VTUNE 0.1 V (GHz) | 2.30 GHz or less | extracted core | 2.047 | 1.992 | 2.164 | 2.096 | 1.946 |
-| coverage_high, f at code 31, VTUNE VDD - 0.1 V (GHz) | 2.60 GHz or more | extracted core | 2.898 | 2.860 | 3.032 | 2.906 | 2.729 |
-| coverage_low_wide (stretch, GHz) | 2.20 GHz or less | extracted core | 2.047 | - | - | - | - |
-| coverage_high_wide (stretch, GHz) | 2.70 GHz or more | extracted core | 2.898 | - | - | - | - |
-| code_overlap, least of adjacent codes (MHz) | 0 MHz or more | model | 37.9 | 22.9 | 41.4 | 53.2 | 27.4 |
-| code_overlap_mismatch, 10 samples (MHz) | 0 MHz or more | model | 36.6 to 39.3 | - | - | - | - |
-| amplitude_min, amplitude_max, over 32 codes (V) | 0.4 V to 1.0 V | extracted core | 0.685 to 0.687 | 0.721 to 0.762 | 0.604 to 0.606 | 0.629 to 0.631 | 0.643 to 0.711 |
-| amplitude_min_mismatch, amplitude_max_mismatch, codes 0 and 31, 10 samples (V) | 0.4 V to 1.0 V | extracted core | 0.607 to 0.784 | - | - | - | - |
-| startup_margin, gm ratio, worst code | 2.5 or more | extracted core | 6.12 | 2.93 | 4.77 | 10.16 | 3.74 |
-| startup_time, t90 at codes 0 and 31 (ns) | 150 ns or less | extracted core | 46.6 to 51.4 | 70.9 to 87.4 | 79.2 to 82.6 | 41.7 to 50.2 | 64.6 to 66.5 |
-| aac_stability, worse of four steps at codes 0 and 31 (%) | 20% or less | extracted core | 0.4 to 3.2 | 2.9 to 5.0 | 2.8 to 14.2 | 0.8 to 7.5 | 1.1 to 6.1 |
-| detector_linearity (%) | 10% or less | extracted core | 3.76 | 3.57 | 4.66 | 4.69 | 4.86 |
-| pushing, worst of codes 0, 16, 31 (MHz/V) | 50 MHz/V or less | extracted core | 10.5 | - | - | - | - |
-| power, code 16 (mW) | 10 mW or less | extracted core | 5.48 | - | - | - | - |
-| phase_noise, estimate (stretch, dBc/Hz) | -110 dBc/Hz or less | extracted core | -121.0 | -119.8 | -122.2 | -121.7 | -118.8 |
-| count_typ, count (counts) | 1 count or less | extracted core with logic | 0.55 | 0.09 | 0.53 | 0.45 | 0.23 |
-| model_agreement, worst of codes 0, 16, 31 (%) | 1.5% or less | model against extracted core | 0.51 | 0.53 | 0.18 | 0.49 | 0.37 |
-| calibration, chosen against best code (codes) | 1 code or less | model with logic | 0 | 0 | 1 | 0 | 0 |
+| coverage_low, f at code 0, VTUNE 0.1 V (GHz) | 2.30 GHz or less | extracted core | 2.023 | 1.958 | 2.156 | 2.078 | 1.896 |
+| coverage_high, f at code 31, VTUNE VDD - 0.1 V (GHz) | 2.60 GHz or more | extracted core | 2.855 | 2.839 | 3.011 | 2.855 | 2.668 |
+| coverage_low_wide (stretch, GHz) | 2.20 GHz or less | extracted core | 2.023 | - | - | - | - |
+| coverage_high_wide (stretch, GHz) | 2.70 GHz or more | extracted core | 2.855 | - | - | - | - |
+| code_overlap, least of adjacent codes (MHz) | 0 MHz or more | model | 37.8 | 23.1 | 41.4 | 52.4 | 26.1 |
+| code_overlap_mismatch, 10 samples (MHz) | 0 MHz or more | model | 35.2 to 39.4 | - | - | - | - |
+| amplitude_min, amplitude_max, over 32 codes (V) | 0.4 V to 1.0 V | extracted core | 0.699 to 0.712 | 0.679 to 0.716 | 0.611 to 0.627 | 0.666 to 0.678 | 0.696 to 0.749 |
+| amplitude_min_mismatch, amplitude_max_mismatch, codes 0 and 31, 10 samples (V) | 0.4 V to 1.0 V | extracted core | 0.662 to 0.767 | - | - | - | - |
+| startup_margin, gm ratio, worst code and VTUNE end | 2.5 or more | extracted core | 7.39 | 2.74 | 5.52 | 18.03 | 4.36 |
+| startup_margin_target (project row) | 3.0 or more | extracted core | 7.39 | 2.74 (open) | 5.52 | 18.03 | 4.36 |
+| startup_time, t90 at codes 0 and 31, later of the supply and EN starts (ns) | 150 ns or less | extracted core | 68.9 to 74.3 | 95.4 to 116.9 | 71.4 to 87.4 | 52.1 to 57.5 | 76.8 to 95.9 |
+| en_start_peak, envelope peak of the start from EN (project row, V) | 1.0 V or less | extracted core | 1.05 to 1.15 (open) | 0.76 to 0.93 | 1.04 to 1.11 (open) | 1.28 to 1.33 (open) | 0.77 to 0.92 |
+| aac_stability, worse of four steps at codes 0 and 31 (%) | 20% or less | extracted core | 0.6 to 4.5 | 2.3 to 5.3 | 2.0 to 4.2 | 1.4 to 4.0 | 1.5 to 5.9 |
+| aac_overshoot_target (project row, %) | 10% or less | extracted core | 0.6 to 4.5 | 2.3 to 5.3 | 2.0 to 4.2 | 1.4 to 4.0 | 1.5 to 5.9 |
+| aac_settling, within 1% after each step (project row, ns) | 100 ns or less | extracted core | 20.4 to 30.8 | 68.4 to 97.1 | 13.5 to 15.4 | 13.3 to 14.4 | 82.1 to 82.4 |
+| detector_linearity (%) | 10% or less | extracted core | 3.49 | 3.59 | 4.61 | 3.94 | 3.91 |
+| pushing, worst of codes 0, 16, 31 (MHz/V) | 50 MHz/V or less | extracted core | 43.5 | - | - | - | - |
+| power, code 16 (mW) | 10 mW or less | extracted core | 5.87 | - | - | - | - |
+| phase_noise, estimate (stretch, dBc/Hz) | -110 dBc/Hz or less | extracted core | -120.7 | -118.7 | -122.3 | -121.9 | -118.2 |
+| count_typ, count (counts) | 1 count or less | extracted core with logic | 0.70 | 0.23 | 0.24 | 0.11 | 0.08 |
+| model_agreement, worst of codes 0, 16, 31 (%) | 1.5% or less | model against extracted core | 0.59 | 0.41 | 0.52 | 0.66 | 0.20 |
+| calibration, chosen against best code (codes) | 1 code or less | model with logic | 0 | 0 | 0 | 0 | 0 |
 | div8_ratio, DIV8 x 8 over the tank at code 31 (project row) | 0.995 to 1.005 | extracted core | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
 | logic_bench, logic_reset | 0 | logic in Icarus | 0, 0 | - | - | - | - |
 | flow_violations | 0 | routed logic | 0 | - | - | - | - |
 | flow_slack_slow, flow_slack_fast (ns) | 0 ns or more | routed logic | 0.150, 0.110 | - | - | - | - |
 
-The gm bench also prints the tail's Vds at full current, which is 0.229 V at typ, 0.146 V at slow_hot, 0.052 V at slow_cold, 0.382 V at fast_cold and 0.322 V at fast_hot. At slow_cold the tail is in triode at full current, so the full current there is set by the headroom rather than by the mirror. With EN low the tester reads 0.560 V on ATESTP at typ and IREF of 100 uA, and 0.576 V on ATESTN at IREF of 115 uA (detector bench). The rows that come closest to their limits are coverage_high (2.729 GHz at fast_hot), startup_margin (2.93 at slow_hot) and the aac overshoot (14.2% at slow_cold, code 31, where the tank's parallel resistance, and with it the loop gain, is largest). At slow_cold the search chose code 14 (2.455 GHz on the model) where code 13 (2.433 GHz) is nearest 2.44 GHz, because one count of the 32-cycle window is 10 MHz and the codes there are 22 MHz apart.
+The gm bench also prints the tail's Vds at full current, which is 0.127 V at typ, 0.089 V at slow_hot, 0.030 V at slow_cold, 0.207 V at fast_cold and 0.172 V at fast_hot, so at full current the tail runs in triode at every corner, and its current there is set by the headroom rather than by the mirror. The worst gm ratio is at code 0 with VTUNE at 0.1 V at every corner. The rows that come closest to their limits are pushing (43.5 MHz/V at typ, against 10.5 MHz/V with the earlier linear loop control at commit 0c0939e), coverage_high (2.668 GHz at fast_hot), startup_margin (2.74 at slow_hot), and among the targets aac_settling (97.1 ns at slow_hot, code 0, where the tail regulates near its headroom).
 
 The plots below come from the same run and from the coil model. They are written by `make plots` (doc/plots.py), which needs matplotlib, and each names its source in its lower corner.
 
@@ -152,7 +156,7 @@ The detector reads the tank through 97 fF coupling capacitors onto PMOS follower
 
 MNC is 100 um wide at L 0.3 um with no degeneration, so over the loop's range it runs in weak and moderate inversion, and the tail current grows nearly as exp(VCTRL / n Vt). The amplitude's slope against VCTRL is then close to the amplitude over n Vt, whatever the tank's parallel resistance, which spreads about four to one over code, temperature and metal. A linear control made the loop's gain follow that resistance (design failure note "Amplitude loop gain over the band"). What remains is the temperature slope of n Vt, and at the hot corners, code 0, a tail near its headroom. The compensation is 2.0 pF of cap_cmim with a 6 kohm rppd zero, to VSS. In series with MNC, MN2 caps the tail diode's current at 400 uA, which lets the tail run into triode at start-up (section 4, tail Vds).
 
-The control voltage starts at VSS at power-up, and a switch holds it there while EN is low (design failure note "Wound-up start from EN"), so a start from EN is as soft as a start from the supply.
+A floor (MFL) keeps the control voltage at or above a start level VPRE, where MNC passes about 5 uA and the tail about 0.25 mA, and a switch holds it at VPRE while EN is low. A start from a supply ramp and a start from EN therefore begin from the same small current, and the loop never winds up while the oscillator is disabled. The start from EN still overshoots at the fast corners (row en_start_peak, design failure note "Wound-up start from EN").
 
 The tester never sees DET or REP. A test copy of the followers, their hold capacitor and the replica drives ATESTP and ATESTN directly. While ATEST_EN is low its supply is switched off and both outputs are held at VSS.
 
@@ -179,7 +183,7 @@ The reset is released through a two-stage synchroniser (vt_sync), and cal_start,
 
 vt_ctrl is placed and routed by the kit's stock OpenROAD flow on ihp-sg13g2 with the slang front end (`make flow`, flow/flow.py). The constraints are clk_ref at 25 ns, div8 at 2.5 ns and a derate of 0.95 early and 1.05 late. The crossings between the two clocks are bounded to 2.5 ns with set_max_delay and have no hold check, and the inputs other than the clocks are bounded to 25 ns. The clock tree is built with clusters of at most 8 sinks and buffers every 100 um, because the Liberty fanout limit of 8 applies to the clock root too (in a scratch run without these settings it drove 16 loads). The script reads the routed database and its OpenRCX parasitics in a timing session of its own at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corner. It also checks on the synthesised netlist that the first flop of each of the six synchronisers drives only its second flop, on the same clock.
 
-The table below gives the figures of the flow bench in the run of section 4 (commit 0c0939e), from the routed layout with extracted parasitics.
+The table below gives the figures of the flow bench in the run of section 4 (commit ebf3cb6), from the routed layout with extracted parasitics.
 
 | Figure | Value |
 |---|---|
@@ -225,13 +229,13 @@ Each output returns to vcm through r_cm, which sets the common mode at DC. The t
 
 The parameters come from block simulations at the corner being judged, through the same corner header and cell netlists that signoff gives every bench, so the drawn cells' extraction reaches the model. model/fit.py runs them and writes one card, `.model vt_vco_fit vt_vco (...)`. The coil is run in AC across the band, the bank in AC at each of its 32 codes, and the varactor in AC driven differentially at 33 biases. The core (pair, tail, bias, detector, loop, buffer and first divider, without coil, bank or varactor) is driven by a differential sine at the resonance of codes 0, 16 and 31, and a Newton search finds the amplitude at which the loop's output rests and the core's conductance cancels the tank's loss. The fundamental of the drive current gives the core's capacitance, and the mean of the outputs the common mode. The design note "valtank VCO model", section 2, gives the fit's details. v_sat (0.2 V), vth_w (0.01 V), r_cm (10 kohm), tau_env (1 ns) and tau_loop (2 ns) are fixed.
 
-The table below gives the main parameters that the model bench fitted at each corner in the run of section 4 (commit 0c0939e, extracted core). The bank's 32 capacitances fall evenly from c0 to c31, and vth is half the corner's supply.
+The table below gives the main parameters that the model bench fitted at each corner in the run of section 4 (commit ebf3cb6, extracted core, coil at each corner's metal). The coil's figures are those of the coil model with its leads, seen from the core. The bank's 32 capacitances fall evenly from c0 to c31, and vth is half the corner's supply.
 
 | Parameter | Meaning | Unit | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| l_coil | coil inductance | nH | 1.993 | 2.001 | 1.985 | 1.985 | 2.001 |
-| r_coil | coil series resistance | ohm | 2.16 | 2.84 | 1.68 | 1.68 | 2.84 |
-| c_coil | coil winding capacitance | fF | 9.0 | 9.0 | 10.5 | 10.5 | 9.0 |
+| l_coil | coil inductance | nH | 2.040 | 2.062 | 2.003 | 2.003 | 2.062 |
+| r_coil | coil series resistance | ohm | 2.78 | 4.21 | 1.68 | 1.68 | 4.21 |
+| c_coil | coil winding capacitance | fF | 8.5 | 13.5 | 15.0 | 15.0 | 13.5 |
 | c0 | bank at code 0 | fF | 1697 | 1855 | 1537 | 1538 | 1856 |
 | c16 | bank at code 16 | fF | 992 | 1072 | 913 | 910 | 1070 |
 | c31 | bank at code 31 | fF | 330 | 338 | 329 | 322 | 334 |
@@ -239,28 +243,28 @@ The table below gives the main parameters that the model bench fitted at each co
 | cv_max | varactor gate, greatest | fF | 788 | 755 | 774 | 823 | 801 |
 | cv_v0 | varactor C-V centre | V | -0.24 | -0.24 | -0.25 | -0.24 | -0.23 |
 | cv_w | varactor C-V width | V | 0.53 | 0.60 | 0.51 | 0.48 | 0.57 |
-| c_core0 | core at code 0 | fF | 935 | 933 | 796 | 960 | 1062 |
-| c_core31 | core at code 31 | fF | 957 | 965 | 822 | 974 | 1113 |
-| c_core_a | core against amplitude | fF/V | 709 | 563 | 645 | 777 | 569 |
-| vcm0 | common mode at code 0 | V | 0.331 | 0.373 | 0.321 | 0.297 | 0.318 |
-| vcm31 | common mode at code 31 | V | 0.319 | 0.356 | 0.305 | 0.291 | 0.324 |
-| a_set0 | loop's amplitude at code 0 | V | 0.706 | 0.743 | 0.603 | 0.655 | 0.667 |
-| a_set31 | loop's amplitude at code 31 | V | 0.713 | 0.782 | 0.612 | 0.657 | 0.752 |
-| gm_max | gain at full loop output | mS | 11.2 | 15.9 | 8.7 | 8.3 | 16.1 |
+| c_core0 | core at code 0 | fF | 926 | 900 | 789 | 978 | 1073 |
+| c_core31 | core at code 31 | fF | 960 | 924 | 825 | 1007 | 1113 |
+| c_core_a | core against amplitude | fF/V | 641 | 423 | 640 | 748 | 334 |
+| vcm0 | common mode at code 0 | V | 0.340 | 0.378 | 0.321 | 0.306 | 0.354 |
+| vcm31 | common mode at code 31 | V | 0.332 | 0.349 | 0.311 | 0.308 | 0.345 |
+| a_set0 | loop's amplitude at code 0 | V | 0.717 | 0.701 | 0.608 | 0.692 | 0.732 |
+| a_set31 | loop's amplitude at code 31 | V | 0.744 | 0.728 | 0.637 | 0.717 | 0.788 |
+| gm_max | gain at full loop output | mS | 13.1 | 20.8 | 8.6 | 8.3 | 21.3 |
 
 ### 8.3 Agreement
 
-The model bench compares the model's frequency with that of the whole circuit on transistors (extracted core) at codes 0, 16 and 31 with VTUNE at VDD/2. The table below gives the model's error in the same run. The model runs low by up to 0.53%, more at the top of the band, against the 1.5% of model_agreement.
+The model bench compares the model's frequency with that of the whole circuit on transistors (extracted core) at codes 0, 16 and 31 with VTUNE at VDD/2. The table below gives the model's error in the same run. The model runs low by up to 0.66%, more at the top of the band, against the 1.5% of model_agreement.
 
 | Corner | Code 0 | Code 16 | Code 31 |
 |---|---|---|---|
-| typ | -0.21% | -0.37% | -0.51% |
-| slow_hot | -0.19% | -0.35% | -0.53% |
-| slow_cold | +0.04% | -0.12% | -0.18% |
-| fast_cold | -0.15% | -0.30% | -0.49% |
-| fast_hot | -0.12% | -0.29% | -0.37% |
+| typ | -0.27% | -0.44% | -0.59% |
+| slow_hot | -0.29% | -0.29% | -0.41% |
+| slow_cold | -0.02% | -0.20% | -0.52% |
+| fast_cold | -0.22% | -0.42% | -0.66% |
+| fast_hot | -0.09% | -0.16% | -0.20% |
 
-The model's ranges at each code overlap their neighbours by 22.9 MHz or more at every corner, least between codes 0 and 1 (overlap bench), so VTUNE can reach every frequency between the band's edges with some code. The tuning curves at typ are shown in section 4.
+The model's ranges at each code overlap their neighbours by 23.1 MHz or more at every corner (overlap bench), so VTUNE can reach every frequency between the band's edges with some code. The tuning curves at typ are shown in section 4.
 
 ## 9 Layout
 
@@ -286,7 +290,7 @@ Magic gives each finger its own transistor. The extraction is simulated with ide
 
 ## 10 Verification status
 
-Every figure of section 4 comes from one run of the CI script (`.ci/run`) on a clean clone of commit 0c0939e with an empty HOME, which built everything from source, ran the tests and then `signoff run` on each configuration. valtank.toml ended with SIGNOFF PASS, with 24 of its 24 rows met. The configurations of the drawn cells each ended with SIGNOFF PASS. Their rows, on the same extracted netlists, gave coverage_high of 2.729 GHz at fast_hot for vt_pair and vt_bank, and startup_time at code 0 of 50.2 ns (fast_cold) to 87.4 ns (slow_hot) for vt_tail.
+Every figure of section 4 comes from one run of the CI script (`.ci/run`) on a clean clone of commit ebf3cb6 with an empty HOME, which built everything from source, ran the tests and then `signoff run` on each configuration. valtank.toml ended with SIGNOFF OPEN: every row of the specification was met, and of the project's rows startup_margin_target (2.74 at slow_hot against 3.0) and en_start_peak (1.33 V at fast_cold against 1.0 V) were not, and stand in signoff/pending with their reasons. The configurations of the drawn cells each ended with SIGNOFF PASS. Their rows, on the same extracted netlists, gave coverage_high of 2.668 GHz at fast_hot for vt_pair and vt_bank, and startup_time at code 0 of 57.5 ns (fast_cold) to 116.9 ns (slow_hot) for vt_tail.
 
 The logic testbenches in tb/ (counter known answers, test mode, reset, band search with a second search after a finished one) run in Icarus from `python3 benches/logic.py`, which prints failures and unknown_outputs. Every bench counts the output bits that are ever unknown once reset has reached the outputs. The flow script's parsers and its synchroniser check have known-answer tests on small cases (tests/cases/flow). A one-stage vt_sync was caught by the synchroniser check in a scratch run of the flow, and is not kept as a fault because the flow bench is the longest logic run. The model's fit has known-answer and bad-input tests (tests/cases/fit), and so has the calibration bench's reading of its runs (tests/cases/calibration). The coil generator, the envelope and figure scripts, the start-up kick, the extraction reduction, the project's layout rule check and the measurements written inside the decks have pytest suites in tests/. The deck tests run each deck's own measurement lines on ideal stand-ins with known answers (tests/cases/decks).
 
@@ -303,8 +307,8 @@ Six planted faults are run by `signoff run`, and every one was caught in the run
 
 The varactor fault was first tried with half the fingers, which left code_overlap at +3.8 MHz at slow_hot, so the fault that is kept uses one finger.
 
-The sign-off runs took 361.5 CPU-minutes together, and the whole CI script 58 minutes of wall time on 8 cores. That is against the 190 CPU-minutes and 30 minutes of the simulation plan, so the budget is not met, and CI can finish within 120 minutes only on 4 cores or more. valtank.toml took 327 CPU-minutes of it, and the three drawn cells' configurations 35. By the wall time of their run folders, the model, overlap and calibration benches take about 240, 95 and 145 s a point against the plan's 120, 40 and 60 s, most of it in the fit's describing-function search and in the transistor runs, which wait for the amplitude loop. Three attempts to cut the time are recorded (doc/attempts), and the item stands in the pending list.
+The sign-off runs took 475.5 CPU-minutes together, and the whole CI script 76 minutes of wall time on 8 cores. That is against the 190 CPU-minutes and 30 minutes of the simulation plan, so the budget is not met, and the item stands in the pending list. The gm bench now runs both ends of VTUNE, and the startup bench a second start from EN, which add to the earlier 361.5 CPU-minutes (commit 0c0939e). Three attempts to cut the time are recorded (doc/attempts).
 
-The crossings of the specification's ranges were run once outside CI (the report "Crossings", written by `make crossings`) on the schematics before the core was drawn, and every row of the tune, gm, detector and startup benches held at each of them. They have not been rerun on the extracted core. Mismatch was run for the amplitude rows with 10 fixed-seed samples at typ, and for code_overlap_mismatch through the bank's AC in the model's fit. The drawn cells' mismatch enters through the kit's models of their devices, and the merged fingers' mismatch scales with m.
+The crossings of the specification's ranges were run once outside CI (the report "Crossings", written by `make crossings`) on the schematics before the core was drawn, with the coil at typical metal and the earlier linear loop control, and every row of the tune, gm, detector and startup benches held at each of them. They have not been rerun on the present circuit. Mismatch was run for the amplitude rows with 10 fixed-seed samples at typ, and for code_overlap_mismatch through the bank's AC in the model's fit. The drawn cells' mismatch enters through the kit's models of their devices, and the merged fingers' mismatch scales with m.
 
-At slow_hot, code 0, the amplitude loop closes its last few percent slowly, with a time constant near 37 ns. A faster compensation rang at slow_cold, code 31, so it was not kept (design failure note "Amplitude loop speed-up rings at slow_cold, code 31"). The benches that read a frequency run on until it is still, and this item stands in the pending list.
+The amplitude loop settles within 1% of its extrapolated level in 97.1 ns or less after every step at every corner (row aac_settling), with least margin at slow_hot, code 0, where the tail regulates near its headroom. The earlier compensation's slow tail and the attempts that led to the present loop are in the design failure notes "Amplitude loop speed-up rings at slow_cold, code 31" and "Amplitude loop gain over the band". The start from EN overshoots at the fast corners (en_start_peak, 1.33 V at fast_cold), and the start-up margin at slow_hot with the maximum metal is 2.74 against the project's target of 3.0 (attempts in doc/attempts, startup_margin_target-1 to -3). Both stand in the pending list.
