@@ -64,8 +64,11 @@ $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice
 	signoff extract -D merged= --out $(BUILD)/signoff/extract_$* signoff/$*.toml $*
 	@test -s $@
 
+# The bank's units of one bit are joined too (see layout/reduce_extraction.py).
+REDUCE_vt_bank := --units
+
 $(BUILD)/merged/%.spice: $(BUILD)/extracted/%.spice layout/reduce_extraction.py
-	$(PYTHON) layout/reduce_extraction.py $< -o $@
+	$(PYTHON) layout/reduce_extraction.py $(REDUCE_$*) $< -o $@
 
 # ---------------------------------------------------------------------------
 #  Coil

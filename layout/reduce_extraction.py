@@ -19,6 +19,16 @@ Several hundred capacitors of under 0.1 fF join inner nets of the bank and
 the tail, and their off-diagonal terms cost the solver more than the
 devices. Each such capacitor becomes two of the same value to ground (VSS),
 so every net keeps its capacitance. Capacitors on a port are kept as they are.
+
+With --units, the switched units of one bank bit are joined. A unit is a
+switch between two nets that each reach a port through a MIM capacitor, and
+the units whose switches share a gate net are in parallel, apart from their
+own switch nodes. Those nodes are joined into one pair a bit, so the
+switches merge into a few devices with m, whose threshold mismatch the kit
+scales as 1/sqrt(m W L). The MIM capacitors stay one a unit, with their own
+mismatch draws, because the kit's cap_cmim scales its mismatch by area and
+not by m. Capacitors between the joined nets are summed, and those inside
+one bit dropped. LVS stays on the full extraction.
 """
 
 import argparse
@@ -47,10 +57,6 @@ def value(text):
     return float(number) * (SCALE[suffix.lower()] if suffix else 1.0)
 
 
-# ---------------------------------------------------------------------------
-#  Merge
-# ---------------------------------------------------------------------------
-
 def parse_mos(line):
     """(name, drain, gate, source, bulk, model, parameters) of a MOS line."""
     words = line.split()
@@ -66,13 +72,86 @@ def parse_mos(line):
     return name, drain, gate, source, bulk, model, parameters
 
 
-def reduce(lines):
+# ---------------------------------------------------------------------------
+#  Units
+# ---------------------------------------------------------------------------
+
+def unit_nets(lines):
+    """Map of each bank unit's switch node to the joined node of its bit."""
+    ports = set()
+    for line in lines:
+        if line.lower().startswith(".subckt"):
+            ports = set(line.split()[2:])
+    sides = {}
+    for line in lines:
+        words = line.split()
+        if len(words) >= 4 and line[0] in "Xx" and words[3] == "cap_cmim":
+            plus, minus = words[1], words[2]
+            if plus in ports and minus not in ports:
+                sides.setdefault(minus, set()).add(plus)
+
+    joined = {}
+    for line in lines:
+        words = line.split()
+        if not (len(words) >= 6 and line[0] in "Xx" and words[5] in MOS_MODELS):
+            continue
+        drain, gate, source = words[1:4]
+        if drain in sides and source in sides:
+            for net in (drain, source):
+                if len(sides[net]) != 1:
+                    raise ReduceError(f"switch node {net} reaches {len(sides[net])} ports")
+                name = f"{gate}_{next(iter(sides[net]))}"
+                if joined.setdefault(net, name) != name:
+                    raise ReduceError(f"switch node {net} is in two bits")
+        elif drain in sides or source in sides:
+            raise ReduceError(f"a device joins a switch node to another net: {line}")
+    if not joined:
+        raise ReduceError("no switched units found")
+    if set(sides) - set(joined):
+        raise ReduceError(f"MIM capacitor nets without a switch: {sorted(set(sides) - set(joined))}")
+    return joined
+
+
+def join_units(lines):
+    """The lines with every unit's switch nodes renamed to its bit's, inner
+    capacitors of a bit dropped and parallel capacitors summed."""
+    joined = unit_nets(lines)
+    output, sums, names = [], {}, {}
+    for line in lines:
+        words = line.split()
+        if not words or line[0] in "*.":
+            output.append(line)
+            continue
+        if line[0] in "Cc":
+            if len(words) != 4:
+                raise ReduceError(f"capacitor line not read: {line}")
+            pair = tuple(sorted(joined.get(net, net) for net in words[1:3]))
+            if pair[0] == pair[1]:
+                continue
+            if pair not in sums:
+                sums[pair] = 0.0
+                names[pair] = words[0]
+                output.append(pair)
+            sums[pair] += value(words[3])
+            continue
+        output.append(" ".join(joined.get(word, word) for word in words))
+    return [item if isinstance(item, str) else f"{names[item]} {item[0]} {item[1]} {sums[item]:.6g}"
+            for item in output]
+
+
+# ---------------------------------------------------------------------------
+#  Fingers
+# ---------------------------------------------------------------------------
+
+def reduce(lines, units=False):
     """The netlist's lines with identical parallel fingers as one device with
-    m, in first-seen order."""
+    m, in first-seen order, and with --units the bank's units joined first."""
     if any(line.startswith("+") for line in lines):
         raise ReduceError("continuation lines are not read")
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise ReduceError("no .subckt line")
+    if units:
+        lines = join_units(lines)
 
     counts, names, output = {}, {}, []
     for line in lines:
@@ -132,6 +211,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("netlist")
     parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--units", action="store_true", help="join the switched units of each bank bit")
     args = parser.parse_args(argv)
 
     try:
@@ -139,7 +219,7 @@ def main(argv=None):
             raise ReduceError(f"{args.netlist}: no such file")
         with open(args.netlist) as handle:
             lines = handle.read().splitlines()
-        merged = reduce(lines)
+        merged = reduce(lines, args.units)
     except ReduceError as error:
         print(f"reduce_extraction: {error}", file=sys.stderr)
         return 1

@@ -85,3 +85,54 @@ def test_garbled_number_fails():
 
 def test_missing_file_fails(tmp_path):
     assert reduce_extraction.main([str(tmp_path / "none.spice"), "-o", str(tmp_path / "out.spice")]) == 1
+
+
+# ---------------------------------------------------------------------------
+#  Bank units
+# ---------------------------------------------------------------------------
+
+UNITS = ROOT / "tests/cases/reduce/bank_units.spice"
+
+
+@pytest.fixture
+def joined():
+    return reduce_extraction.reduce(UNITS.read_text().splitlines(), units=True)
+
+
+def test_units_of_one_bit_joined(joined):
+    found = devices(joined)
+    assert sorted(found) == ["X0", "X2"]
+    assert found["X0"][0] == ["gb0_OUTN", "gb0", "gb0_OUTP", "VSS"]
+    assert found["X0"][1]["m"] == "2"
+    assert found["X2"][0] == ["gb1_OUTN", "gb1", "gb1_OUTP", "VSS"]
+    assert found["X2"][1]["m"] == "4"
+
+
+def test_mim_capacitors_stay_one_a_unit(joined):
+    assert joined.count("X8 OUTP gb1_OUTP cap_cmim l=8.3u w=8.3u") == 1
+    assert joined.count("X10 OUTP gb1_OUTP cap_cmim l=8.3u w=8.3u") == 1
+    assert "X13 gb1_OUTP VSS VSS rhigh l=15u w=0.5u" in joined
+
+
+def test_wiring_capacitors_summed(joined):
+    capacitors = [line for line in joined if line.startswith("Cw")]
+    assert "Cw2 OUTP gb1_OUTP 3e-15" in capacitors
+    assert "Cw4 gb0_OUTP gb1_OUTP 4e-16" in capacitors
+    assert "Cw5 VSS gb1_OUTN 5e-16" in capacitors
+    assert not any(line.startswith(("Cw1 ", "Cw3 ")) for line in capacitors)
+
+
+def test_capacitor_inside_a_unit_kept(joined):
+    assert "Cw0 gb0_OUTN gb0_OUTP 2e-16" in joined
+
+
+def test_switch_node_on_two_ports_fails():
+    lines = UNITS.read_text().splitlines()
+    lines.insert(-1, "X14 OUTN a1 cap_cmim l=8.3u w=8.3u")
+    with pytest.raises(reduce_extraction.ReduceError):
+        reduce_extraction.reduce(lines, units=True)
+
+
+def test_netlist_without_units_fails():
+    with pytest.raises(reduce_extraction.ReduceError):
+        reduce_extraction.reduce(CASE.read_text().splitlines(), units=True)
