@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 RTL     = ["rtl/vt_sync.sv", "rtl/vt_counter.sv", "rtl/vt_search.sv", "rtl/vt_ctrl.sv"]
-BENCHES = ["tb_counter", "tb_test_mode", "tb_reset", "tb_search"]
+BENCHES = ["tb_counter", "tb_test_mode", "tb_latency", "tb_reset", "tb_search"]
 RESULT  = re.compile(r"^RESULT (\w+) checks (\d+) failures (\d+) unknown (\d+)$")
 
 
