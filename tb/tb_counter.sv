@@ -144,6 +144,7 @@ module tb_counter;
     sweep(3_252_032,  16);  // 307.5 MHz, 61.50001 and 246.00004
     sweep(12_345_678, 8);   // 81 MHz, 16.2
     sweep(2_631_578,  8);   // 380 MHz, 76.00003 and 304.00011
+    sweep(1_250_000,  8);   // 800 MHz, exactly 160 and 640, upper half of the count range
 
     // Window length follows short_window without a reset
     low_seen  = 0;
