@@ -26,7 +26,7 @@ module tb_search;
   logic       own_window = 1'b0;
   logic [4:0] window_code;
   int         search_cycles, longest_search = 0;
-  int         model_bit, model_next, model_low, model_final, last_count [32];
+  int         model_bit, model_next, model_low, model_final = -1, last_count [32];
   bit         model_kept, model_neighbour;
 
   vt_ctrl dut (
@@ -62,65 +62,99 @@ module tb_search;
     end
   end
 
+  // Search start as specified
+  // cal_start passes a two-stage synchroniser that leaves reset two edges
+  // after rst_n, and its rising edge starts the search on the next edge.
+  logic [1:0] model_reset = '0;
+  logic [2:0] model_cal   = '0;
+  logic       model_start;
+
+  always @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      model_reset <= '0;
+      model_cal   <= '0;
+    end else begin
+      model_reset <= {model_reset[0], 1'b1};
+      model_cal   <= model_reset[1] ? {model_cal[1:0], cal_start} : '0;
+    end
+
+  assign model_start = model_cal[1] & ~model_cal[2];
+
   // Every search window reads floor or ceil of its code's frequency, and
   // follows a reference model of the search fed with the same counts
   function automatic int distance(input int a, input int b);
     return a > b ? a - b : b - a;
   endfunction
 
-  always @(posedge clk_ref) begin
-    if (dut.search.start) begin
+  // A start takes priority over the search's own cycle, so a window request
+  // or a count on that edge belongs to the search it ends and is dropped.
+  always @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      own_window  <= 1'b0;
+      model_final  = -1;
+    end else if (model_start) begin
       own_window      <= 1'b0;
       model_bit        = 4;
       model_next       = 16;
       model_kept       = 0;
       model_neighbour  = 0;
       model_final      = -1;
-    end
-    if (dut.search_start) begin
-      own_window  <= 1'b1;
-      window_code <= code;
-      check(code == model_next,
-            $sformatf("search window at code %0d, model expects %0d", code, model_next));
-    end
-    if (count_valid && own_window) begin
-      longint period_fs, low;
-      int     trial;
-      own_window <= 1'b0;
-      period_fs = 2 * half_fs[window_code];
-      low       = WINDOW_FS / period_fs;
-      check(count == low || count == low + (WINDOW_FS % period_fs != 0),
-            $sformatf("code %0d at %.1f MHz read %0d in a search window",
-                      window_code, freq_mhz[window_code], count));
+      for (int c = 0; c < 32; c++) last_count[c] = -1;
+    end else begin
+      if (dut.search_start) begin
+        own_window  <= 1'b1;
+        window_code <= code;
+        check(code == model_next,
+              $sformatf("search window at code %0d, model expects %0d", code, model_next));
+        check(!own_window, $sformatf("search window at code %0d while one is open", code));
+        check(model_final < 0,
+              $sformatf("search window at code %0d after the model's result", code));
+      end
+      if (count_valid && own_window) begin
+        longint period_fs, low;
+        int     trial;
+        own_window <= 1'b0;
+        period_fs = 2 * half_fs[window_code];
+        low       = WINDOW_FS / period_fs;
+        check(count == low || count == low + (WINDOW_FS % period_fs != 0),
+              $sformatf("code %0d at %.1f MHz read %0d in a search window",
+                        window_code, freq_mhz[window_code], count));
 
-      last_count[window_code] = count;
-      if (model_neighbour) begin
-        model_final = distance(last_count[model_low + 1], target) <=
-                      distance(last_count[model_low], target) ? model_low + 1 : model_low;
-      end else begin
-        trial = count < target ? window_code : window_code & ~(1 << model_bit);
-        model_kept |= count < target;
-        if (model_bit > 0) begin
-          model_bit--;
-          model_next = trial | (1 << model_bit);
-        end else if (trial == 31) begin
-          model_final = 31;
+        last_count[window_code] = count;
+        if (model_neighbour) begin
+          model_final = distance(last_count[model_low + 1], target) <=
+                        distance(last_count[model_low], target) ? model_low + 1 : model_low;
         end else begin
-          model_low       = model_kept ? trial : 0;
-          model_next      = model_kept ? trial + 1 : 0;
-          model_neighbour = 1;
+          trial = count < target ? window_code : window_code & ~(1 << model_bit);
+          model_kept |= count < target;
+          if (model_bit > 0) begin
+            model_bit--;
+            model_next = trial | (1 << model_bit);
+          end else if (trial == 31) begin
+            model_final = 31;
+          end else begin
+            model_low       = model_kept ? trial : 0;
+            model_next      = model_kept ? trial + 1 : 0;
+            model_neighbour = 1;
+          end
         end
       end
     end
-  end
 
-  // cal_done rises only on a result the model has reached
-  logic cal_done_last = 1'b0;
+  // cal_done rises only on a result the model has reached, and falls
+  // two edges after a start, with the search's finished flag
+  logic       cal_done_last = 1'b0;
+  logic [1:0] start_last    = '0;
 
   always @(posedge clk_ref) begin
     if (rst_n && cal_done && !cal_done_last)
       check(model_final >= 0, "cal_done rose before the search had its result");
+    if (rst_n && cal_done_last && !cal_done)
+      check(start_last[1], "cal_done fell other than two edges after a start");
+    if (rst_n && cal_done_last && start_last[1])
+      check(!cal_done, "cal_done still high two edges after a start");
     cal_done_last <= cal_done;
+    start_last    <= {start_last[0], model_start};
   end
 
   // Tables
@@ -174,13 +208,13 @@ module tb_search;
     check(!cal_done, "cal_done high during a search");
     if (restart) begin
       repeat (90) @(posedge clk_ref);
-      cal_start = 1'b0;
+      #7.7 cal_start = 1'b0;
       repeat (3) @(posedge clk_ref);
-      cal_start = 1'b1;
+      #7.7 cal_start = 1'b1;
       repeat (4) @(posedge clk_ref);
       check(!cal_done, "cal_done high after a restart");
     end
-    cal_start = 1'b0;
+    #7.7 cal_start = 1'b0;
 
     while (!cal_done && search_cycles < SEARCH_LIMIT) begin
       @(posedge clk_ref);
@@ -201,7 +235,7 @@ module tb_search;
     #(($unsigned($random(seed)) % 25000) * 1.0e-3) cal_start = 1'b1;
     repeat (6) @(posedge clk_ref);
     check(!cal_done, "cal_done still high 6 cycles after a new cal_start");
-    cal_start     = 1'b0;
+    #7.7 cal_start = 1'b0;
     search_cycles = 0;
     while (!cal_done && search_cycles < SEARCH_LIMIT) begin
       @(posedge clk_ref);
@@ -211,6 +245,60 @@ module tb_search;
     chosen = code;
     check(chosen == model_final, $sformatf("new search chose %0d, model %0d", chosen, model_final));
     repeat (100) @(posedge clk_ref);
+  endtask
+
+  // Restarts swept across a search's first count and its next request
+  // Each delay counts reference edges from the first search window.
+  int restarts_on_count = 0, restarts_on_request = 0;
+
+  always @(posedge clk_ref)
+    if (rst_n && model_start) begin
+      restarts_on_count   += count_valid && own_window;
+      restarts_on_request += dut.search_start;
+    end
+
+  task automatic restart_sweep(input int first_delay, input int last_delay);
+    int chosen;
+
+    random_table();
+    for (int delay = first_delay; delay <= last_delay; delay++) begin
+      rst_n        = 1'b0;
+      div8_run     = 1'b0;
+      target       = 244;
+      short_window = 1'b0;
+      #40;
+      phase_fs = $unsigned($random(seed)) % (2 * half_fs[16]);
+      @(posedge clk_ref);
+      div8_run = 1'b1;
+      #3.3 rst_n = 1'b1;
+      repeat (5) @(posedge clk_ref);
+      #7.7 cal_start = 1'b1;
+      repeat (4) @(posedge clk_ref);
+      #7.7 cal_start = 1'b0;
+
+      do @(posedge clk_ref); while (!dut.search_start);
+      repeat (delay) @(posedge clk_ref);
+      #7.7 cal_start = 1'b1;
+      repeat (4) @(posedge clk_ref);
+      check(!cal_done, $sformatf("cal_done high after a restart %0d edges into a search", delay));
+      #7.7 cal_start = 1'b0;
+
+      search_cycles = 0;
+      while (!cal_done && search_cycles < SEARCH_LIMIT) begin
+        @(posedge clk_ref);
+        search_cycles++;
+      end
+      check(cal_done, $sformatf("no cal_done within %0d cycles of a restart", SEARCH_LIMIT));
+      chosen = code;
+      check(chosen == model_final,
+            $sformatf("search restarted %0d edges in chose %0d, model %0d", delay, chosen,
+                      model_final));
+    end
+    check(restarts_on_count > 0 && restarts_on_request > 0,
+          $sformatf("restarts on %0d search counts and %0d window requests, expected some of each",
+                    restarts_on_count, restarts_on_request));
+    $display("tb_search: restarts on the edge of a search count %0d, of a window request %0d",
+             restarts_on_count, restarts_on_request);
   endtask
 
   // Close pair 2431.2 and 2448.4 MHz at codes c and c + 1
@@ -269,6 +357,8 @@ module tb_search;
     calibrate(400, 0, chosen);
     check(chosen == 31, $sformatf("target above the band chose %0d, not 31", chosen));
     $display("tb_search: longest search %0d reference cycles from cal_start", longest_search);
+
+    restart_sweep(30, 45);
 
     $display("RESULT tb_search checks %0d failures %0d unknown %0d", checks, failures,
              $countones(unknown_mask));
