@@ -64,11 +64,16 @@ $(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice
 	signoff extract -D merged= --out $(BUILD)/signoff/extract_$* signoff/$*.toml $*
 	@test -s $@
 
-# The bank's units of one bit are joined too (see layout/reduce_extraction.py).
-REDUCE_vt_bank := --units
-
 $(BUILD)/merged/%.spice: $(BUILD)/extracted/%.spice layout/reduce_extraction.py
-	$(PYTHON) layout/reduce_extraction.py $(REDUCE_$*) $< -o $@
+	$(PYTHON) layout/reduce_extraction.py $< -o $@
+
+# The bank with the units of each bit joined, which signoff does not take in
+# place of the extraction (signoff/pending, bank_units_joined). A test holds
+# its admittance against the full extraction.
+extract: $(BUILD)/joined/vt_bank.spice
+
+$(BUILD)/joined/vt_bank.spice: $(BUILD)/extracted/vt_bank.spice layout/reduce_extraction.py
+	$(PYTHON) layout/reduce_extraction.py --units $< -o $@
 
 # ---------------------------------------------------------------------------
 #  Coil

@@ -65,9 +65,25 @@ def envelope(time, value):
     for start, stop in zip(edges[:-1], edges[1:]):
         segment = np.abs(value[start:stop])
         index = start + int(np.argmax(segment))
-        times.append(time[index])
-        peaks.append(float(segment.max()))
+        peak_time, peak = time[index], float(segment.max())
+        if start < index < stop - 1:
+            peak_time, peak = vertex(time[index - 1:index + 2], np.abs(value[index - 1:index + 2]))
+        times.append(peak_time)
+        peaks.append(peak)
     return np.array(times), np.array(peaks)
+
+
+def vertex(time, value):
+    """Top of the parabola through three samples around a peak, so that the
+    peak does not depend on where the time steps fall: (time, value)."""
+    before, after = time[0] - time[1], time[2] - time[1]
+    rise_before, rise_after = value[0] - value[1], value[2] - value[1]
+    curvature = (rise_after / after - rise_before / before) / (after - before)
+    slope = rise_before / before - curvature * before
+    if curvature >= 0:
+        return float(time[1]), float(value[1])
+    offset = min(max(-slope / (2 * curvature), before), after)
+    return float(time[1] + offset), float(value[1] + slope * offset + curvature * offset ** 2)
 
 
 def settled_level(times, peaks, end, window=LAST_WINDOW):

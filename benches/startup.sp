@@ -28,9 +28,11 @@ xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten c
 
 * The symmetric circuit only starts from noise. The kick is the tank's own
 * noise current, about 20 pA/rtHz from the pair's channels and the coil at
-* full tail current, sampled every 10 ps: 4.5 uA rms. trrandom repeats from
-* its seed, so every run starts alike.
-ikick  xdut.outn xdut.outp trrandom(2 10p 0 4.5u)
+* full tail current. trrandom holds each value for 100 ps, which rolls the
+* density off as sinc^2 to 82% at 2.4 GHz, so 1.57 uA rms gives 20 pA/rtHz
+* there. Each new value is a breakpoint, and at 10 ps they cost three times
+* the time steps. trrandom repeats from its seed, so every run starts alike.
+ikick  xdut.outn xdut.outp trrandom(2 100p 0 1.57u)
 
 * KLU runs the extracted bank a third faster
 .options klu
@@ -39,22 +41,60 @@ ikick  xdut.outn xdut.outp trrandom(2 10p 0 4.5u)
 set num_threads=1
 save xdut.outp xdut.outn
 
-* supply ramp
-* The kit's varactor diode needs its linear temperature model above 100 C,
-* again after every reset.
-altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
-altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
-tran 10p 160n 0 10p
-let vd = v(xdut.outp) - v(xdut.outn)
-wrdata startup.txt vd
+* Each start runs until it has settled, checked every 10 ns from 70 ns to
+* 160 ns. The mean of |vd| over the last 10 ns must lie within 0.25% of the
+* one before, half of what the start-up figure allows, and within 0.5% of
+* the one 20 ns before that, so that a pause on the way up is not taken for
+* the settled level.
+foreach ramp_now 1 0
+  alterparam ramp = $ramp_now
+  reset
+  * The kit's varactor diode needs its linear temperature model above
+  * 100 C, again after every reset.
+  altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
+  altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
+  let t_now = 70n
+  delete all
+  stop when time > $&t_now
+  tran 10p 160n 0 10p
+  let settled = 0
+  while settled = 0
+    let vabs = abs(v(xdut.outp) - v(xdut.outn))
+    let t_first = t_now - 30n
+    let t_second = t_now - 20n
+    let t_mid = t_now - 10n
+    meas tran level_first avg vabs from=$&t_first to=$&t_second
+    meas tran level_second avg vabs from=$&t_second to=$&t_mid
+    meas tran level_last avg vabs from=$&t_mid to=$&t_now
+    let step_last = abs(level_last - level_second) / level_last
+    let step_span = abs(level_last - level_first) / level_last
+    if (step_last <= 0.0025) & (step_span <= 0.005) & (level_last > 0.2)
+      let settled = 1
+    else
+      if t_now >= 160n
+        let settled = 1
+      else
+        let t_now = t_now + 10n
+        delete all
+        stop when time > $&t_now
+        resume
+      end
+    end
+  end
 
-* start from EN
-alterparam ramp = 0
-reset
-altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
-altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
-tran 10p 160n 0 10p
-let vd = v(xdut.outp) - v(xdut.outn)
-wrdata enstart.txt vd
+  * a run that ended early failed
+  let t_end = time[length(time) - 1]
+  if t_end < t_now - 1p
+    echo "startup: the run ended at $&t_end s, before $&t_now s"
+    quit 1
+  end
+  echo "start with ramp = $ramp_now: stopped at $&t_end s"
+  let vd = v(xdut.outp) - v(xdut.outn)
+  if $ramp_now = 1
+    wrdata startup.txt vd
+  else
+    wrdata enstart.txt vd
+  end
+end
 .endc
 .end

@@ -25,7 +25,8 @@ xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten c
 * Each edge is read from two successive 40-cycle windows, the later ending
 * near the current time. The amplitude pulls the frequency by about
 * 0.8 GHz/V, so the frequency itself is the settle test: the run goes on in
-* 20 ns steps, at most six, until the two windows agree within 0.5 MHz.
+* 20 ns steps from 75 ns, at most seven, until the two windows agree within
+* 0.5 MHz.
 .control
 set num_threads=1
 save xdut.outp xdut.outn div8 vdd xdut.xcore.vctrl
@@ -51,9 +52,9 @@ foreach code_now $codes
   altermod xdut.xcore.xvar.xcv1:dsubw tlevc=1
   altermod xdut.xcore.xvar.xcv2:dsubw tlevc=1
   delete all
-  stop when time > 95n
+  stop when time > 75n
   tran 5p 215n 0 5p
-  let t_now = 95n
+  let t_now = 75n
   let f_step = 1e9
   while f_step >= 0.5
     let vd = v(xdut.outp) - v(xdut.outn)

@@ -93,14 +93,15 @@ def report(folder, crossing, benches):
         "The crossings that the specification's ranges allow were run once, outside CI, with "
         "`make crossings`: slow and cold transistors at both supplies and both passive corners, "
         "fast and hot transistors at 1.08 V with both passive corners, and typical transistors "
-        "with wcs and with bcs passives. Each block's shortest bench was run at each of them on "
-        f"the schematic netlists, at commit {commit()}. Corners marked locked are also sign-off "
-        "corners and run in CI.",
+        "with wcs and with bcs passives. Each block's shortest bench was run at each of them at "
+        f"commit {commit()}, with the pair, the tail and the bank as extracted from their layouts "
+        "and the coil's metal at the crossing's passive corner. Corners marked locked are also "
+        "sign-off corners and run in CI.",
         "",
-        "The crossings are defined below.",
+        "The crossings are defined below. The metal is the coil's TopMetal2 sheet resistance.",
         "",
-        "| Corner | Process | VDD (V) | Temperature (C) | Passives |",
-        "|---|---|---|---|---|",
+        "| Corner | Process | VDD (V) | Temperature (C) | Passives | Metal (mohm/sq) |",
+        "|---|---|---|---|---|---|",
     ]
     by_name = {corner["name"]: corner for corner in corners}
     for name in crossing:
@@ -108,8 +109,11 @@ def report(folder, crossing, benches):
             raise ReportError(f"{name} is no corner of {CONFIG.name}")
         corner = by_name[name]
         mark = " (locked)" if name in locked else ""
+        metal = corner.get("params", {}).get("rsq_tm2")
+        if metal is None:
+            raise ReportError(f"{name} sets no coil metal (rsq_tm2)")
         lines.append(f"| {name}{mark} | {corner['process']} | {corner['vdd']:.2f} | {corner['temp']} | "
-                     f"{corner.get('res', 'typical')} |")
+                     f"{corner.get('res', 'typical')} | {metal * 1e3:g} |")
     misses = []
     for bench in benches:
         bench_rows = [row for row in rows if row["figure"].split(".")[0] == bench]

@@ -272,7 +272,7 @@ worst case.
      - The loop control device runs undegenerated in weak and moderate
        inversion, so the tail current grows nearly exponentially with
        VCTRL and the plant's gain follows the amplitude rather than the
-       resistance. The compensation is 1.6 pF with a 5 kohm zero. The
+       resistance. The compensation is 2.0 pF with a 6 kohm zero. The
        spread left over (slow settling at the hot corners, code 0, where
        the tail is near its headroom) is recorded in the design failure
        note "Amplitude loop gain over the band".

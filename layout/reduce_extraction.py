@@ -28,7 +28,9 @@ switches merge into a few devices with m, whose threshold mismatch the kit
 scales as 1/sqrt(m W L). The MIM capacitors stay one a unit, with their own
 mismatch draws, because the kit's cap_cmim scales its mismatch by area and
 not by m. Capacitors between the joined nets are summed, and those inside
-one bit dropped. LVS stays on the full extraction.
+one bit dropped. signoff takes in place of an extraction only a netlist that
+matches the schematic device for device, so the benches still simulate the
+bank with its units apart.
 """
 
 import argparse

@@ -12,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 FULL = ROOT / "build/extracted/vt_bank.spice"
-JOINED = ROOT / "build/merged/vt_bank.spice"
+JOINED = ROOT / "build/joined/vt_bank.spice"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 
 FREQUENCY = 2.4e9
@@ -73,7 +73,7 @@ def test_joined_units_match_full_extraction(tmp_path, corner, code):
     for netlist in (FULL, JOINED):
         if not netlist.is_file():
             pytest.fail(f"{netlist} is missing: run make extract")
-    assert "gb4_OUTP" in JOINED.read_text(), "the bank's simulated netlist has its units apart"
+    assert "gb4_OUTP" in JOINED.read_text(), "the joined bank has its units apart"
 
     (tmp_path / "full").mkdir()
     (tmp_path / "joined").mkdir()

@@ -78,7 +78,7 @@ def settled_frequency(low, drift, settle):
             time -= (cycles(time) - cycle) / (low + drift * math.exp(-time / settle))
         return time
 
-    for now in (95e-9, 115e-9, 135e-9, 155e-9, 175e-9, 195e-9, 215e-9):
+    for now in (75e-9, 95e-9, 115e-9, 135e-9, 155e-9, 175e-9, 195e-9, 215e-9):
         first = math.ceil(cycles(now - 45e-9))
         start, middle, end = (crossing(first + cycle) for cycle in (0, 40, 80))
         if abs(40 / (end - middle) - 40 / (middle - start)) < 0.5e6:

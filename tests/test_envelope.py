@@ -238,3 +238,17 @@ def test_a_step_window_outside_the_run_fails(tmp_path, capsys):
     path = write(tmp_path / "w.txt", time, carrier(time, 0.7 + 0.07 * (time > 100e-9)))
     assert envelope.main(["aac", path, "--steps", "100e-9:900e-9"]) == 1
     assert "outside the run" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+#  Peaks
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step, tolerance", [(10e-12, 1e-4), (20e-12, 5e-4), (30e-12, 2e-3)])
+def test_peaks_do_not_depend_on_the_time_step(tmp_path, step, tolerance):
+    time = np.arange(0, 20e-9, step)
+    time = time + np.where(np.arange(len(time)) % 3 == 1, 0.3 * step, 0.0)
+    path = write(tmp_path / "w.txt", time, carrier(time, 0.7))
+    _, peaks = envelope.envelope(*envelope.read_wave(path))
+    assert peaks.min() == pytest.approx(0.7, rel=tolerance)
+    assert peaks.max() == pytest.approx(0.7, rel=tolerance)
