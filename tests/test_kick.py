@@ -30,7 +30,7 @@ def run_kick(folder, seed):
 {source}
 rload node 0 1k
 .control
-tran 10p 5n
+tran 10p 50n
 wrdata {folder}/kick{seed}.txt v(node)
 .endc
 .end
@@ -53,6 +53,15 @@ def test_another_seed_gives_another_kick(tmp_path):
 
 
 def test_the_kick_has_the_size_the_bench_states(tmp_path):
-    # 4.5 uA rms into 1 kohm: 4.5 mV rms
+    # 1.57 uA rms into 1 kohm: 1.57 mV rms
     samples = run_kick(tmp_path, 1)
-    assert np.std(samples) == pytest.approx(4.5e-3, rel=0.25)
+    assert np.std(samples) == pytest.approx(1.57e-3, rel=0.15)
+
+
+def test_the_kick_is_the_tank_noise_density_at_the_carrier():
+    # held values of rms a for t each: 2 a^2 t sinc^2(f t), one-sided
+    match = re.search(r"trrandom\(2 (\S+)p 0 (\S+)u\)", kick_line())
+    assert match, "the kick should be trrandom(2 Tp 0 Au)"
+    hold, rms = float(match.group(1)) * 1e-12, float(match.group(2)) * 1e-6
+    density = np.sqrt(2 * rms ** 2 * hold * np.sinc(2.4e9 * hold) ** 2)
+    assert density == pytest.approx(20e-12, rel=0.05)
