@@ -39,13 +39,14 @@ ikick  xdut.outn xdut.outp trrandom(2 100p 0 1.57u)
 
 .control
 set num_threads=1
-save xdut.outp xdut.outn
+save xdut.outp xdut.outn xdut.xcore.vctrl
 
 * Each start runs until it has settled, checked every 10 ns from 70 ns to
-* 160 ns. The mean of |vd| over the last 10 ns must lie within 0.25% of the
+* 160 ns. The rms of vd over the last 10 ns must lie within 0.25% of the
 * one before, half of what the start-up figure allows, and within 0.5% of
-* the one 20 ns before that, so that a pause on the way up is not taken for
-* the settled level.
+* the one 20 ns before that. The loop output must have moved by 0.5 mV at
+* most over those 20 ns, because it still ramps while the envelope pauses
+* below its level on the way up.
 foreach ramp_now 1 0
   alterparam ramp = $ramp_now
   reset
@@ -59,16 +60,19 @@ foreach ramp_now 1 0
   tran 10p 160n 0 10p
   let settled = 0
   while settled = 0
-    let vabs = abs(v(xdut.outp) - v(xdut.outn))
+    let vd = v(xdut.outp) - v(xdut.outn)
     let t_first = t_now - 30n
     let t_second = t_now - 20n
     let t_mid = t_now - 10n
-    meas tran level_first avg vabs from=$&t_first to=$&t_second
-    meas tran level_second avg vabs from=$&t_second to=$&t_mid
-    meas tran level_last avg vabs from=$&t_mid to=$&t_now
+    meas tran level_first rms vd from=$&t_first to=$&t_second
+    meas tran level_second rms vd from=$&t_second to=$&t_mid
+    meas tran level_last rms vd from=$&t_mid to=$&t_now
+    meas tran control_first avg v(xdut.xcore.vctrl) from=$&t_first to=$&t_second
+    meas tran control_last avg v(xdut.xcore.vctrl) from=$&t_mid to=$&t_now
     let step_last = abs(level_last - level_second) / level_last
     let step_span = abs(level_last - level_first) / level_last
-    if (step_last <= 0.0025) & (step_span <= 0.005) & (level_last > 0.2)
+    let control_span = abs(control_last - control_first)
+    if (step_last <= 0.0025) & (step_span <= 0.005) & (control_span <= 0.5m) & (level_last > 0.2)
       let settled = 1
     else
       if t_now >= 160n

@@ -113,6 +113,67 @@ def test_tune_gives_up_on_a_drifting_frequency(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+#  Start-up
+# ---------------------------------------------------------------------------
+
+STARTUP = {"spice/valtank.spice": "envelope.spice"}
+RISE = {"first": 0.7, "final": 0.7, "tau": 10e-9, "pause": 0, "rate": 0}
+
+
+def envelope_at(time, first, final, tau, pause, rate):
+    return first * (1 - math.exp(-time / 2e-9)) + (final - first) * (1 - math.exp(-max(time - pause, 0) / tau))
+
+
+def settled_stop(**envelope):
+    """First check time at which the deck's settle test holds, from the
+    stand-in's envelope and loop output alone. The rms of vd over a
+    window is the envelope's rms over sqrt(2)."""
+    def mean(function, start):
+        return sum(function(start + (step + 0.5) * 1e-10) for step in range(100)) / 100
+
+    def level(time):
+        return envelope_at(time, **envelope) ** 2 / 2
+
+    def control(time):
+        return envelope["rate"] * min(time, envelope["pause"])
+
+    for now in (70e-9 + 10e-9 * step for step in range(10)):
+        first, second, last = (math.sqrt(mean(level, now - offset)) for offset in (30e-9, 20e-9, 10e-9))
+        moved = abs(mean(control, now - 10e-9) - mean(control, now - 30e-9))
+        if abs(last - second) <= 0.0025 * last and abs(last - first) <= 0.005 * last \
+                and moved <= 0.5e-3 and last > 0.2:
+            return now
+    return 160e-9
+
+
+def stops(log):
+    found = [float(value) for value in re.findall(r"^start with ramp = \d: stopped at (\S+) s$", log, re.M)]
+    assert len(found) == 2, log
+    return found
+
+
+def test_startup_stops_once_settled(tmp_path):
+    _, log = run(tmp_path, "startup.sp", STARTUP, **RISE)
+    assert settled_stop(**RISE) < 100e-9
+    assert stops(log) == pytest.approx([settled_stop(**RISE)] * 2, abs=0.1e-9)
+    for wave in ("startup.txt", "enstart.txt"):
+        assert (tmp_path / wave).is_file()
+
+
+def test_startup_runs_on_while_the_envelope_moves(tmp_path):
+    _, log = run(tmp_path, "startup.sp", STARTUP, **{**RISE, "first": 0.3, "tau": 1e-6})
+    assert stops(log) == pytest.approx([160e-9] * 2, abs=0.1e-9)
+
+
+def test_startup_does_not_stop_on_a_pause(tmp_path):
+    # a level of 0.5 V from 10 to 100 ns while the loop output ramps
+    pause = {**RISE, "first": 0.5, "pause": 100e-9, "rate": 1e6}
+    _, log = run(tmp_path, "startup.sp", STARTUP, **pause)
+    assert stops(log) == pytest.approx([settled_stop(**pause)] * 2, abs=0.1e-9)
+    assert min(stops(log)) > 100e-9
+
+
+# ---------------------------------------------------------------------------
 #  Negative conductance
 # ---------------------------------------------------------------------------
 
