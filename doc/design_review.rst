@@ -12,7 +12,7 @@ design and the test or sign-off run that covers it. Findings R1 to R7 came
 from the first review, C1 to C3 from the second, V1 to V8 from the review of
 the first cut's results, D1 to D5 from the review of the changed plan
 (five corners, mismatch rows, the drawn cells' configurations and the new
-budget), and E1 to E3 with E3a from the review of the release at the true
+budget), and E1 to E7 with E3a from the review of the release at the true
 worst case.
 
 .. list-table::
@@ -289,3 +289,50 @@ worst case.
        (design failure note "Wound-up start from EN").
      - startup bench, second run from EN with the operating point taken
        with EN low; rows en_start_peak (open) and startup_time
+   * - E4
+     - The model's loop and envelope time constants were fixed at 2 ns and
+       1 ns, where the transistors' loop settles in tens of nanoseconds,
+       so the calibration bench never saw the amplitude settle after a
+       code change.
+     - weakens calibration
+     - tau_loop and tau_env are fitted at each corner from a transient of
+       the core (design note "valtank VCO model").
+     - model bench; calibration bench
+   * - E5
+     - The calibration bench set each level to -1 before its measure and
+       read -1 as a logic 0, so a failed measure could pass as a valid
+       bit.
+     - row could pass wrongly
+     - A level that was not measured, or lies outside the rails, fails
+       the run.
+     - tests of the calibration bench's reading (tests/cases/calibration)
+   * - E6
+     - Three slips passed every logic testbench: a one-stage vt_sync,
+       test_mode reaching code without its synchroniser, and an edge
+       counter that saturates at 511. tb_search's reference model took a
+       count that was valid on the edge of a new cal_start into the new
+       search, which the design rightly ignores.
+     - logic faults unseen
+     - tb_latency raises and lowers test_mode and rst_n at five offsets
+       from the reference edge and checks that code, atest_en and
+       ctest_en change together on the edge that the two-stage
+       synchroniser gives. tb_counter reads 640 at 800 MHz in the long
+       window. The reference model takes its start from cal_start through
+       the specified synchroniser and drops the count on that edge. The
+       three slips are planted as faults (design failure note "Logic
+       testbenches passed three RTL slips").
+     - logic bench; faults sync_one_stage, test_mode_unsynchronised and
+       counter_saturates_511
+   * - E7
+     - The sign-off took 361.5 CPU-minutes, about three hours on two
+       cores, past CI's 120 minutes.
+     - breaks CI on 2 cores
+     - The start-up bench's noise is held for 100 ps in place of 10 ps and
+       each start runs until it has settled, the aac bench is 60 ns
+       shorter, and the model's fit is cheaper. The bank with the units of
+       each bit joined is built and tested against the full extraction,
+       but signoff takes only a netlist that matches the schematic, so it
+       is not simulated (attempt cpu_budget-4). The budget is still not
+       met.
+     - the CPU time that `make check` prints, against 190; pending rows
+       cpu_budget and bank_units_joined

@@ -118,11 +118,11 @@ The bench behind each figure is listed below.
 
 | Bench | What it runs |
 |---|---|
-| tune | whole circuit, code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V, run on in 20 ns steps until two successive 40-cycle frequencies agree within 0.5 MHz, and DIV8 against the tank over the last 80 cycles at code 31 |
+| tune | whole circuit, code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V, run on in 20 ns steps from 75 ns until two successive 40-cycle frequencies agree within 0.5 MHz, and DIV8 against the tank over the last 80 cycles at code 31 |
 | amplitude | core, buffer and first two dividers at each of the 32 codes, envelope from 30 ns to 60 ns, extrapolated where it still closes in |
 | gm | AC admittance of the pair at full tail current against the rest of the tank, at each code's resonance, through ammeters in series with the pair, at VTUNE of 0.1 V and VDD - 0.1 V, the worse of the two |
-| startup | whole circuit from a 20 ns ramp of VDD, IREF, EN and VTUNE, and again with the supply up and EN rising at 1 ns from an operating point with EN low, each with a seeded noise kick; code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V; final level from the last 30 ns; t90 is the later of the two starts |
-| aac | whole circuit, 10% steps of IREF up and down, first with ATEST_EN low and then high; code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V; overshoot, and the time until the envelope stays within 1% of its level extrapolated from the last 30 ns of each step |
+| startup | whole circuit from a 20 ns ramp of VDD, IREF, EN and VTUNE, and again with the supply up and EN rising at 1 ns from an operating point with EN low, each with a seeded noise kick of 20 pA/rtHz and run until its envelope has settled (at most 160 ns); code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V; final level from the last 30 ns; t90 is the later of the two starts |
+| aac | whole circuit, 10% steps of IREF up and down with ATEST_EN low, then up with ATEST_EN rising at the same time and down with it high, 100 ns each; code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V; overshoot, and the time until the envelope stays within 1% of its level extrapolated from the last 30 ns of each step |
 | detector | whole circuit in test mode, the tester's reading with EN low and at codes 0, 16 and 31, each at IREF of 85, 100 and 115 uA, fitted through zero |
 | pushing | whole circuit at codes 0, 16 and 31, frequency at VDD less and more 60 mV |
 | power | whole circuit at code 16, supply current over a settled 40-cycle window |
@@ -131,7 +131,7 @@ The bench behind each figure is listed below.
 | model | fit at the corner, then the model and the whole circuit at codes 0, 16 and 31 with VTUNE at VDD/2 |
 | overlap | fit at the corner, then the model at every code with VTUNE at 0.1 V, VDD/2 and VDD - 0.1 V |
 | calibration | fit at the corner, then vt_ctrl through d_cosim against the model from reset with target 244, and the model at every code for the best one |
-| logic | the four logic testbenches in Icarus |
+| logic | the five logic testbenches in Icarus |
 | flow | the stock OpenROAD flow on vt_ctrl and its own timing session at the slow and the fast corner |
 
 ## 5 Tank and coil
@@ -292,7 +292,7 @@ Magic gives each finger its own transistor. The extraction is simulated with ide
 
 Every figure of section 4 comes from one run of the CI script (`.ci/run`) on a clean clone of commit ebf3cb6 with an empty HOME, which built everything from source, ran the tests and then `signoff run` on each configuration. valtank.toml ended with SIGNOFF OPEN: every row of the specification was met, and of the project's rows startup_margin_target (2.74 at slow_hot against 3.0) and en_start_peak (1.33 V at fast_cold against 1.0 V) were not, and stand in signoff/pending with their reasons. The configurations of the drawn cells each ended with SIGNOFF PASS. Their rows, on the same extracted netlists, gave coverage_high of 2.668 GHz at fast_hot for vt_pair and vt_bank, and startup_time at code 0 of 57.5 ns (fast_cold) to 116.9 ns (slow_hot) for vt_tail.
 
-The logic testbenches in tb/ (counter known answers, test mode, reset, band search with a second search after a finished one) run in Icarus from `python3 benches/logic.py`, which prints failures and unknown_outputs. Every bench counts the output bits that are ever unknown once reset has reached the outputs. The flow script's parsers and its synchroniser check have known-answer tests on small cases (tests/cases/flow). A one-stage vt_sync was caught by the synchroniser check in a scratch run of the flow, and is not kept as a fault because the flow bench is the longest logic run. The model's fit has known-answer and bad-input tests (tests/cases/fit), and so has the calibration bench's reading of its runs (tests/cases/calibration). The coil generator, the envelope and figure scripts, the start-up kick, the extraction reduction, the project's layout rule check and the measurements written inside the decks have pytest suites in tests/. The deck tests run each deck's own measurement lines on ideal stand-ins with known answers (tests/cases/decks).
+The logic testbenches in tb/ (counter known answers up to 640 in the long window, test mode, reset, the latency of test mode and reset at five offsets from the reference edge, and band search with restarts on the edges of a count and of a window request) run in Icarus from `python3 benches/logic.py`, which prints failures and unknown_outputs. Every bench counts the output bits that are ever unknown once reset has reached the outputs. The flow script's parsers and its synchroniser check have known-answer tests on small cases (tests/cases/flow). Three slips that once passed every testbench (a one-stage vt_sync, test_mode reaching code without its synchroniser, and an edge counter saturating at 511) are now planted as faults (design failure note "Logic testbenches passed three RTL slips"). The model's fit has known-answer and bad-input tests (tests/cases/fit), and so has the calibration bench's reading of its runs (tests/cases/calibration). The coil generator, the envelope and figure scripts, the start-up kick, the extraction reduction, the project's layout rule check and the measurements written inside the decks have pytest suites in tests/. The deck tests run each deck's own measurement lines on ideal stand-ins with known answers (tests/cases/decks).
 
 Six planted faults are run by `signoff run`, and every one was caught in the run above.
 
@@ -301,6 +301,9 @@ Six planted faults are run by `signoff run`, and every one was caught in the run
 | counter window one reference cycle short | RTL | logic_bench |
 | a new cal_start leaves cal_done high | RTL | logic_bench |
 | the edge counter starts each window at 2 | RTL | logic_bench |
+| vt_sync with one stage | RTL | logic_bench |
+| test_mode into the code register without its synchroniser | RTL | logic_bench |
+| the edge counter saturating at 511 | RTL | logic_bench |
 | tail device at a quarter of its width | schematic and layout script of vt_tail | startup_margin |
 | both varactors with one finger | schematic of vt_varactor | code_overlap (model) |
 | one bank unit on the gate lines of the wrong bit | layout script of vt_bank | LVS of vt_bank |
