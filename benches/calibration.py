@@ -38,6 +38,9 @@ PERIODS      = 100
 SETTLED_HZ   = 0.5e6
 LOWEST_HZ    = 1.8e9
 
+UNMEASURED   = -1.0
+RAIL_V       = 0.05
+
 LINE  = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*error\b|\berror:|aborted|timestep too small|interrupted|"
                    r"cannot open|failed to load|unable to find", re.I)
@@ -84,6 +87,12 @@ def chosen_code(values, vdd):
     code = 0
     for bit in range(CODE_BITS):
         level = need(values, f"level_code{bit}")
+        # The deck prints UNMEASURED when its measure fails, and a level
+        # outside the rails cannot come from the logic either.
+        if level == UNMEASURED:
+            raise CalibrationError(f"code{bit} was not measured at cal_done")
+        if not -RAIL_V <= level <= vdd + RAIL_V:
+            raise CalibrationError(f"code{bit} reads {level:.3f} V, outside the rails")
         if level > 0.8 * vdd:
             code |= 1 << bit
         elif level >= 0.2 * vdd:
@@ -181,7 +190,7 @@ echo "done_s = $&t_done"
 if t_done > 0
   let t_read = t_done + {READ_S}
   foreach bit code0 code1 code2 code3 code4
-    let level = -1
+    let level = {UNMEASURED}
     meas tran level find v($bit) at=$&t_read
     echo "level_$bit = $&level"
   end

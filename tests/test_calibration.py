@@ -12,6 +12,8 @@ import calibration  # noqa: E402
 
 # search.log, codes.log and vt_vco.model are from one run of the bench at
 # slow_hot, and the other cases are copies of them with one line changed.
+# search_unmeasured_level.log has code2's measure failed as ngspice reports
+# it, with the deck's mark printed in place of the level.
 CASES = Path(__file__).resolve().parent / "cases/calibration"
 VDD   = 1.08
 
@@ -42,10 +44,25 @@ def test_chosen_code_of_a_finished_search():
     ("search_no_done.log",     "cal_done never rose"),
     ("search_half_level.log",  "not a logic level"),
     ("search_missing_bit.log", "level_code3"),
+    ("search_unmeasured_level.log", "code2 was not measured"),
 ])
 def test_unreadable_search_fails(case, message):
     with pytest.raises(calibration.CalibrationError, match=message):
         calibration.chosen_code(values(case), VDD)
+
+
+def test_unmeasured_level_passes_the_log_check_and_fails_the_reading():
+    calibration.check_log(text("search_unmeasured_level.log"))
+    with pytest.raises(calibration.CalibrationError, match="not measured"):
+        calibration.chosen_code(values("search_unmeasured_level.log"), VDD)
+
+
+@pytest.mark.parametrize("level", [-0.3, VDD + 0.2])
+def test_level_outside_the_rails_fails(level):
+    readings = values("search.log")
+    readings["level_code4"] = level
+    with pytest.raises(calibration.CalibrationError, match="outside the rails"):
+        calibration.chosen_code(readings, VDD)
 
 
 def test_ngspice_error_fails_and_failed_measure_does_not():
@@ -103,3 +120,4 @@ def test_search_deck_sets_target_244_and_long_window():
     deck = calibration.search_deck("header.spice", "vt_vco.model", VDD)
     assert "xctrl  clk rst div8 cal lo lo hi hi hi hi lo hi lo lo lo lo lo lo lo lo lo\n" in deck
     assert "set num_threads=1" in deck
+    assert f"let level = {calibration.UNMEASURED}\n" in deck
