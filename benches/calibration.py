@@ -13,7 +13,9 @@ from pathlib import Path
 ROOT  = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build/rtl/vt_ctrl_cosim.vvp"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
+import fit  # noqa: E402
 from figures import parse_values  # noqa: E402
 
 TARGET_COUNT = 244
@@ -210,7 +212,7 @@ def codes_deck(header, card):
                   f"ikick{code} p{code} n{code} pulse(0 1m 1n 20p 20p 100p 1)"]
 
     stop = SETTLE_S + 2.2 * PERIODS / LOWEST_HZ
-    lines += ["", ".control", "set num_threads=1",
+    lines += ["", ".control", "set num_threads=1"] + fit.fast_loop() + [
               "save " + " ".join(f"p{code} n{code}" for code in range(CODES)),
               f"tran {STEP_S} {stop} 0 {STEP_S}"]
     for code in range(CODES):
@@ -244,13 +246,12 @@ def ngspice(work, name, deck):
     return read_values(done.stdout)
 
 
-def fit(work):
+def fitted_card(work):
     folder = work / "fit"
-    done = subprocess.run([sys.executable, "model/fit.py", "--out", str(folder)],
-                          cwd=ROOT, capture_output=True, text=True)
-    (work / "fit.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise CalibrationError(f"the fit exited with {done.returncode}, see fit.log")
+    try:
+        fit.fit(folder)
+    except fit.FitError as error:
+        raise CalibrationError(f"fit: {error}") from None
     card = folder / "vt_vco.model"
     if not card.is_file():
         raise CalibrationError(f"the fit wrote no {card}")
@@ -265,7 +266,7 @@ def main():
     if not COSIM.is_file():
         raise CalibrationError(f"{COSIM} is missing, run make rtl")
 
-    card = fit(work)
+    card = fitted_card(work)
     chosen = chosen_code(ngspice(work, "search", search_deck(header, card, vdd)), vdd)
     frequencies = code_frequencies(ngspice(work, "codes", codes_deck(header, card)))
     best = best_code(frequencies)

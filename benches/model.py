@@ -11,7 +11,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import envelope  # noqa: E402
 import fit  # noqa: E402
 
 CODES = (0, 16, 31)
@@ -22,6 +24,13 @@ LAST_STOP = 130e-9
 WINDOW = 20                   # cycles in each of the two windows compared
 MODEL_STOP = 45e-9
 MODEL_CYCLES = 20
+
+# Step of the amplitude setpoint, as the aac bench steps IREF
+STEP_CODE = 0
+STEP_VTUNE = 0.1
+STEP_RATIO = 1.05
+STEP_AT = 400e-9
+STEP_STOP = 600e-9
 
 
 # ---------------------------------------------------------------------------
@@ -46,7 +55,8 @@ def model_freqs(folder, model_file, vdd, points):
              # noiseless model never leaves its operating point.
              ".ic v(outp)=0.85 v(outn)=0.15",
              ".control",
-             "set num_threads=1"]
+             "set num_threads=1",
+             "save outp outn"] + fit.fast_loop()
     start = MODEL_STOP - MODEL_CYCLES / 1.8e9
     for index, (code, vtune) in enumerate(points):
         lines += code_alters(vdd, code) + [
@@ -67,6 +77,37 @@ def model_freqs(folder, model_file, vdd, points):
     if not all(math.isfinite(freq) and freq > 0 for freq in found.values()):
         raise fit.FitError("model run: a frequency is not a positive number")
     return [found[index] for index in range(len(points))]
+
+
+def model_step(folder, model_file, vdd, params):
+    """Envelope of the model after a step of its amplitude setpoint.
+
+    The model has no IREF input. IREF sets the amplitude that the loop holds,
+    so a_set at the code is stepped by STEP_RATIO. The fitted loop runs
+    throughout, because a change of tau_env or tau_loop during a run steps
+    the charge under ddt and kicks the loop."""
+    name = f"a_set{STEP_CODE}"
+    lines = ["* vt_vco model envelope after a setpoint step",
+             f".include {model_file}",
+             f"vtu vtune 0 {STEP_VTUNE}"] + [
+             f"vc{bit} c{bit} 0 {vdd if STEP_CODE >> bit & 1 else 0}" for bit in range(5)] + [
+             "Nvco outp outn vtune c0 c1 c2 c3 c4 0 vt_vco_fit",
+             f".ic v(outp)={params['vcm0'] + params[name] / 2:.4f} v(outn)={params['vcm0'] - params[name] / 2:.4f}",
+             ".control",
+             "set num_threads=1",
+             "save outp outn",
+             f"stop when time > {STEP_AT:.3e}",
+             f"tran 5p {STEP_STOP:.3e} 0 5p uic",
+             f"altermod vt_vco_fit {name} = {params[name] * STEP_RATIO:.5f}",
+             "delete all",
+             "resume",
+             "let vd = v(outp) - v(outn)",
+             "wrdata model_step.txt vd",
+             ".endc"]
+    fit.run_deck(folder, "model_step", lines)
+    time, value = envelope.read_wave(str(Path(folder) / "model_step.txt"), STEP_STOP)
+    times, peaks = envelope.envelope(time, value)
+    return envelope.settling_time(times, peaks, STEP_AT, STEP_STOP)
 
 
 # ---------------------------------------------------------------------------
@@ -149,8 +190,9 @@ def main():
         params, points = fit.fit(folder / "fit")
         vdd = settings["vdd"]
         model = model_freqs(folder, folder / "fit/vt_vco.model", vdd, [(code, vdd / 2) for code in CODES])
+        settle = model_step(folder, folder / "fit/vt_vco.model", vdd, params)
         transistors = transistor_freqs(settings, folder, points)
-    except (fit.FitError, OSError) as error:
+    except (fit.FitError, envelope.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     worst = 0.0
@@ -159,6 +201,8 @@ def main():
         worst = max(worst, abs(error))
         print(f"code {code}: model {f_model / 1e9:.4f} GHz, transistors {transistors[code] / 1e9:.4f} GHz, "
               f"error {error:+.3f}%")
+    print(f"tau_env {params['tau_env'] * 1e9:.2f} ns, tau_loop {params['tau_loop'] * 1e9:.2f} ns")
+    print(f"step_settle_ns = {settle * 1e9:.2f}")
     print(f"freq_error_pct = {worst:.4f}")
     return 0
 

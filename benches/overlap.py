@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import fit  # noqa: E402
 import model  # noqa: E402
 
-DF_CODES = (0, 31)
 SWEEP = 3                     # VTUNE points from 0.1 V to VDD - 0.1 V
 
 
@@ -23,7 +22,7 @@ def main():
     try:
         settings = fit.corner()
         vdd = settings["vdd"]
-        fit.fit(folder / "fit", DF_CODES)
+        fit.fit(folder / "fit")
         tunes = [0.1 + (vdd - 0.2) * step / (SWEEP - 1) for step in range(SWEEP)]
         points = [(code, vtune) for code in range(fit.CODES) for vtune in tunes]
         freqs = model.model_freqs(folder, folder / "fit/vt_vco.model", vdd, points)

@@ -4,9 +4,11 @@
 """Writes the datasheet's PNG plots into doc/plots.
 
     python3 doc/plots.py [RUN [COMMIT]]
+    python3 doc/plots.py loop MODEL_RUN AAC_RUN COMMIT
 
 RUN is the folder of a whole sign-off run (build/signoff/valtank by default),
-and COMMIT the commit it ran (the checkout's by default).
+and COMMIT the commit it ran (the checkout's by default). The loop form draws
+the loop step plot alone from the folders of two signoff sim runs.
 Every plot is stamped with the run or model it comes from."""
 
 import re
@@ -180,8 +182,54 @@ def tuning_plot(run):
     save(figure, "tuning.png", f"model fitted by the overlap bench at typ, run of commit {commit()}")
 
 
+# ---------------------------------------------------------------------------
+#  Amplitude loop step
+# ---------------------------------------------------------------------------
+
+AAC_STEP = 100e-9             # first IREF step of the aac bench
+
+
+def loop_plot(model_run, aac_run):
+    """Envelope after the first IREF step of the aac bench at typ, code 0, on
+    the transistors, beside the model's after its setpoint step."""
+    model_wave = model_run / "spec" / "model" / "typ" / "model_step.txt"
+    aac_wave = aac_run / "spec" / "aac" / "typ_code_0" / "aac.txt"
+    for path in (model_wave, aac_wave):
+        if not path.is_file():
+            raise PlotError(f"{path} not found")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 2.8), sharey=False)
+    time, value = envelope.read_wave(str(aac_wave))
+    times, peaks = envelope.envelope(time, value)
+    keep = (times > AAC_STEP - 20e-9) & (times < AAC_STEP + 100e-9)
+    left.plot((times[keep] - AAC_STEP) * 1e9, peaks[keep], linewidth=1)
+    left.set_title(f"transistors ({netlists(aac_run / 'spec' / 'aac')}), IREF +10%", fontsize=8)
+    time, value = envelope.read_wave(str(model_wave))
+    times, peaks = envelope.envelope(time, value)
+    keep = (times > model.STEP_AT - 20e-9) & (times < model.STEP_AT + 200e-9)
+    right.plot((times[keep] - model.STEP_AT) * 1e9, peaks[keep], linewidth=1, color="C1")
+    right.set_title(f"model, a_set0 x {model.STEP_RATIO:g}", fontsize=8)
+    for axis in (left, right):
+        axis.axvline(0, color="0.6", linewidth=0.8)
+        axis.set_xlabel("time from the step (ns)")
+        axis.set_ylabel("envelope (V)")
+        axis.grid(alpha=0.3)
+    save(figure, "loop_step.png", f"typ, code 0, VTUNE 0.1 V, aac and model benches, runs of commit {commit()}")
+
+
 def main(argv):
     global RUN_COMMIT
+    if argv[:1] == ["loop"]:
+        if len(argv) != 4:
+            print("plots: loop needs MODEL_RUN AAC_RUN COMMIT", file=sys.stderr)
+            return 1
+        RUN_COMMIT = argv[3]
+        OUT.mkdir(parents=True, exist_ok=True)
+        try:
+            loop_plot(Path(argv[1]).resolve(), Path(argv[2]).resolve())
+        except (PlotError, envelope.MeasureError) as error:
+            print(f"plots: {error}", file=sys.stderr)
+            return 1
+        return 0
     run = Path(argv[0]).resolve() if argv else ROOT / "build" / "signoff" / "valtank"
     RUN_COMMIT = argv[1] if len(argv) > 1 else ""
     OUT.mkdir(parents=True, exist_ok=True)
@@ -190,6 +238,7 @@ def main(argv):
         amplitude_plot(run)
         startup_plot(run)
         tuning_plot(run)
+        loop_plot(run, run)
     except (PlotError, vt_coil.CoilError, envelope.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -16,25 +16,35 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 
 CODES = 32
+DF_CODES = (0, 16, 31)
 AC_FREQS = np.linspace(1.6e9, 3.6e9, 11)
 CV_GATE = np.linspace(-1.0, 2.2, 33)       # gate bias with the well at CV_WELL
 CV_WELL = 0.6
-DF_VCTRL_STEP = 0.04
-DF_CYCLES = 20                             # cycles run, the last 10 analysed
-DF_WINDOW = 10
+
+# Describing-function search
+DF_STEP = np.array([0.05, 0.04, 0.01])     # V: amplitude, VCTRL, detector
+DF_MOVE = np.array([0.15, 0.15, 0.05])     # V, largest step
+DF_TOL = np.array([0.003, 0.002, 0.0005])  # V, Newton step at the rest point
+DF_CYCLES = 24                             # cycles a run, the last DF_WINDOW analysed
+DF_WINDOW = 8
 DF_POINTS = 60                             # time steps a cycle
 DF_STEPS = 12
-DF_AMP_TOL = 0.003                         # V
 DF_G_TOL = 0.02
-DF_SETTLE_CYCLES = 80
+DF_SETTLE_CYCLES = 40
 DET_START = 0.3                            # V
-DET_SLOPE = -0.5                           # detector level against amplitude
-DF_LONG_RUNS = 5
+LOOP_CODE = 0
+LOOP_STEP = 0.05                           # amplitude step, relative
+LOOP_CYCLES = 80
+STATE_CHUNK = 8                            # nodes a state file
 C_CORE_START = 0.9e-12
-# Model settings that no simulation sets. The loop settles in about 20 ns
-# with these, and rings at half the time constant.
-MODEL_FIXED = {"v_sat": 0.2, "vth_w": 0.01, "r_cm": 10e3, "tau_env": 1e-9, "tau_loop": 2e-9}
-START_RESERVE = 3.0                        # model's small-signal gain over the tank loss
+
+# Model settings that no simulation sets
+MODEL_FIXED = {"v_sat": 0.2, "vth_w": 0.01, "r_cm": 10e3}
+
+# A fast loop for the runs that read a settled frequency. It moves no rest
+# point, and lets a run settle in tens of nanoseconds.
+FAST_LOOP = {"tau_env": 1e-9, "tau_loop": 2e-9}
+START_RESERVE = 2.0                        # model's full gain over its gain at rest
 
 
 class FitError(Exception):
@@ -251,56 +261,108 @@ def varactor_effective(params, vcm, vtune, amp):
 #  Core describing function
 # ---------------------------------------------------------------------------
 
-def core_deck(settings, folder, freq, runs, cycles):
-    """The core without its tank, driven by a differential sine with VCTRL held.
+CORE_CELLS = [
+    "xpair   outp outn tail 0 vt_pair",
+    "xtail   vdd iref en vctrl tail 0 vt_tail",
+    "xbias   vdd iref nbias vb 0 vt_bias",
+    "xdet    outp outn vb iref det rep aten atestp atestn vdd 0 vt_detector",
+    "xaac    det rep nbias iref en vctrl vdd 0 vt_aac",
+    "xbuf    outp outn nbias lop lon cko vdd 0 vt_buffer",
+    "xdiv1   cko div2 vdd 0 vt_div2",
+    "xwi     iref 0 cparasitic c=30f",
+    "xwb     nbias 0 cparasitic c=30f",
+    "xwc     vctrl 0 cparasitic c=10f",
+    "xwd     det 0 cparasitic c=10f",
+    "xwck    cko 0 cparasitic c=5f",
+    "xwd2    div2 0 cparasitic c=5f",
+    "xlop    lop 0 cap_cmim w=8.1u l=8.1u",
+    "xlon    lon 0 cap_cmim w=8.1u l=8.1u",
+    "rref    iref 0 1meg",
+    "cref    iref 0 1p",
+    "iref    iref 0 100u"]
 
-    The cells and wire loads follow vt_core and valtank: pair, tail, bias,
-    detector, loop, buffer and first divider."""
+# Nodes that a source holds, or that the drive sets against OUTP
+HELD = {"outn", "vdd", "en", "aten", "vctrl", "det"}
+
+# Nodes left to the operating point, which puts them at the held VCTRL and
+# detector level. The compensation capacitor sits behind 6 kohm on VCTRL, a
+# 12 ns time constant, and a charge carried over from an earlier run would
+# read as loop current.
+FOLLOW = ("xaac.cz", "xaac.xczc.", "xaac.xrz.", "xdet.xch.")
+
+
+def core_nodes(settings, folder):
+    """Node names of the core deck, from the operating point that ngspice lists."""
+    lines = deck_head(settings, "core node list") + CORE_CELLS + [
+        f"vdd     vdd 0 {settings['vdd']}",
+        f"ven     en 0 {settings['vdd']}",
+        "vaten   aten 0 0",
+        "vdrv    outp outn 0",
+        "vctl    vctrl 0 0.3",
+        ".control",
+        "set num_threads=1",
+        "tran 1p 1p",
+        ".endc"]
+    text = run_deck(folder, "core_nodes", lines)
+    table = text.split("Initial Transient Solution", 1)
+    if len(table) != 2:
+        raise FitError("core node list: no operating point was printed")
+    rows = table[1].splitlines()
+    heads = [index for index, line in enumerate(rows) if line.split()[:2] == ["Node", "Voltage"]]
+    if not heads:
+        raise FitError("core node list: no node table in the operating point")
+    names = []
+    for line in rows[heads[0] + 2:]:
+        fields = line.split()
+        if len(fields) != 2:
+            break
+        if "#" not in fields[0]:
+            names.append(fields[0])
+    if "det" not in names or not any(name.startswith(FOLLOW[0]) for name in names):
+        raise FitError("core node list: no detector hold node or compensation node")
+    return [name for name in names if name not in HELD and not name.startswith(FOLLOW)]
+
+
+def core_deck(settings, freq, point, state, nodes, cycles, free=False, window=DF_WINDOW):
+    """The core without its tank, driven by a differential sine.
+
+    point is the drive's amplitude, VCTRL and the detector's level. VCTRL
+    and the detector's hold node are held by sources, or left to the loop
+    when free. The run starts from state, the node voltages at the end of
+    an earlier run, and writes its own into state files for the next."""
     vdd = settings["vdd"]
+    amp, vctrl, det = point
     period = 1 / freq
     stop = cycles * period
-    lines = deck_head(settings, "core describing function") + [
-        ".param amp=0.7 vctrl=0.45 det0=0.3",
-        "xpair   outp outn tail 0 vt_pair",
-        "xtail   vdd iref en vctrl tail 0 vt_tail",
-        "xbias   vdd iref nbias vb 0 vt_bias",
-        "xdet    outp outn vb iref det rep aten atestp atestn vdd 0 vt_detector",
-        "xaac    det rep nbias iref en vctrl vdd 0 vt_aac",
-        "xbuf    outp outn nbias lop lon cko vdd 0 vt_buffer",
-        "xdiv1   cko div2 vdd 0 vt_div2",
-        "xwi     iref 0 cparasitic c=30f",
-        "xwb     nbias 0 cparasitic c=30f",
-        "xwc     vctrl 0 cparasitic c=10f",
-        "xwd     det 0 cparasitic c=10f",
-        "xwck    cko 0 cparasitic c=5f",
-        "xwd2    div2 0 cparasitic c=5f",
-        "xlop    lop 0 cap_cmim w=8.1u l=8.1u",
-        "xlon    lon 0 cap_cmim w=8.1u l=8.1u",
-        "rref    iref 0 1meg",
-        "cref    iref 0 1p",
-        "iref    iref 0 100u",
+    start = (cycles - window) * period
+    step = period / DF_POINTS
+    lines = deck_head(settings, "core describing function") + CORE_CELLS + [
         f"vdd     vdd 0 {vdd}",
         f"ven     en 0 {vdd}",
         "vaten   aten 0 0",
-        "vdrv    outp outn sin(0 {amp} " + f"{freq:.6e})",
-        "vctl    vctrl 0 {vctrl}",
-        ".ic v(det)={det0}",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "save time outp outn det vdrv#branch vctl#branch"]
-    for index, (amp, vctrl, det) in enumerate(runs):
-        lines += [f"alterparam amp = {amp:.5f}",
-                  f"alterparam vctrl = {vctrl:.5f}",
-                  f"alterparam det0 = {det:.5f}",
-                  "reset",
-                  f"tran {period / DF_POINTS:.4e} {stop:.4e} 0 {period / DF_POINTS:.4e}",
-                  "let idrv = -vdrv#branch",
-                  "let iaac = -vctl#branch",
-                  "let vcm = (v(outp) + v(outn)) / 2",
-                  f"wrdata df{index}.txt idrv iaac vcm det",
-                  "destroy all"]
+        f"vdrv    outp outn sin(0 {amp:.5f} {freq:.6e})"]
+    initial = dict(state)
+    if free:
+        initial.update(vctrl=vctrl, det=det)
+        measured, currents = ["idrv", "vcm", "det", "vctrl"], ""
+    else:
+        lines += [f"vctl    vctrl 0 {vctrl:.5f}", f"vdet    det 0 {det:.5f}"]
+        measured, currents = ["idrv", "vcm", "iaac", "idet"], " vctl#branch vdet#branch"
+    lines += [f".ic v({name})={value:.6f}" for name, value in initial.items()]
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_vecnames",
+              "set wr_singlescale",
+              "save time outp outn det vctrl vdrv#branch" + currents + "".join(f" {name}" for name in nodes),
+              f"tran {step:.4e} {stop:.4e} {start:.4e} {step:.4e}",
+              "let idrv = -vdrv#branch",
+              "let vcm = (v(outp) + v(outn)) / 2"]
+    if not free:
+        lines += ["let iaac = -vctl#branch", "let idet = -vdet#branch"]
+    lines.append("wrdata df.txt " + " ".join(measured))
+    for index in range(0, len(nodes), STATE_CHUNK):
+        chunk = nodes[index:index + STATE_CHUNK]
+        lines.append(f"wrdata state{index // STATE_CHUNK}.txt " + " ".join(f"v({name})" for name in chunk))
     lines.append(".endc")
     return lines
 
@@ -321,111 +383,211 @@ def describe(table, freq, amp, cycles=None):
     return {"g": in_phase / amp,
             "c": quadrature / (amp * 2 * np.pi * freq),
             "vcm": np.trapezoid(table["vcm"][keep], t) / span,
-            "iaac": np.trapezoid(table["iaac"][keep], t) / span,
-            "det": det_level(table, freq) if "det" in table else math.nan}
+            "iaac": np.trapezoid(table["iaac"][keep], t) / span if "iaac" in table else math.nan,
+            "idet": np.trapezoid(table["idet"][keep], t) / span if "idet" in table else math.nan}
 
 
-def det_level(table, freq):
-    """Mean level of the detector's hold node over the last five cycles."""
-    time = table["time"]
-    keep = time >= time[-1] - 5 / freq
-    t = time[keep]
-    return np.trapezoid(table["det"][keep], t) / (t[-1] - t[0])
+def read_state(folder, nodes):
+    """Node voltages at the end of a run."""
+    end = {}
+    for index in range(0, len(nodes), STATE_CHUNK):
+        chunk = nodes[index:index + STATE_CHUNK]
+        table = read_table(Path(folder) / f"state{index // STATE_CHUNK}.txt")
+        columns = list(table.values())
+        if len(columns) != len(chunk) + 1:
+            raise FitError(f"state{index // STATE_CHUNK}.txt: {len(columns) - 1} columns, not {len(chunk)}")
+        for name, values in zip(chunk, columns[1:]):
+            end[name] = float(values[-1])
+    return end
 
 
-def core_point(settings, folder, name, freq, runs, cycles=DF_CYCLES):
-    run_deck(folder, name, core_deck(settings, folder, freq, runs, cycles))
-    return [describe(read_table(Path(folder) / f"df{index}.txt"), freq, amp, cycles)
-            for index, (amp, _, _) in enumerate(runs)]
+def core_run(settings, folder, name, freq, point, state, nodes, cycles=DF_CYCLES):
+    """One run of the core: its describing function and the state it ends in."""
+    work = Path(folder) / name
+    work.mkdir(exist_ok=True)
+    run_deck(work, "core", core_deck(settings, freq, point, state, nodes, cycles))
+    result = describe(read_table(work / "df.txt"), freq, point[0], cycles)
+    result["state"] = read_state(work, nodes)
+    return result
 
 
-def core_at(settings, folder, code, freq, g_tank, start, det=None, prior=None):
-    """Amplitude and VCTRL where the loop rests and the core cancels the tank's loss.
+def core_at(settings, folder, code, freq, g_tank, start, nodes, state=None, prior=None):
+    """Amplitude, VCTRL and detector level where the core rests at the tank's loss.
 
-    Two conditions are solved together: the loop's output current is zero,
-    and the core's conductance equals minus the tank's. The held VCTRL moves
-    the loop's own rest amplitude by tens of millivolts, so neither is solved
-    alone. The Jacobian comes from three runs and is then updated by
-    Broyden's rule, one run a step.
+    Three conditions are solved together: the loop's output current is
+    zero, the detector's hold node draws no current, and the core's
+    conductance equals minus the tank's. VCTRL and the hold node are held
+    by sources, because both settle over tens of cycles, far longer than a
+    run. The Jacobian comes from four runs and is then updated by Broyden's
+    rule, one run a step. A search that follows another (prior) starts
+    from that one's Jacobian.
 
-    The detector's hold node takes tens of cycles to reach its level, far
-    longer than a run, so each run starts it from the level of the run
-    before, moved by the detector's slope with amplitude. Without a level,
-    one long run finds it first. The tail and bias nodes drift too, by up
-    to 10% of the conductance over 80 cycles at slow_cold, so once the short
-    runs come near, every later step is a long run. A search that follows
-    another (prior) starts with long runs from that one's Jacobian."""
+    Every run starts from the node voltages at the end of the run before,
+    so that the bias and tail nodes settle over the whole search. Only the
+    first run of a fit starts from the operating point, and runs
+    DF_SETTLE_CYCLES."""
     point = np.array(start, dtype=float)
+    log = Path(folder) / "search.log"
 
     def residual(result):
-        return np.array([result["iaac"] * 1e6, (result["g"] + g_tank) / g_tank])
+        return np.array([result["iaac"] * 1e6, result["idet"] * 1e6, (result["g"] + g_tank) / g_tank])
 
+    def record(step, here):
+        with open(log, "a") as handle:
+            handle.write(f"code {code} step {step}: amplitude {point[0]:.4f} V, VCTRL {point[1]:.4f} V, "
+                         f"detector {point[2]:.4f} V, loop current {here[0]:+.4f} uA, "
+                         f"detector current {here[1]:+.4f} uA, conductance miss {100 * here[2]:+.2f}%\n")
+
+    if state is None:
+        state = core_run(settings, folder, f"core{code}_settle", freq, point, {}, nodes,
+                         DF_SETTLE_CYCLES)["state"]
     if prior is None:
-        if det is None:
-            settle = core_point(settings, folder, f"core{code}_settle", freq,
-                                [(point[0], point[1], DET_START)], DF_SETTLE_CYCLES)[0]
-            det = settle["det"]
-        steps = np.array([0.05, DF_VCTRL_STEP])
-        runs = [(point[0], point[1], det),
-                (point[0] + steps[0], point[1], det + DET_SLOPE * steps[0]),
-                (point[0], point[1] + steps[1], det)]
-        found = core_point(settings, folder, f"core{code}_0", freq, runs)
+        found = [core_run(settings, folder, f"core{code}_0{tag}", freq, point + shift, state, nodes)
+                 for tag, shift in zip(("", "a", "v", "d"), [np.zeros(3)] + list(np.diag(DF_STEP)))]
         here = residual(found[0])
-        jacobian = np.stack([(residual(found[1]) - here) / steps[0],
-                             (residual(found[2]) - here) / steps[1]], axis=1)
-        slope_amp = ((found[1]["c"] - found[0]["c"]) / steps[0],
-                     (found[1]["vcm"] - found[0]["vcm"]) / steps[0])
-        det_slope = (found[1]["det"] - found[0]["det"]) / steps[0]
-        if not (3 * DET_SLOPE < det_slope < 0):
-            det_slope = DET_SLOPE
+        jacobian = np.stack([(residual(found[axis + 1]) - here) / DF_STEP[axis] for axis in range(3)],
+                            axis=1)
+        slope_amp = ((found[1]["c"] - found[0]["c"]) / DF_STEP[0],
+                     (found[1]["vcm"] - found[0]["vcm"]) / DF_STEP[0])
         best = found[0]
-        settled = False
     else:
         jacobian = prior["jacobian"].copy()
-        slope_amp, det_slope = (prior["c_core_a"], prior["vcm_a"]), prior["det_slope"]
-        best = core_point(settings, folder, f"core{code}_0", freq,
-                          [(point[0], point[1], det)], DF_SETTLE_CYCLES)[0]
+        slope_amp = (prior["c_core_a"], prior["vcm_a"])
+        best = core_run(settings, folder, f"core{code}_0", freq, point, state, nodes)
         here = residual(best)
-        settled = True
-    amp_error = np.inf
-    long_runs = 0
+    record(0, here)
+
     for step in range(1, DF_STEPS + 1):
         try:
             move = -np.linalg.solve(jacobian, here)
         except np.linalg.LinAlgError:
             raise FitError(f"code {code}: describing-function Jacobian is singular")
-        move = np.clip(move, [-0.15, -0.15], [0.15, 0.15])
-        point = point + move
-        if not (0.2 < point[0] < 1.4 and 0 < point[1] < settings["vdd"]):
-            raise FitError(f"code {code}: operating point left its range ({point[0]:.3f} V, {point[1]:.3f} V)")
-        det_start = best["det"] + det_slope * move[0]
-        settled = settled or (step > 1 and amp_error < 2 * DF_AMP_TOL and abs(here[1]) < 2 * DF_G_TOL)
-        cycles = DF_SETTLE_CYCLES if settled else DF_CYCLES
-        long_runs += int(settled)
-        best = core_point(settings, folder, f"core{code}_{step}", freq,
-                          [(point[0], point[1], det_start)], cycles)[0]
-        new = residual(best)
-        with open(Path(folder) / "search.log", "a") as log:
-            log.write(f"code {code} step {step} ({cycles} cycles): amplitude {point[0]:.4f} V, "
-                      f"VCTRL {point[1]:.4f} V, detector {det_start:.4f} V to {best['det']:.4f} V, "
-                      f"loop current {new[0]:.4f} uA, conductance miss {100 * new[1]:.2f}%\n")
-        # The first long run jumps by the drift of the short ones, which is no
-        # slope, so it does not update the Jacobian.
-        if long_runs != 1 or prior is not None:
-            jacobian += np.outer(new - here - jacobian @ move, move) / (move @ move)
-        here = new
-        amp_error = abs(here[0] / jacobian[0, 0]) if jacobian[0, 0] else np.inf
-        if settled and amp_error < DF_AMP_TOL and abs(here[1]) < DF_G_TOL:
+        if np.all(np.abs(move) < DF_TOL) and abs(here[2]) < DF_G_TOL:
             break
-        if long_runs >= DF_LONG_RUNS:
-            raise FitError(f"code {code}: no rest point in {DF_LONG_RUNS} long runs "
-                           f"(loop current {here[0]:.3f} uA, conductance miss {100 * here[1]:.1f}%)")
+        move = np.clip(move, -DF_MOVE, DF_MOVE)
+        point = point + move
+        if not (0.2 < point[0] < 1.4 and 0 < point[1] < settings["vdd"] and 0 < point[2] < settings["vdd"]):
+            raise FitError(f"code {code}: operating point left its range "
+                           f"({point[0]:.3f} V, {point[1]:.3f} V, {point[2]:.3f} V)")
+        best = core_run(settings, folder, f"core{code}_{step}", freq, point, best["state"], nodes)
+        new = residual(best)
+        record(step, new)
+        jacobian += np.outer(new - here - jacobian @ move, move) / (move @ move)
+        here = new
     else:
-        raise FitError(f"code {code}: no rest point in {DF_STEPS} steps "
-                       f"(loop current {here[0]:.3f} uA, conductance miss {100 * here[1]:.1f}%)")
-    return {"a_set": point[0], "vctrl": point[1], "c_core": best["c"], "vcm": best["vcm"],
-            "g_core": best["g"], "det": best["det"], "jacobian": jacobian, "det_slope": det_slope,
-            "c_core_a": slope_amp[0], "vcm_a": slope_amp[1]}
+        raise FitError(f"code {code}: no rest point in {DF_STEPS} steps (loop current {here[0]:.3f} uA, "
+                       f"detector current {here[1]:.3f} uA, conductance miss {100 * here[2]:.1f}%)")
+    return {"a_set": point[0], "vctrl": point[1], "det": point[2], "c_core": best["c"], "vcm": best["vcm"],
+            "g_core": best["g"], "jacobian": jacobian, "c_core_a": slope_amp[0], "vcm_a": slope_amp[1],
+            "state": best["state"]}
+
+
+# ---------------------------------------------------------------------------
+#  Loop time constants
+# ---------------------------------------------------------------------------
+
+def per_cycle(table, freq, amp):
+    """Conductance, detector level and VCTRL over each whole cycle of a run."""
+    time = table["time"]
+    cycles = int(round(time[-1] * freq))
+    rows = []
+    for cycle in range(cycles):
+        keep = (time >= cycle / freq - 1e-15) & (time <= (cycle + 1) / freq + 1e-15)
+        t = time[keep]
+        if len(t) < DF_POINTS // 2:
+            raise FitError(f"loop step: cycle {cycle} has {len(t)} points")
+        span = t[-1] - t[0]
+        phase = 2 * np.pi * freq * t
+        rows.append((t[0] + span / 2,
+                     2 / span * np.trapezoid(table["idrv"][keep] * np.sin(phase), t) / amp,
+                     np.trapezoid(table["det"][keep], t) / span,
+                     np.trapezoid(table["vctrl"][keep], t) / span))
+    return np.array(rows)
+
+
+def limiter_conductance(amp, v_sat):
+    """Fundamental conductance of v_sat tanh(v / v_sat) for a sine of peak amp, per unit gain."""
+    theta = np.linspace(0, 2 * np.pi, 721)[:-1]
+    return 2 * float(np.mean(v_sat * np.tanh(amp * np.sin(theta) / v_sat) * np.sin(theta))) / amp
+
+
+def limiter_slope(amp, v_sat):
+    """Relative change of the model's tanh conductance with relative amplitude."""
+    return -(math.log(limiter_conductance(amp * 1.01, v_sat))
+             - math.log(limiter_conductance(amp / 1.01, v_sat))) / (2 * math.log(1.01))
+
+
+def model_loss(params, freq):
+    """Parallel conductance of the model's own tank: the coil's resistance and r_cm."""
+    return params["r_coil"] / (2 * math.pi * freq * params["l_coil"]) ** 2 + 1 / (2 * params["r_cm"])
+
+
+def loop_times(settings, folder, points, params, nodes):
+    """tau_env and tau_loop from the core's response to a step of amplitude.
+
+    The core at LOOP_CODE's rest point is driven LOOP_STEP above its
+    amplitude with VCTRL and the detector free. The detector's hold node
+    settles as one time constant, which gives tau_env. VCTRL moves as a
+    proportional and integral control would, a step followed by a ramp, and
+    the core's conductance follows VCTRL. With the tank's own limiting, this
+    closes to one pole, which sets tau_loop, because the model's loop is a
+    plain integrator."""
+    point = points[LOOP_CODE]
+    freq, rest = point["freq"], point["g_tank"]
+    amp = point["a_set"] * (1 + LOOP_STEP)
+    work = Path(folder) / "loop_step"
+    work.mkdir(exist_ok=True)
+    run_deck(work, "core", core_deck(settings, freq, (amp, point["vctrl"], point["det"]), point["state"],
+                                     nodes, LOOP_CYCLES, free=True, window=LOOP_CYCLES))
+    rows = per_cycle(read_table(work / "df.txt"), freq, amp)
+    np.savetxt(work / "cycles.txt", rows, header="time g det vctrl")
+    times = loop_fit(rows, point, params)
+    with open(Path(folder) / "search.log", "a") as handle:
+        handle.write(f"loop step at code {LOOP_CODE}: " + ", ".join(
+            f"{name} {value * 1e9:.2f} ns" if name.startswith(("tau", "lead", "pole")) else f"{name} {value:.3g}"
+            for name, value in times.items()) + "\n")
+    return {"tau_env": times["tau_env"], "tau_loop": times["tau_loop"]}
+
+
+def loop_fit(rows, point, params):
+    """Time constants from the per-cycle conductance, detector and VCTRL of a step run."""
+    rest = point["g_tank"]
+    time, conductance, det, vctrl = rows.T
+    step = math.log(1 + LOOP_STEP)
+
+    # detector: one time constant over the first half
+    half = time < time[-1] / 2
+    best = None
+    for tau in np.linspace(0.2e-9, 20e-9, 199):
+        shape = np.exp(-time[half] / tau)
+        basis = np.stack([np.ones_like(shape), shape], axis=1)
+        coef, *_ = np.linalg.lstsq(basis, det[half], rcond=None)
+        error = np.sum((basis @ coef - det[half]) ** 2)
+        if best is None or error < best[0]:
+            best = (error, tau)
+    tau_env = best[1]
+
+    # conductance against VCTRL over the second half, then the loop's
+    # relative conductance as a ramp with a lead
+    late = ~half
+    slope = np.polyfit(vctrl[late], np.log(-conductance[late]), 1)[0]
+    loop = slope * (vctrl - point["vctrl"])
+    limiting = float(np.mean((loop - np.log(-conductance / rest))[late])) / step
+    ramp, offset = np.polyfit(time[late], -loop[late] / step, 1)
+    if not (ramp > 0 and limiting > 0 and tau_env < 19e-9):
+        raise FitError(f"loop step: no loop time constants (ramp {ramp:.3e}/s, limiting {limiting:.2f}, "
+                       f"detector {tau_env * 1e9:.1f} ns)")
+    lead = offset / ramp
+    pole = ramp / (limiting + ramp * lead)
+
+    # The model's gain at rest drives its own tank's loss through the
+    # limiter, so the loop acts on the slope of the tanh there.
+    gain = model_loss(params, point["freq"]) / limiter_conductance(point["a_set"], params["v_sat"])
+    gain_slope = 2 - 2 * gain / params["gm_max"]
+    detected = point["a_set"] / (point["a_set"] + 0.05)
+    tau_loop = gain_slope * detected / (pole * limiter_slope(point["a_set"], params["v_sat"]))
+    return {"tau_env": tau_env, "tau_loop": tau_loop, "lead": lead, "pole": 1 / pole,
+            "limiting": limiting, "ramp_per_us": ramp * 1e-6}
 
 
 # ---------------------------------------------------------------------------
@@ -460,7 +622,10 @@ def vctrl_guess(vdd, code):
     return 0.30 - 0.1 * (vdd - 1.2) + 0.03 * (0.5 - code / 31)
 
 
-def fit(out, df_codes=(0, 16, 31), vtune=None):
+def fit(out, vtune=None):
+    """Every parameter of the model at the corner that signoff gives, into
+    vt_vco.model in out. Returns the parameters and the core's rest point
+    at each of DF_CODES."""
     settings = corner()
     folder = Path(out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -472,13 +637,15 @@ def fit(out, df_codes=(0, 16, 31), vtune=None):
     freqs_bank, banks = bank_ac(settings, folder)
     volts, cv_cap, cv_loss = varactor_cv(settings, folder)
     params.update(fit_varactor(volts, cv_cap))
+    nodes = core_nodes(settings, folder)
 
-    # Each code's run starts from the last code's core, and is run again at
-    # the frequency that its own core gives when that is more than 1% away.
+    # Each code's search starts from the last code's core and state, and is
+    # run again at the frequency that its own core gives when that is more
+    # than 1% away.
     c_core, vcm, amp = C_CORE_START, 0.4, 0.7
-    start, det, prior = None, None, None
+    start, state, prior = None, None, None
     points = {}
-    for code in df_codes:
+    for code in DF_CODES:
         freq = None
         for attempt in range(3):
             c_rest = c_core + varactor_effective(params, vcm, vtune, amp)
@@ -489,43 +656,45 @@ def fit(out, df_codes=(0, 16, 31), vtune=None):
             bank_y = at_freq(freqs_bank, banks[code], freq)
             g_tank = (at_freq(freqs, coil_y, freq).real + bank_y.real
                       + np.interp(vcm - vtune, volts, cv_loss))
-            start = start or (0.7, vctrl_guess(vdd, code))
-            point = core_at(settings, folder, code, freq, g_tank, start, det, prior)
-            prior = point
-            c_core, vcm, amp, det = point["c_core"], point["vcm"], point["a_set"], point["det"]
-            start = (amp, point["vctrl"])
+            start = start or (0.7, vctrl_guess(vdd, code), DET_START)
+            point = core_at(settings, folder, code, freq, g_tank, start, nodes, state, prior)
+            prior, state = point, point["state"]
+            c_core, vcm, amp = point["c_core"], point["vcm"], point["a_set"]
+            start = (amp, point["vctrl"], point["det"])
             point.update(freq=freq, g_tank=g_tank)
         else:
             raise FitError(f"code {code}: the frequency of the describing-function run does not settle")
         points[code] = point
 
-    # A code not run takes the straight line between its neighbours.
-    if 0 not in points or 31 not in points:
-        raise FitError("the describing-function runs must include codes 0 and 31")
-    if 16 not in points:
-        points[16] = {name: (points[0][name] + points[31][name]) / 2 for name in points[0]}
-
-    c_core = np.interp(np.arange(CODES), [0, 16, 31], [points[c]["c_core"] for c in (0, 16, 31)])
-    vcm = np.interp(np.arange(CODES), [0, 16, 31], [points[c]["vcm"] for c in (0, 16, 31)])
-    amp = np.interp(np.arange(CODES), [0, 16, 31], [points[c]["a_set"] for c in (0, 16, 31)])
+    c_core = np.interp(np.arange(CODES), DF_CODES, [points[c]["c_core"] for c in DF_CODES])
+    vcm = np.interp(np.arange(CODES), DF_CODES, [points[c]["vcm"] for c in DF_CODES])
+    amp = np.interp(np.arange(CODES), DF_CODES, [points[c]["a_set"] for c in DF_CODES])
     c_var = np.array([varactor_effective(params, vcm[code], vtune, amp[code]) for code in range(CODES)])
     caps = np.array([bank_cap(freqs_bank, banks[code], params, c_core[code] + c_var[code])
                      for code in range(CODES)])
 
     for code in range(CODES):
         params[f"c{code}"] = caps[code]
-    for code in (0, 16, 31):
+    for code in DF_CODES:
         params[f"a_set{code}"] = points[code]["a_set"]
         params[f"c_core{code}"] = points[code]["c_core"]
         params[f"vcm{code}"] = points[code]["vcm"]
-    params["c_core_a"] = float(np.mean([points[c]["c_core_a"] for c in df_codes]))
-    params["vcm_a"] = float(np.mean([points[c]["vcm_a"] for c in df_codes]))
-    params["gm_max"] = START_RESERVE * max(points[c]["g_tank"] for c in df_codes)
+    params["c_core_a"] = float(np.mean([points[c]["c_core_a"] for c in DF_CODES]))
+    params["vcm_a"] = float(np.mean([points[c]["vcm_a"] for c in DF_CODES]))
+    params["gm_max"] = START_RESERVE * max(points[c]["g_tank"] / limiter_conductance(points[c]["a_set"],
+                                                                                   MODEL_FIXED["v_sat"])
+                                           for c in DF_CODES)
     params.update(MODEL_FIXED)
     params["vth"] = vdd / 2
+    params.update(loop_times(settings, folder, points, params, nodes))
 
     write_model(folder / "vt_vco.model", params)
     return params, points
+
+
+def fast_loop(model="vt_vco_fit"):
+    """Control lines that give a fitted card the fast loop."""
+    return [f"altermod {model} {name} = {value:.3e}" for name, value in FAST_LOOP.items()]
 
 
 def write_model(path, params):
@@ -542,11 +711,9 @@ def write_model(path, params):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", required=True)
-    parser.add_argument("--df-codes", default="0,16,31")
     args = parser.parse_args(argv)
     try:
-        codes = tuple(int(code) for code in args.df_codes.split(","))
-        params, points = fit(args.out, codes)
+        params, points = fit(args.out)
     except (FitError, ValueError, OSError) as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1

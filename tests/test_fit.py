@@ -116,3 +116,51 @@ def test_missing_corner_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert fit.main(["--out", str(tmp_path)]) == 1
     assert not (tmp_path / "vt_vco.model").exists()
+
+
+# ---------------------------------------------------------------------------
+#  Loop time constants
+# ---------------------------------------------------------------------------
+
+def step_rows(tau_det, limiting, slope, proportional, integral):
+    """Per-cycle rows of a step run of a proportional and integral loop."""
+    time = (np.arange(fit.LOOP_CYCLES) + 0.5) / 2.4e9
+    step = math.log(1 + fit.LOOP_STEP)
+    vctrl = 0.28 - fit.LOOP_STEP * (proportional + integral * time)
+    conductance = -4e-3 * np.exp(-limiting * step + slope * (vctrl - 0.28))
+    det = 0.29 + 0.008 * np.exp(-time / tau_det)
+    return np.stack([time, conductance, det, vctrl], axis=1)
+
+
+LOOP_POINT = {"g_tank": 4e-3, "vctrl": 0.28, "a_set": 0.7, "freq": 2.4e9}
+LOOP_PARAMS = {"gm_max": 24e-3, "v_sat": 0.2, "r_coil": 3.0, "l_coil": 2e-9, "r_cm": 10e3}
+
+
+def test_loop_fit_recovers_a_known_loop():
+    times = fit.loop_fit(step_rows(3.6e-9, 0.9, 25.0, 0.03, 2e6), LOOP_POINT, LOOP_PARAMS)
+    step = math.log(1 + fit.LOOP_STEP)
+    ramp = 25.0 * 2e6 * fit.LOOP_STEP / step
+    assert times["tau_env"] == pytest.approx(3.6e-9, abs=0.1e-9)
+    assert times["limiting"] == pytest.approx(0.9, rel=1e-3)
+    assert times["lead"] == pytest.approx(0.03 / 2e6, rel=1e-3)
+    assert times["pole"] == pytest.approx((0.9 + ramp * 0.03 / 2e6) / ramp, rel=1e-3)
+    loss = 3.0 / (2 * math.pi * 2.4e9 * 2e-9) ** 2 + 1 / 20e3
+    gain_slope = 2 - 2 * loss / fit.limiter_conductance(0.7, 0.2) / 24e-3
+    expected = gain_slope * 0.7 / 0.75 * times["pole"] / fit.limiter_slope(0.7, 0.2)
+    assert times["tau_loop"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_loop_that_does_not_act_fails():
+    with pytest.raises(fit.FitError, match="no loop time constants"):
+        fit.loop_fit(step_rows(3.6e-9, 0.9, 25.0, 0.03, -2e6), LOOP_POINT, LOOP_PARAMS)
+
+
+def test_limiter_conductance_of_a_small_and_a_large_sine():
+    assert fit.limiter_conductance(0.001, 0.2) == pytest.approx(1.0, rel=1e-4)
+    assert fit.limiter_conductance(20.0, 0.2) == pytest.approx(4 / math.pi * 0.2 / 20.0, rel=0.02)
+
+
+def test_limiter_slope_of_a_hard_limit():
+    assert fit.limiter_slope(20.0, 0.2) == pytest.approx(1.0, abs=0.01)
+    assert fit.limiter_slope(0.01, 0.2) == pytest.approx(0.0, abs=0.01)
+
