@@ -33,8 +33,11 @@ DF_G_TOL = 0.02
 DF_SETTLE_CYCLES = 40
 DET_START = 0.3                            # V
 LOOP_CODE = 0
-LOOP_STEP = 0.05                           # amplitude step, relative
+LOOP_STEP = 0.08                           # amplitude step, relative
 LOOP_CYCLES = 80
+LOOP_VCTRL_STEP = 0.004                    # V
+LOOP_HORIZON = 800                         # cycles of the loop's closing
+SETTLE_BAND = 0.01                         # as the aac bench's
 STATE_CHUNK = 8                            # nodes a state file
 C_CORE_START = 0.9e-12
 
@@ -80,9 +83,13 @@ def run_deck(folder, name, lines):
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
+    # With KLU the first factor of the operating point names the noise node
+    # of a MOSFET, which carries nothing in DC or transient, and gmin
+    # stepping follows, so that warning alone is let through.
     bad = [line for line in text.splitlines()
            if re.search(r"\berror\b|too small|singular|not found|nan\b", line, re.I)
-           and "no error" not in line.lower()]
+           and "no error" not in line.lower()
+           and not re.match(r"warning: singular matrix:\s+check node \S+#noi$", line.strip(), re.I)]
     if status != 0 or bad:
         raise FitError(f"{deck} failed (exit {status}): {' | '.join(bad[:3])}")
     return text
@@ -527,13 +534,12 @@ def loop_times(settings, folder, points, params, nodes):
 
     The core at LOOP_CODE's rest point is driven LOOP_STEP above its
     amplitude with VCTRL and the detector free. The detector's hold node
-    settles as one time constant, which gives tau_env. VCTRL moves as a
-    proportional and integral control would, a step followed by a ramp, and
-    the core's conductance follows VCTRL. With the tank's own limiting, this
-    closes to one pole, which sets tau_loop, because the model's loop is a
-    plain integrator."""
+    settles as one time constant, which gives tau_env, and VCTRL answers as
+    the loop's proportional and integral control. Two held runs, one at the
+    stepped amplitude and one with VCTRL moved, give the core's conductance
+    against each, and so the loop's share of the conductance over the step."""
     point = points[LOOP_CODE]
-    freq, rest = point["freq"], point["g_tank"]
+    freq, rest = point["freq"], abs(point["g_core"])
     amp = point["a_set"] * (1 + LOOP_STEP)
     work = Path(folder) / "loop_step"
     work.mkdir(exist_ok=True)
@@ -541,18 +547,25 @@ def loop_times(settings, folder, points, params, nodes):
                                      nodes, LOOP_CYCLES, free=True, window=LOOP_CYCLES))
     rows = per_cycle(read_table(work / "df.txt"), freq, amp)
     np.savetxt(work / "cycles.txt", rows, header="time g det vctrl")
-    times = loop_fit(rows, point, params)
+    held = [core_run(settings, folder, f"loop_{tag}", freq, np.array([a_set, vctrl, point["det"]]),
+                     point["state"], nodes)
+            for tag, a_set, vctrl in (("amplitude", amp, point["vctrl"]),
+                                      ("vctrl", point["a_set"], point["vctrl"] + LOOP_VCTRL_STEP))]
+    limiting = -math.log(abs(held[0]["g"]) / rest) / math.log(1 + LOOP_STEP)
+    slope = math.log(abs(held[1]["g"]) / rest) / LOOP_VCTRL_STEP
+    times = loop_fit(rows, point, params, limiting, slope)
     with open(Path(folder) / "search.log", "a") as handle:
-        handle.write(f"loop step at code {LOOP_CODE}: " + ", ".join(
-            f"{name} {value * 1e9:.2f} ns" if name.startswith(("tau", "lead", "pole")) else f"{name} {value:.3g}"
-            for name, value in times.items()) + "\n")
+        handle.write(f"loop step at code {LOOP_CODE}: detector {times['tau_env'] * 1e9:.2f} ns, "
+                     f"limiting {limiting:.3f}, conductance against VCTRL {slope:.2f}/V, transistors "
+                     f"settle in {times['settle'] * 1e9:.1f} ns, tau_loop {times['tau_loop'] * 1e9:.2f} ns\n")
     return {"tau_env": times["tau_env"], "tau_loop": times["tau_loop"]}
 
 
-def loop_fit(rows, point, params):
-    """Time constants from the per-cycle conductance, detector and VCTRL of a step run."""
-    rest = point["g_tank"]
-    time, conductance, det, vctrl = rows.T
+def loop_fit(rows, point, params, limiting, slope):
+    """Time constants from the per-cycle detector level and VCTRL of a step
+    run, the fall of the core's conductance with amplitude (limiting) and its
+    relative slope against VCTRL."""
+    time, _, det, vctrl = rows.T
     step = math.log(1 + LOOP_STEP)
 
     # detector: one time constant over the first half
@@ -567,27 +580,72 @@ def loop_fit(rows, point, params):
             best = (error, tau)
     tau_env = best[1]
 
-    # conductance against VCTRL over the second half, then the loop's
-    # relative conductance as a ramp with a lead
-    late = ~half
-    slope = np.polyfit(vctrl[late], np.log(-conductance[late]), 1)[0]
-    loop = slope * (vctrl - point["vctrl"])
-    limiting = float(np.mean((loop - np.log(-conductance / rest))[late])) / step
-    ramp, offset = np.polyfit(time[late], -loop[late] / step, 1)
-    if not (ramp > 0 and limiting > 0 and tau_env < 19e-9):
+    loop = slope * (vctrl - point["vctrl"]) / step
+    ramp = -np.polyfit(time[~half], loop[~half], 1)[0]
+    if not (ramp > 0 and limiting > 0 and slope > 0 and tau_env < 19e-9):
         raise FitError(f"loop step: no loop time constants (ramp {ramp:.3e}/s, limiting {limiting:.2f}, "
-                       f"detector {tau_env * 1e9:.1f} ns)")
-    lead = offset / ramp
-    pole = ramp / (limiting + ramp * lead)
+                       f"slope {slope:.2f}/V, detector {tau_env * 1e9:.1f} ns)")
 
-    # The model's gain at rest drives its own tank's loss through the
-    # limiter, so the loop acts on the slope of the tanh there.
+    # The transistors' loop closes through its measured response, carried on
+    # as its last ramp past the run. The model's loop is a plain integrator
+    # behind tau_env, acting on the slope of the tanh at the model's own gain
+    # at rest, and tau_loop is chosen for the same settling of a step.
+    period = time[1] - time[0]
+    lags = np.arange(LOOP_HORIZON) * period + time[0]
+    measured = np.where(lags <= time[-1], np.interp(lags, time, loop),
+                        loop[-1] - ramp * (lags - time[-1]))
+    settle = closed_settle(measured, limiting, period)
+    if settle is None:
+        raise FitError("loop step: the transistors' loop does not settle within the horizon")
     gain = model_loss(params, point["freq"]) / limiter_conductance(point["a_set"], params["v_sat"])
-    gain_slope = 2 - 2 * gain / params["gm_max"]
-    detected = point["a_set"] / (point["a_set"] + 0.05)
-    tau_loop = gain_slope * detected / (pole * limiter_slope(point["a_set"], params["v_sat"]))
-    return {"tau_env": tau_env, "tau_loop": tau_loop, "lead": lead, "pole": 1 / pole,
-            "limiting": limiting, "ramp_per_us": ramp * 1e-6}
+    drive = (2 - 2 * gain / params["gm_max"]) * point["a_set"] / (point["a_set"] + 0.05)
+    shape = -drive * (lags - tau_env * (1 - np.exp(-lags / tau_env)))
+    model_limiting = limiter_slope(point["a_set"], params["v_sat"])
+
+    def model_settle(tau_loop):
+        return closed_settle(shape / tau_loop, model_limiting, period)
+
+    # Slower loops settle later. Going down from the slowest, the first that
+    # settles in time brackets tau_loop, before a faster one rings.
+    grid = np.geomspace(1e-6, 1e-9, 61)
+    for upper, lower in zip(grid[:-1], grid[1:]):
+        found = model_settle(lower)
+        if found is not None and found <= settle:
+            break
+    else:
+        raise FitError(f"loop step: no tau_loop settles the model in {settle * 1e9:.1f} ns")
+    for _ in range(30):
+        middle = math.sqrt(upper * lower)
+        found = model_settle(middle)
+        if found is not None and found <= settle:
+            lower = middle
+        else:
+            upper = middle
+    return {"tau_env": tau_env, "tau_loop": lower, "settle": settle, "ramp_per_us": ramp * 1e-6}
+
+
+def closed_settle(response, limiting, period):
+    """Time for a loop to settle within SETTLE_BAND after a step of its setpoint.
+
+    response is the loop's relative conductance at each lag after a unit step
+    of relative amplitude, and limiting the fall of the core's conductance
+    with amplitude that closes the loop. The tank is taken as fast, so the
+    conductance balances at every step. None when it is still out at the
+    end of LOOP_HORIZON."""
+    count = len(response)
+    amplitude = np.zeros(count)
+    error_steps = np.zeros(count)
+    for index in range(count):
+        past = np.dot(error_steps[:index], response[index:0:-1]) if index else 0.0
+        previous = amplitude[index - 1] if index else 0.0
+        # limiting * A = past + (A - previous - setpoint step) * response[0]
+        setpoint = LOOP_STEP if index == 0 else 0.0
+        amplitude[index] = (past - (previous + setpoint) * response[0]) / (limiting - response[0])
+        error_steps[index] = amplitude[index] - previous - setpoint
+    outside = np.flatnonzero(np.abs(amplitude - LOOP_STEP) > SETTLE_BAND)
+    if len(outside) and outside[-1] >= count - 1:
+        return None
+    return float((outside[-1] + 1) * period) if len(outside) else 0.0
 
 
 # ---------------------------------------------------------------------------

@@ -122,37 +122,56 @@ def test_missing_corner_fails(monkeypatch, tmp_path):
 #  Loop time constants
 # ---------------------------------------------------------------------------
 
-def step_rows(tau_det, limiting, slope, proportional, integral):
-    """Per-cycle rows of a step run of a proportional and integral loop."""
-    time = (np.arange(fit.LOOP_CYCLES) + 0.5) / 2.4e9
-    step = math.log(1 + fit.LOOP_STEP)
-    vctrl = 0.28 - fit.LOOP_STEP * (proportional + integral * time)
-    conductance = -4e-3 * np.exp(-limiting * step + slope * (vctrl - 0.28))
-    det = 0.29 + 0.008 * np.exp(-time / tau_det)
-    return np.stack([time, conductance, det, vctrl], axis=1)
-
-
 LOOP_POINT = {"g_tank": 4e-3, "vctrl": 0.28, "a_set": 0.7, "freq": 2.4e9}
 LOOP_PARAMS = {"gm_max": 24e-3, "v_sat": 0.2, "r_coil": 3.0, "l_coil": 2e-9, "r_cm": 10e3}
+SLOPE = 20.0                    # relative conductance against VCTRL, 1/V
 
 
-def test_loop_fit_recovers_a_known_loop():
-    times = fit.loop_fit(step_rows(3.6e-9, 0.9, 25.0, 0.03, 2e6), LOOP_POINT, LOOP_PARAMS)
-    step = math.log(1 + fit.LOOP_STEP)
-    ramp = 25.0 * 2e6 * fit.LOOP_STEP / step
-    assert times["tau_env"] == pytest.approx(3.6e-9, abs=0.1e-9)
-    assert times["limiting"] == pytest.approx(0.9, rel=1e-3)
-    assert times["lead"] == pytest.approx(0.03 / 2e6, rel=1e-3)
-    assert times["pole"] == pytest.approx((0.9 + ramp * 0.03 / 2e6) / ramp, rel=1e-3)
+def model_drive():
     loss = 3.0 / (2 * math.pi * 2.4e9 * 2e-9) ** 2 + 1 / 20e3
-    gain_slope = 2 - 2 * loss / fit.limiter_conductance(0.7, 0.2) / 24e-3
-    expected = gain_slope * 0.7 / 0.75 * times["pole"] / fit.limiter_slope(0.7, 0.2)
-    assert times["tau_loop"] == pytest.approx(expected, rel=1e-6)
+    gain = loss / fit.limiter_conductance(0.7, 0.2)
+    return (2 - 2 * gain / 24e-3) * 0.7 / 0.75
+
+
+def step_rows(tau_det, tau_loop):
+    """Per-cycle rows of a step run whose loop is the model's own."""
+    time = (np.arange(fit.LOOP_CYCLES) + 0.5) / 2.4e9
+    step = math.log(1 + fit.LOOP_STEP)
+    loop = -model_drive() / tau_loop * (time - tau_det * (1 - np.exp(-time / tau_det)))
+    vctrl = 0.28 + loop * step / SLOPE
+    det = 0.29 + 0.008 * np.exp(-time / tau_det)
+    return np.stack([time, np.full_like(time, -4e-3), det, vctrl], axis=1)
+
+
+def test_loop_fit_recovers_the_models_own_loop():
+    limiting = fit.limiter_slope(0.7, 0.2)
+    times = fit.loop_fit(step_rows(3.6e-9, 25e-9), LOOP_POINT, LOOP_PARAMS, limiting, SLOPE)
+    assert times["tau_env"] == pytest.approx(3.6e-9, abs=0.1e-9)
+    assert times["tau_loop"] == pytest.approx(25e-9, rel=0.02)
+
+
+def test_faster_loop_gives_shorter_settling():
+    limiting = fit.limiter_slope(0.7, 0.2)
+    slow = fit.loop_fit(step_rows(3.6e-9, 40e-9), LOOP_POINT, LOOP_PARAMS, limiting, SLOPE)
+    fast = fit.loop_fit(step_rows(3.6e-9, 20e-9), LOOP_POINT, LOOP_PARAMS, limiting, SLOPE)
+    assert fast["settle"] < slow["settle"]
+    assert fast["tau_loop"] < slow["tau_loop"]
 
 
 def test_loop_that_does_not_act_fails():
+    rows = step_rows(3.6e-9, 25e-9)
+    rows[:, 3] = 0.28 - (rows[:, 3] - 0.28)
     with pytest.raises(fit.FitError, match="no loop time constants"):
-        fit.loop_fit(step_rows(3.6e-9, 0.9, 25.0, 0.03, -2e6), LOOP_POINT, LOOP_PARAMS)
+        fit.loop_fit(rows, LOOP_POINT, LOOP_PARAMS, 0.9, SLOPE)
+
+
+def test_closed_loop_of_a_pure_integrator():
+    # limiting * u = -k * integral of (u - step): u closes as exp(-k t / limiting)
+    period, rate, limiting = 1e-10, 1e8, 1.0
+    response = -rate * (np.arange(fit.LOOP_HORIZON) + 1) * period
+    settle = fit.closed_settle(response, limiting, period)
+    expected = limiting / rate * math.log(fit.LOOP_STEP / fit.SETTLE_BAND)
+    assert settle == pytest.approx(expected, rel=0.05)
 
 
 def test_limiter_conductance_of_a_small_and_a_large_sine():
