@@ -123,7 +123,7 @@ def transistor_freqs(settings, folder, operating):
     lines = fit.deck_head(settings, "vt_vco transistor frequencies") + [
         f".include {ROOT / 'spice/valtank.spice'}",
         f".include {ROOT / 'benches/loads.inc'}",
-        ".param vctrl_start=0.5 det_start=0.3 vp_start=0.8 vn_start=0.3",
+        ".param vctrl_start=0.5 vp_start=0.8 vn_start=0.3",
         f"vdd    vdd    0  {vdd}",
         f"vtu    vtsrc  0  {vdd / 2}",
         f"ven    en     0  {vdd}",
@@ -131,8 +131,8 @@ def transistor_freqs(settings, folder, operating):
         "vcten  cten   0  0",
         "iref   iref   0  100u"] + code_sources(vdd) + [
         "xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten ctest valtank",
-        ".ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.xcore.det)={det_start} v(xdut.outp)={vp_start} "
-        f"v(xdut.outn)={{vn_start}} v(vtune)={vdd / 2}",
+        ".ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.outp)={vp_start} v(xdut.outn)={vn_start} "
+        f"v(vtune)={vdd / 2}",
         "* KLU runs the extracted bank faster",
         ".options klu",
         ".control",
@@ -141,7 +141,6 @@ def transistor_freqs(settings, folder, operating):
     for code in CODES:
         point = operating[code]
         lines += [f"alterparam vctrl_start = {point['vctrl']:.4f}",
-                  f"alterparam det_start = {point['det']:.4f}",
                   f"alterparam vp_start = {point['vcm'] + point['a_set'] / 2:.4f}",
                   f"alterparam vn_start = {point['vcm'] - point['a_set'] / 2:.4f}",
                   "reset"] + code_alters(vdd, code) + \

@@ -427,7 +427,8 @@ def core_at(settings, folder, code, freq, g_tank, start, nodes, state=None, prio
     by sources, because both settle over tens of cycles, far longer than a
     run. The Jacobian comes from four runs and is then updated by Broyden's
     rule, one run a step. A search that follows another (prior) starts
-    from that one's Jacobian.
+    from that one's Jacobian, one Newton step on for the change of the
+    tank's loss.
 
     Every run starts from the node voltages at the end of the run before,
     so that the bias and tail nodes settle over the whole search. Only the
@@ -458,8 +459,12 @@ def core_at(settings, folder, code, freq, g_tank, start, nodes, state=None, prio
                      (found[1]["vcm"] - found[0]["vcm"]) / DF_STEP[0])
         best = found[0]
     else:
+        # The last rest point balanced the last tank, so at first only the
+        # conductance misses this one, and the search starts a step on.
         jacobian = prior["jacobian"].copy()
         slope_amp = (prior["c_core_a"], prior["vcm_a"])
+        guess = np.array([0.0, 0.0, (prior["g_core"] + g_tank) / g_tank])
+        point = point + np.clip(-np.linalg.solve(jacobian, guess), -DF_MOVE, DF_MOVE)
         best = core_run(settings, folder, f"core{code}_0", freq, point, state, nodes)
         here = residual(best)
     record(0, here)
