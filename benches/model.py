@@ -18,8 +18,8 @@ import fit  # noqa: E402
 
 CODES = (0, 16, 31)
 SETTLE_MHZ = 2.0
-FIRST_STOP = 30e-9
-STOP_STEP = 10e-9
+FIRST_STOP = 25e-9
+STOP_STEP = 5e-9
 LAST_STOP = 130e-9
 WINDOW = 20                   # cycles in each of the two windows compared
 MODEL_STOP = 45e-9
@@ -114,16 +114,23 @@ def model_step(folder, model_file, vdd, params):
 #  Transistors
 # ---------------------------------------------------------------------------
 
-def transistor_freqs(settings, folder, operating):
+def transistor_freqs(settings, folder, operating, l_coil):
     """Whole oscillator at each code, VTUNE at VDD/2, run on until still.
 
-    Each code starts from the fit's loop voltage and amplitude, and runs on
-    in steps until two successive windows agree within SETTLE_MHZ."""
+    Each code starts from the fit's loop voltage, and runs on in steps until
+    two successive windows agree within SETTLE_MHZ.
+
+    The tank starts at a zero crossing with the coil carrying the peak
+    current of the fit's amplitude, from a source across the tank that the
+    operating point sees and that is gone 1 ps later. Node voltages set
+    across the tank instead would leave the coil shorted at the operating
+    point, with the whole swing over its resistance, and the start would
+    overshoot to twice the amplitude."""
     vdd = settings["vdd"]
     lines = fit.deck_head(settings, "vt_vco transistor frequencies") + [
         f".include {ROOT / 'spice/valtank.spice'}",
         f".include {ROOT / 'benches/loads.inc'}",
-        ".param vctrl_start=0.5 vp_start=0.8 vn_start=0.3",
+        ".param vctrl_start=0.5 kick=20m",
         f"vdd    vdd    0  {vdd}",
         f"vtu    vtsrc  0  {vdd / 2}",
         f"ven    en     0  {vdd}",
@@ -131,8 +138,8 @@ def transistor_freqs(settings, folder, operating):
         "vcten  cten   0  0",
         "iref   iref   0  100u"] + code_sources(vdd) + [
         "xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten ctest valtank",
-        ".ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.outp)={vp_start} v(xdut.outn)={vn_start} "
-        f"v(vtune)={vdd / 2}",
+        "ikick  xdut.outn xdut.outp pwl(0 {kick} 1p 0)",
+        f".ic v(xdut.xcore.vctrl)={{vctrl_start}} v(vtune)={vdd / 2}",
         "* KLU runs the extracted bank faster",
         ".options klu",
         ".control",
@@ -141,8 +148,7 @@ def transistor_freqs(settings, folder, operating):
     for code in CODES:
         point = operating[code]
         lines += [f"alterparam vctrl_start = {point['vctrl']:.4f}",
-                  f"alterparam vp_start = {point['vcm'] + point['a_set'] / 2:.4f}",
-                  f"alterparam vn_start = {point['vcm'] - point['a_set'] / 2:.4f}",
+                  f"alterparam kick = {point['a_set'] / (2 * math.pi * point['freq'] * l_coil):.5f}",
                   "reset"] + code_alters(vdd, code) + \
                  fit.varactor_hot_fix("xdut.xcore.xvar") + [
                   "destroy all",
@@ -193,7 +199,7 @@ def main():
         vdd = settings["vdd"]
         model = model_freqs(folder, folder / "fit/vt_vco.model", vdd, [(code, vdd / 2) for code in CODES])
         settle = model_step(folder, folder / "fit/vt_vco.model", vdd, params)
-        transistors = transistor_freqs(settings, folder, points)
+        transistors = transistor_freqs(settings, folder, points, params["l_coil"])
     except (fit.FitError, envelope.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
