@@ -4,11 +4,12 @@
 """Writes the datasheet's PNG plots into doc/plots.
 
     python3 doc/plots.py [RUN [COMMIT]]
-    python3 doc/plots.py loop MODEL_RUN AAC_RUN COMMIT
+    python3 doc/plots.py loop MODEL_RUN MODEL_COMMIT AAC_RUN AAC_COMMIT
 
 RUN is the folder of a whole sign-off run (build/signoff/valtank by default),
 and COMMIT the commit it ran (the checkout's by default). The loop form draws
-the loop step plot alone from the folders of two signoff sim runs.
+the loop step plot alone from the folders of two signoff sim runs and the
+commits they ran.
 Every plot is stamped with the run or model it comes from."""
 
 import re
@@ -189,7 +190,7 @@ def tuning_plot(run):
 AAC_STEP = 100e-9             # first IREF step of the aac bench
 
 
-def loop_plot(model_run, aac_run):
+def loop_plot(model_run, aac_run, aac_commit=""):
     """Envelope after the first IREF step of the aac bench at typ, code 0, on
     the transistors, beside the model's after its setpoint step."""
     model_wave = model_run / "spec" / "model" / "typ" / "model_step.txt"
@@ -205,7 +206,7 @@ def loop_plot(model_run, aac_run):
     left.set_title(f"transistors ({netlists(aac_run / 'spec' / 'aac')}), IREF +10%", fontsize=8)
     time, value = envelope.read_wave(str(model_wave))
     times, peaks = envelope.envelope(time, value)
-    keep = (times > model.STEP_AT - 20e-9) & (times < model.STEP_AT + 200e-9)
+    keep = (times > model.STEP_AT - 20e-9) & (times < model.STEP_AT + 100e-9)
     right.plot((times[keep] - model.STEP_AT) * 1e9, peaks[keep], linewidth=1, color="C1")
     right.set_title(f"model, a_set0 x {model.STEP_RATIO:g}", fontsize=8)
     for axis in (left, right):
@@ -213,19 +214,20 @@ def loop_plot(model_run, aac_run):
         axis.set_xlabel("time from the step (ns)")
         axis.set_ylabel("envelope (V)")
         axis.grid(alpha=0.3)
-    save(figure, "loop_step.png", f"typ, code 0, VTUNE 0.1 V, aac and model benches, runs of commit {commit()}")
+    runs = f"runs of commit {commit()}" if not aac_commit else f"model bench at commit {commit()}, aac bench at {aac_commit}"
+    save(figure, "loop_step.png", f"typ, code 0, VTUNE 0.1 V, {runs}")
 
 
 def main(argv):
     global RUN_COMMIT
     if argv[:1] == ["loop"]:
-        if len(argv) != 4:
-            print("plots: loop needs MODEL_RUN AAC_RUN COMMIT", file=sys.stderr)
+        if len(argv) != 5:
+            print("plots: loop needs MODEL_RUN MODEL_COMMIT AAC_RUN AAC_COMMIT", file=sys.stderr)
             return 1
-        RUN_COMMIT = argv[3]
+        RUN_COMMIT = argv[2]
         OUT.mkdir(parents=True, exist_ok=True)
         try:
-            loop_plot(Path(argv[1]).resolve(), Path(argv[2]).resolve())
+            loop_plot(Path(argv[1]).resolve(), Path(argv[3]).resolve(), argv[4])
         except (PlotError, envelope.MeasureError) as error:
             print(f"plots: {error}", file=sys.stderr)
             return 1

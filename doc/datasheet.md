@@ -227,9 +227,9 @@ Each output returns to vcm through r_cm, which sets the common mode at DC. The t
 
 ### 8.2 Parameters
 
-The parameters come from block simulations at the corner being judged, through the same corner header and cell netlists that signoff gives every bench, so the drawn cells' extraction reaches the model. model/fit.py runs them and writes one card, `.model vt_vco_fit vt_vco (...)`. The coil is run in AC across the band, the bank in AC at each of its 32 codes, and the varactor in AC driven differentially at 33 biases. The core (pair, tail, bias, detector, loop, buffer and first divider, without coil, bank or varactor) is driven by a differential sine at the resonance of codes 0, 16 and 31, and a Newton search finds the amplitude at which the loop's output rests and the core's conductance cancels the tank's loss. The fundamental of the drive current gives the core's capacitance, and the mean of the outputs the common mode. The design note "valtank VCO model", section 2, gives the fit's details. v_sat (0.2 V), vth_w (0.01 V), r_cm (10 kohm), tau_env (1 ns) and tau_loop (2 ns) are fixed.
+The parameters come from block simulations at the corner being judged, through the same corner header and cell netlists that signoff gives every bench, so the drawn cells' extraction reaches the model. model/fit.py runs them and writes one card, `.model vt_vco_fit vt_vco (...)`. The coil is run in AC across the band, the bank in AC at each of its 32 codes, and the varactor in AC driven differentially at 33 biases. The core (pair, tail, bias, detector, loop, buffer and first divider, without coil, bank or varactor) is driven by a differential sine at the resonance of codes 0, 16 and 31, and a Newton search finds the amplitude, VCTRL and detector level at which the loop's output and the detector's hold node draw no current and the core's conductance cancels the tank's loss. The fundamental of the drive current gives the core's capacitance, and the mean of the outputs the common mode. The design note "valtank VCO model", section 2, gives the fit's details. v_sat (0.2 V), vth_w (0.01 V) and r_cm (10 kohm) are fixed. tau_env is the time constant of the detector's hold node after a step of the core's amplitude at code 0, and tau_loop is set so that the model's envelope settles within 1% after a step of its setpoint in the time that the transistors' loop takes for the same step, both from a run of the core at the corner. gm_max is twice the gain that the largest loss of codes 0, 16 and 31 needs through the model's limiter at the rest amplitude.
 
-The table below gives the main parameters that the model bench fitted at each corner in the run of section 4 (commit ebf3cb6, extracted core, coil at each corner's metal). The coil's figures are those of the coil model with its leads, seen from the core. The bank's 32 capacitances fall evenly from c0 to c31, and vth is half the corner's supply.
+The table below gives the main parameters that the model bench fitted at each corner in the run of section 4 (commit ebf3cb6, extracted core, coil at each corner's metal). The coil's figures are those of the coil model with its leads, seen from the core. The bank's 32 capacitances fall evenly from c0 to c31, and vth is half the corner's supply. The rows tau_env and tau_loop, and gm_max at typ and slow_hot, come from the model bench alone at those two corners at commit 8250f07 (extracted core), because the fit of the loop and the rule for gm_max are later than that run. The other corners of these rows have not been run since.
 
 | Parameter | Meaning | Unit | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
@@ -250,7 +250,9 @@ The table below gives the main parameters that the model bench fitted at each co
 | vcm31 | common mode at code 31 | V | 0.332 | 0.349 | 0.311 | 0.308 | 0.345 |
 | a_set0 | loop's amplitude at code 0 | V | 0.717 | 0.701 | 0.608 | 0.692 | 0.732 |
 | a_set31 | loop's amplitude at code 31 | V | 0.744 | 0.728 | 0.637 | 0.717 | 0.788 |
-| gm_max | gain at full loop output | mS | 13.1 | 20.8 | 8.6 | 8.3 | 21.3 |
+| gm_max | gain at full loop output | mS | 25.4 | 39.5 | 8.6 | 8.3 | 21.3 |
+| tau_env | envelope time constant | ns | 3.6 | 3.5 | not run | not run | not run |
+| tau_loop | loop time constant | ns | 37.2 | 66.4 | not run | not run | not run |
 
 ### 8.3 Agreement
 
@@ -265,6 +267,12 @@ The model bench compares the model's frequency with that of the whole circuit on
 | fast_hot | -0.09% | -0.16% | -0.20% |
 
 The model's ranges at each code overlap their neighbours by 23.1 MHz or more at every corner (overlap bench), so VTUNE can reach every frequency between the band's edges with some code. The tuning curves at typ are shown in section 4.
+
+### 8.4 Envelope after a step
+
+IREF sets both the amplitude that the loop holds and the tail current. The model has no IREF input, so its setpoint a_set0 is stepped instead, by 8%, about the envelope's step after IREF's 10% in the aac bench. The model has no path for the tail current, which on the transistors raises the amplitude at once. The figure below gives the envelope at typ, code 0, VTUNE 0.1 V after the first IREF step of the aac bench on the extracted transistors (left) and after the setpoint step of the model fitted at typ (right), from the runs of `signoff sim signoff/valtank.toml aac --corner typ` at commit 7ea396a and `signoff sim signoff/valtank.toml model --corner typ` at commit 8250f07, whose aac bench and cells are the same. The transistors settled within 1% in 27.8 ns after that step, and the model in 70.9 ns, where the fit predicts 66.8 ns for the transistors' loop alone. A code change, as in the calibration's search, moves the tank's loss and not the tail current, so the loop alone settles it.
+
+![Envelope after a step at typ, code 0: extracted transistors after IREF +10%, model after a_set0 +8%](plots/loop_step.png)
 
 ## 9 Layout
 
