@@ -20,34 +20,36 @@ DF_CODES = (0, 16, 31)
 AC_FREQS = np.linspace(1.6e9, 3.6e9, 11)
 CV_GATE = np.linspace(-1.0, 2.2, 33)       # gate bias with the well at CV_WELL
 CV_WELL = 0.6
+C_CORE_START = 0.9e-12
 
 # Describing-function search
 DF_STEP = np.array([0.05, 0.04, 0.01])     # V: amplitude, VCTRL, detector
 DF_MOVE = np.array([0.15, 0.15, 0.05])     # V, largest step
 DF_TOL = np.array([0.003, 0.002, 0.0005])  # V, Newton step at the rest point
+DF_G_TOL = 0.02
 DF_CYCLES = 24                             # cycles a run, the last DF_WINDOW analysed
 DF_WINDOW = 8
 DF_POINTS = 60                             # time steps a cycle
 DF_STEPS = 12
-DF_G_TOL = 0.02
 DF_SETTLE_CYCLES = 40
 DET_START = 0.3                            # V
+STATE_CHUNK = 8                            # nodes a state file
+
+# Loop step
 LOOP_CODE = 0
 LOOP_STEP = 0.08                           # amplitude step, relative
 LOOP_CYCLES = 80
 LOOP_VCTRL_STEP = 0.004                    # V
 LOOP_HORIZON = 800                         # cycles of the loop's closing
 SETTLE_BAND = 0.01                         # as the aac bench's
-STATE_CHUNK = 8                            # nodes a state file
-C_CORE_START = 0.9e-12
 
 # Model settings that no simulation sets
 MODEL_FIXED = {"v_sat": 0.2, "vth_w": 0.01, "r_cm": 10e3}
+START_RESERVE = 2.0                        # model's full gain over its gain at rest
 
 # A fast loop for the runs that read a settled frequency. It moves no rest
 # point, and lets a run settle in tens of nanoseconds.
 FAST_LOOP = {"tau_env": 1e-9, "tau_loop": 2e-9}
-START_RESERVE = 2.0                        # model's full gain over its gain at rest
 
 
 class FitError(Exception):
@@ -375,7 +377,7 @@ def core_deck(settings, freq, point, state, nodes, cycles, free=False, window=DF
 
 
 def describe(table, freq, amp, cycles=None):
-    """Conductance, capacitance, common mode and loop current over the last cycles."""
+    """Conductance, capacitance, common mode, loop and detector currents over the last cycles."""
     time = table["time"]
     start = ((cycles or DF_CYCLES) - DF_WINDOW) / freq
     keep = time >= start - 1e-15
