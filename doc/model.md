@@ -68,4 +68,4 @@ The CPU time of each bench at one point is given below.
 
 The fit now takes about 530 cycles of the core at typ, with its loop step, against about 920 before at codes 0, 16 and 31, and the overlap bench runs all three codes where it ran two. The model bench's transistors are the larger part of it. Their frequency at the earlier 40 ns stop was still falling (design failure note "Model bench's transistors started with the coil shorted"), and from the present start they settle nearer their final frequency, which moves the model's error by up to 0.3%. The plan's 120 s, 40 s and 60 s a point are not met.
 
-The planted fault tests/faults/varactor_one_finger.patch places both varactor cells with one finger. On a patched copy at commit 2b3122b, the overlap bench gave -33.0 MHz at typ.
+The planted fault tests/faults/varactor_one_finger.patch places both varactor cells with one finger. On a patched copy at commit 2b3122b, the overlap bench gave -33.0 MHz at typ, and on one at commit 59c9cd6, with the present fit, -31.7 MHz.
