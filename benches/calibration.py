@@ -13,7 +13,9 @@ from pathlib import Path
 ROOT  = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build/rtl/vt_ctrl_cosim.vvp"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
+import fit  # noqa: E402
 from figures import parse_values  # noqa: E402
 
 TARGET_COUNT = 244
@@ -37,6 +39,9 @@ SETTLE_S     = 150e-9
 PERIODS      = 100
 SETTLED_HZ   = 0.5e6
 LOWEST_HZ    = 1.8e9
+
+UNMEASURED   = -1.0
+RAIL_V       = 0.05
 
 LINE  = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*error\b|\berror:|aborted|timestep too small|interrupted|"
@@ -84,6 +89,12 @@ def chosen_code(values, vdd):
     code = 0
     for bit in range(CODE_BITS):
         level = need(values, f"level_code{bit}")
+        # The deck prints UNMEASURED when its measure fails, and a level
+        # outside the rails cannot come from the logic either.
+        if level == UNMEASURED:
+            raise CalibrationError(f"code{bit} was not measured at cal_done")
+        if not -RAIL_V <= level <= vdd + RAIL_V:
+            raise CalibrationError(f"code{bit} reads {level:.3f} V, outside the rails")
         if level > 0.8 * vdd:
             code |= 1 << bit
         elif level >= 0.2 * vdd:
@@ -181,7 +192,7 @@ echo "done_s = $&t_done"
 if t_done > 0
   let t_read = t_done + {READ_S}
   foreach bit code0 code1 code2 code3 code4
-    let level = -1
+    let level = {UNMEASURED}
     meas tran level find v($bit) at=$&t_read
     echo "level_$bit = $&level"
   end
@@ -201,7 +212,7 @@ def codes_deck(header, card):
                   f"ikick{code} p{code} n{code} pulse(0 1m 1n 20p 20p 100p 1)"]
 
     stop = SETTLE_S + 2.2 * PERIODS / LOWEST_HZ
-    lines += ["", ".control", "set num_threads=1",
+    lines += ["", ".control", "set num_threads=1"] + fit.fast_loop() + [
               "save " + " ".join(f"p{code} n{code}" for code in range(CODES)),
               f"tran {STEP_S} {stop} 0 {STEP_S}"]
     for code in range(CODES):
@@ -235,13 +246,12 @@ def ngspice(work, name, deck):
     return read_values(done.stdout)
 
 
-def fit(work):
+def fitted_card(work):
     folder = work / "fit"
-    done = subprocess.run([sys.executable, "model/fit.py", "--out", str(folder)],
-                          cwd=ROOT, capture_output=True, text=True)
-    (work / "fit.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise CalibrationError(f"the fit exited with {done.returncode}, see fit.log")
+    try:
+        fit.fit(folder)
+    except fit.FitError as error:
+        raise CalibrationError(f"fit: {error}") from None
     card = folder / "vt_vco.model"
     if not card.is_file():
         raise CalibrationError(f"the fit wrote no {card}")
@@ -256,7 +266,7 @@ def main():
     if not COSIM.is_file():
         raise CalibrationError(f"{COSIM} is missing, run make rtl")
 
-    card = fit(work)
+    card = fitted_card(work)
     chosen = chosen_code(ngspice(work, "search", search_deck(header, card, vdd)), vdd)
     frequencies = code_frequencies(ngspice(work, "codes", codes_deck(header, card)))
     best = best_code(frequencies)

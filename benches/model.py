@@ -11,17 +11,26 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import envelope  # noqa: E402
 import fit  # noqa: E402
 
 CODES = (0, 16, 31)
 SETTLE_MHZ = 2.0
-FIRST_STOP = 30e-9
-STOP_STEP = 10e-9
+FIRST_STOP = 25e-9
+STOP_STEP = 5e-9
 LAST_STOP = 130e-9
 WINDOW = 20                   # cycles in each of the two windows compared
 MODEL_STOP = 45e-9
 MODEL_CYCLES = 20
+
+# Step of the amplitude setpoint, as the aac bench steps IREF
+STEP_CODE = 0
+STEP_VTUNE = 0.1
+STEP_RATIO = 1 + fit.LOOP_STEP
+STEP_AT = 400e-9
+STEP_STOP = 600e-9
 
 
 # ---------------------------------------------------------------------------
@@ -46,7 +55,8 @@ def model_freqs(folder, model_file, vdd, points):
              # noiseless model never leaves its operating point.
              ".ic v(outp)=0.85 v(outn)=0.15",
              ".control",
-             "set num_threads=1"]
+             "set num_threads=1",
+             "save outp outn"] + fit.fast_loop()
     start = MODEL_STOP - MODEL_CYCLES / 1.8e9
     for index, (code, vtune) in enumerate(points):
         lines += code_alters(vdd, code) + [
@@ -69,20 +79,58 @@ def model_freqs(folder, model_file, vdd, points):
     return [found[index] for index in range(len(points))]
 
 
+def model_step(folder, model_file, vdd, params):
+    """Envelope of the model after a step of its amplitude setpoint.
+
+    The model has no IREF input. IREF sets the amplitude that the loop holds,
+    so a_set at the code is stepped by STEP_RATIO. The fitted loop runs
+    throughout, because a change of tau_env or tau_loop during a run steps
+    the charge under ddt and kicks the loop."""
+    name = f"a_set{STEP_CODE}"
+    lines = ["* vt_vco model envelope after a setpoint step",
+             f".include {model_file}",
+             f"vtu vtune 0 {STEP_VTUNE}"] + [
+             f"vc{bit} c{bit} 0 {vdd if STEP_CODE >> bit & 1 else 0}" for bit in range(5)] + [
+             "Nvco outp outn vtune c0 c1 c2 c3 c4 0 vt_vco_fit",
+             f".ic v(outp)={params['vcm0'] + params[name] / 2:.4f} v(outn)={params['vcm0'] - params[name] / 2:.4f}",
+             ".control",
+             "set num_threads=1",
+             "save outp outn",
+             f"stop when time > {STEP_AT:.3e}",
+             f"tran 5p {STEP_STOP:.3e} 0 5p uic",
+             f"altermod vt_vco_fit {name} = {params[name] * STEP_RATIO:.5f}",
+             "delete all",
+             "resume",
+             "let vd = v(outp) - v(outn)",
+             "wrdata model_step.txt vd",
+             ".endc"]
+    fit.run_deck(folder, "model_step", lines)
+    time, value = envelope.read_wave(str(Path(folder) / "model_step.txt"), STEP_STOP)
+    times, peaks = envelope.envelope(time, value)
+    return envelope.settling_time(times, peaks, STEP_AT, STEP_STOP)
+
+
 # ---------------------------------------------------------------------------
 #  Transistors
 # ---------------------------------------------------------------------------
 
-def transistor_freqs(settings, folder, operating):
+def transistor_freqs(settings, folder, operating, l_coil):
     """Whole oscillator at each code, VTUNE at VDD/2, run on until still.
 
-    Each code starts from the fit's loop voltage and amplitude, and runs on
-    in steps until two successive windows agree within SETTLE_MHZ."""
+    Each code starts from the fit's loop voltage, and runs on in steps until
+    two successive windows agree within SETTLE_MHZ.
+
+    The tank starts at a zero crossing with the coil carrying the peak
+    current of the fit's amplitude, from a source across the tank that the
+    operating point sees and that is gone 1 ps later. Node voltages set
+    across the tank instead would leave the coil shorted at the operating
+    point, with the whole swing over its resistance, and the start would
+    overshoot to twice the amplitude."""
     vdd = settings["vdd"]
     lines = fit.deck_head(settings, "vt_vco transistor frequencies") + [
         f".include {ROOT / 'spice/valtank.spice'}",
         f".include {ROOT / 'benches/loads.inc'}",
-        ".param vctrl_start=0.5 vp_start=0.8 vn_start=0.3",
+        ".param vctrl_start=0.5 kick=20m",
         f"vdd    vdd    0  {vdd}",
         f"vtu    vtsrc  0  {vdd / 2}",
         f"ven    en     0  {vdd}",
@@ -90,16 +138,17 @@ def transistor_freqs(settings, folder, operating):
         "vcten  cten   0  0",
         "iref   iref   0  100u"] + code_sources(vdd) + [
         "xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten ctest valtank",
-        ".ic v(xdut.xcore.vctrl)={vctrl_start} v(xdut.outp)={vp_start} v(xdut.outn)={vn_start} "
-        f"v(vtune)={vdd / 2}",
+        "ikick  xdut.outn xdut.outp pwl(0 {kick} 1p 0)",
+        f".ic v(xdut.xcore.vctrl)={{vctrl_start}} v(vtune)={vdd / 2}",
+        "* KLU runs the extracted bank faster",
+        ".options klu",
         ".control",
         "set num_threads=1",
         "save xdut.outp xdut.outn"]
     for code in CODES:
         point = operating[code]
         lines += [f"alterparam vctrl_start = {point['vctrl']:.4f}",
-                  f"alterparam vp_start = {point['vcm'] + point['a_set'] / 2:.4f}",
-                  f"alterparam vn_start = {point['vcm'] - point['a_set'] / 2:.4f}",
+                  f"alterparam kick = {point['a_set'] / (2 * math.pi * point['freq'] * l_coil):.5f}",
                   "reset"] + code_alters(vdd, code) + \
                  fit.varactor_hot_fix("xdut.xcore.xvar") + [
                   "destroy all",
@@ -149,8 +198,9 @@ def main():
         params, points = fit.fit(folder / "fit")
         vdd = settings["vdd"]
         model = model_freqs(folder, folder / "fit/vt_vco.model", vdd, [(code, vdd / 2) for code in CODES])
-        transistors = transistor_freqs(settings, folder, points)
-    except (fit.FitError, OSError) as error:
+        settle = model_step(folder, folder / "fit/vt_vco.model", vdd, params)
+        transistors = transistor_freqs(settings, folder, points, params["l_coil"])
+    except (fit.FitError, envelope.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     worst = 0.0
@@ -159,6 +209,8 @@ def main():
         worst = max(worst, abs(error))
         print(f"code {code}: model {f_model / 1e9:.4f} GHz, transistors {transistors[code] / 1e9:.4f} GHz, "
               f"error {error:+.3f}%")
+    print(f"tau_env {params['tau_env'] * 1e9:.2f} ns, tau_loop {params['tau_loop'] * 1e9:.2f} ns")
+    print(f"step_settle_ns = {settle * 1e9:.2f}")
     print(f"freq_error_pct = {worst:.4f}")
     return 0
 
