@@ -295,9 +295,14 @@ worst case.
        so the calibration bench never saw the amplitude settle after a
        code change.
      - weakens calibration
-     - tau_loop and tau_env are fitted at each corner from a transient of
-       the core (design note "valtank VCO model").
-     - model bench; calibration bench
+     - tau_env and tau_loop are fitted at each corner from a transient of
+       the core with its loop free after a step of the drive, and gm_max
+       is set at twice the gain needed at rest, where the loop keeps its
+       gain (design note "valtank VCO model", design failure note on the
+       model's loop gain). An IREF step also raises the tail current at
+       once, which the model has no path for, so there it settles more
+       slowly than the transistors (70.9 ns against 27.8 ns at typ).
+     - model bench; calibration bench; datasheet section 8
    * - E5
      - The calibration bench set each level to -1 before its measure and
        read -1 as a logic 0, so a failed measure could pass as a valid

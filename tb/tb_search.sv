@@ -43,6 +43,15 @@ module tb_search;
     end
   endtask
 
+  task automatic wait_for_done(input string after);
+    search_cycles = 0;
+    while (!cal_done && search_cycles < SEARCH_LIMIT) begin
+      @(posedge clk_ref);
+      search_cycles++;
+    end
+    check(cal_done, $sformatf("no cal_done within %0d cycles of %s", SEARCH_LIMIT, after));
+  endtask
+
   // Unknown output bits
   `include "unknown_outputs.svh"
 
@@ -236,12 +245,7 @@ module tb_search;
     repeat (6) @(posedge clk_ref);
     check(!cal_done, "cal_done still high 6 cycles after a new cal_start");
     #7.7 cal_start = 1'b0;
-    search_cycles = 0;
-    while (!cal_done && search_cycles < SEARCH_LIMIT) begin
-      @(posedge clk_ref);
-      search_cycles++;
-    end
-    check(cal_done, $sformatf("no cal_done within %0d cycles of a new cal_start", SEARCH_LIMIT));
+    wait_for_done("a new cal_start");
     chosen = code;
     check(chosen == model_final, $sformatf("new search chose %0d, model %0d", chosen, model_final));
     repeat (100) @(posedge clk_ref);
@@ -283,12 +287,7 @@ module tb_search;
       check(!cal_done, $sformatf("cal_done high after a restart %0d edges into a search", delay));
       #7.7 cal_start = 1'b0;
 
-      search_cycles = 0;
-      while (!cal_done && search_cycles < SEARCH_LIMIT) begin
-        @(posedge clk_ref);
-        search_cycles++;
-      end
-      check(cal_done, $sformatf("no cal_done within %0d cycles of a restart", SEARCH_LIMIT));
+      wait_for_done("a restart");
       chosen = code;
       check(chosen == model_final,
             $sformatf("search restarted %0d edges in chose %0d, model %0d", delay, chosen,

@@ -27,6 +27,8 @@ A larger time-step limit gave nothing. The amplitude deck took 7,232 steps in 60
 
 Starting the loop at the VCTRL that it settles to was tried on the amplitude deck. The replica current that gives the settled VCTRL ranges from 13 uA (slow_cold, code 31) to 136 uA (slow_hot, code 0), against 44 to 70 uA in the bench, so no fixed formula holds. Even with the exact current, the envelope at slow_hot, code 0 was still 1.7% above its level of 150 ns at 60 ns, while the bench's settle check called it still. Other slow states (the tuning node's filter, the detector) set the settling, so the start level was left as it is.
 
+The tune bench sets OUTP and OUTN apart by initial conditions, which the operating point meets with the swing across the coil's resistance, so the tank starts with far more energy than at rest (the model bench had the same start, design failure note "Model bench's transistors started with the coil shorted"). Started instead from a coil current of 22 mA across the tank for 1 ps, code 0 at slow_hot reached each frequency step of the old start about 20 ns sooner (2.2 MHz between windows at 75 ns against 3.7 MHz), but the loop's slow approach still set the stop. That is about a tenth of the bench, and the tune bench was left as it is.
+
 ## The bank's units
 
 Joining the switch nodes of the units of each bit (layout/reduce_extraction.py --units) merges the bank's 85 transistors into 33. The joined netlist's differential admittance lies within 1.1e-4 of the full extraction's at codes 0, 16 and 31, at typ and fast_hot (tests/test_bank_units.py), and the amplitude deck at typ ran 25% faster with it (45.3 s against 60.3 s). The kit's MOS model scales the threshold mismatch with 1/sqrt(m W L), so the merged switches keep their statistics, and the MIM capacitors stay one a unit because cap_cmim scales its mismatch by area and not by m.
