@@ -42,11 +42,13 @@ set num_threads=1
 save xdut.outp xdut.outn xdut.xcore.vctrl
 
 * Each start runs until it has settled, checked every 10 ns from 70 ns to
-* 160 ns. The rms of vd over the last 10 ns must lie within 0.25% of the
+* 260 ns. The rms of vd over the last 10 ns must lie within 0.25% of the
 * one before, half of what the start-up figure allows, and within 0.5% of
 * the one 20 ns before that. The loop output must have moved by 0.5 mV at
 * most over those 20 ns, because it still ramps while the envelope pauses
-* below its level on the way up.
+* below its level on the way up. From 160 ns a start also stops where the
+* steps between the windows shrink by 0.7 or less, as one exponential that
+* the start-up figure extrapolates (it takes up to 0.8).
 foreach ramp_now 1 0
   alterparam ramp = $ramp_now
   reset
@@ -57,7 +59,7 @@ foreach ramp_now 1 0
   let t_now = 70n
   delete all
   stop when time > $&t_now
-  tran 10p 160n 0 10p
+  tran 10p 260n 0 10p
   let settled = 0
   while settled = 0
     let vd = v(xdut.outp) - v(xdut.outn)
@@ -72,10 +74,19 @@ foreach ramp_now 1 0
     let step_last = abs(level_last - level_second) / level_last
     let step_span = abs(level_last - level_first) / level_last
     let control_span = abs(control_last - control_first)
+    let ratio = 1
+    if abs(level_second - level_first) > 1u
+      let ratio = (level_last - level_second) / (level_second - level_first)
+    end
     if (step_last <= 0.0025) & (step_span <= 0.005) & (control_span <= 0.5m) & (level_last > 0.2)
       let settled = 1
     else
-      if t_now >= 160n
+      if (t_now >= 160n) & (ratio > 0) & (ratio <= 0.7) & (level_last > 0.2)
+        let settled = 1
+      end
+    end
+    if settled = 0
+      if t_now >= 260n
         let settled = 1
       else
         let t_now = t_now + 10n

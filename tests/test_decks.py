@@ -137,13 +137,16 @@ def settled_stop(**envelope):
     def control(time):
         return envelope["rate"] * min(time, envelope["pause"])
 
-    for now in (70e-9 + 10e-9 * step for step in range(10)):
+    for now in (70e-9 + 10e-9 * step for step in range(20)):
         first, second, last = (math.sqrt(mean(level, now - offset)) for offset in (30e-9, 20e-9, 10e-9))
         moved = abs(mean(control, now - 10e-9) - mean(control, now - 30e-9))
         if abs(last - second) <= 0.0025 * last and abs(last - first) <= 0.005 * last \
                 and moved <= 0.5e-3 and last > 0.2:
             return now
-    return 160e-9
+        ratio = (last - second) / (second - first) if abs(second - first) > 1e-6 else 1
+        if now >= 160e-9 and 0 < ratio <= 0.7 and last > 0.2:
+            return now
+    return 260e-9
 
 
 def stops(log):
@@ -160,9 +163,18 @@ def test_startup_stops_once_settled(tmp_path):
         assert (tmp_path / wave).is_file()
 
 
+def test_startup_stops_on_a_tail_that_closes_in(tmp_path):
+    # 0.5 V until 100 ns while the loop output ramps, then on to 0.7 V with
+    # 25 ns: steps that shrink by 0.67 every 10 ns
+    tail = {**RISE, "first": 0.5, "pause": 100e-9, "rate": 1e6, "tau": 25e-9}
+    _, log = run(tmp_path, "startup.sp", STARTUP, **tail)
+    assert settled_stop(**tail) == pytest.approx(160e-9)
+    assert stops(log) == pytest.approx([160e-9] * 2, abs=0.1e-9)
+
+
 def test_startup_runs_on_while_the_envelope_moves(tmp_path):
     _, log = run(tmp_path, "startup.sp", STARTUP, **{**RISE, "first": 0.3, "tau": 1e-6})
-    assert stops(log) == pytest.approx([160e-9] * 2, abs=0.1e-9)
+    assert stops(log) == pytest.approx([260e-9] * 2, abs=0.1e-9)
 
 
 def test_startup_does_not_stop_on_a_pause(tmp_path):
