@@ -145,14 +145,19 @@ check: test
 # configuration, outside CI. doc/crossings.md is written from the runs.
 CROSSINGS         := crossings/valtank_crossings.toml
 CROSSING_CORNERS  := slow_cold,slow_cold_wcs,slow_cold_high_bcs,slow_cold_high_wcs,fast_hot,fast_hot_bcs,typ_wcs,typ_bcs
-CROSSING_BENCHES  := tune gm detector startup
+CROSSING_BENCHES  ?= tune gm detector startup
+
+# Each bench's run folder keeps the commit it ran at. CROSSING_BENCHES can
+# name fewer benches to rerun, and the report takes the others' last runs.
+CROSSING_REPORT   := tune gm detector startup
 
 crossings: all
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 || status=1; \
+	  git describe --always --dirty=+changes > $(BUILD)/signoff/valtank_crossings.sim.$$bench/commit || status=1; \
 	done; \
-	$(PYTHON) crossings/report.py $(BUILD)/signoff $(CROSSING_CORNERS) $(CROSSING_BENCHES) > doc/crossings.md || status=1; \
+	$(PYTHON) crossings/report.py $(BUILD)/signoff $(CROSSING_CORNERS) $(CROSSING_REPORT) > doc/crossings.md || status=1; \
 	exit $$status
 
 # ---------------------------------------------------------------------------

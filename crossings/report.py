@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -34,13 +33,16 @@ def load(path):
     return corners, rows
 
 
-def commit():
+def commit(folder, bench):
+    """The commit that a bench's crossings ran at, as make crossings kept it."""
+    path = folder / f"valtank_crossings.sim.{bench}" / "commit"
     try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty=+changes"], cwd=ROOT,
-                                capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise ReportError(f"no commit to name ({error})") from None
-    return result.stdout.strip()
+        text = path.read_text().strip()
+    except OSError as error:
+        raise ReportError(f"no commit to name for {bench} ({error})") from None
+    if not text:
+        raise ReportError(f"{path} is empty")
+    return text
 
 
 # ---------------------------------------------------------------------------
@@ -93,10 +95,10 @@ def report(folder, crossing, benches):
         "The crossings that the specification's ranges allow were run once, outside CI, with "
         "`make crossings`: slow and cold transistors at both supplies and both passive corners, "
         "fast and hot transistors at 1.08 V with both passive corners, and typical transistors "
-        "with wcs and with bcs passives. Each block's shortest bench was run at each of them at "
-        f"commit {commit()}, with the pair, the tail and the bank as extracted from their layouts "
-        "and the coil's metal at the crossing's passive corner. Corners marked locked are also "
-        "sign-off corners and run in CI.",
+        "with wcs and with bcs passives. Each block's shortest bench was run at each of them, "
+        "with the pair, the tail and the bank as extracted from their layouts and the coil's metal "
+        "at the crossing's passive corner, at the commit given with each bench. Corners marked "
+        "locked are also sign-off corners and run in CI.",
         "",
         "The crossings are defined below. The metal is the coil's TopMetal2 sheet resistance.",
         "",
@@ -119,7 +121,9 @@ def report(folder, crossing, benches):
         bench_rows = [row for row in rows if row["figure"].split(".")[0] == bench]
         if not bench_rows:
             raise ReportError(f"no row reads the {bench} bench")
-        lines += ["", f"## {bench}", "", f"Figures of the {bench} bench at each crossing, over all its points.", ""]
+        lines += ["", f"## {bench}", "",
+                  f"Figures of the {bench} bench at each crossing, over all its points, run at commit "
+                  f"{commit(folder, bench)}.", ""]
         lines.append("| Row | Limit | " + " | ".join(crossing) + " |")
         lines.append("|---|---|" + "---|" * len(crossing))
         for row in bench_rows:
