@@ -121,7 +121,7 @@ The bench behind each figure is listed below.
 | tune | whole circuit, code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V, run on in 20 ns steps from 75 ns until two successive 40-cycle frequencies agree within 0.5 MHz, and DIV8 against the tank over the last 80 cycles at code 31 |
 | amplitude | core, buffer and first two dividers at each of the 32 codes, envelope from 30 ns to 60 ns, extrapolated where it still closes in |
 | gm | AC admittance of the pair at full tail current against the rest of the tank, at each code's resonance, through ammeters in series with the pair, at VTUNE of 0.1 V and VDD - 0.1 V, the worse of the two |
-| startup | whole circuit from a 20 ns ramp of VDD, IREF, EN and VTUNE, and again with the supply up and EN rising at 1 ns from an operating point with EN low, each with a seeded noise kick of 20 pA/rtHz and run until its envelope has settled (at most 160 ns); code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V; final level from the last 30 ns; t90 is the later of the two starts |
+| startup | whole circuit from a 20 ns ramp of VDD, IREF, EN and VTUNE, and again with the supply up and EN rising at 1 ns from an operating point with EN low, each with a seeded noise kick of 20 pA/rtHz and run until its envelope has settled or closes in as one exponential (at most 260 ns); code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V; final level from the last 30 ns; t90 is the later of the two starts |
 | aac | whole circuit, 10% steps of IREF up and down with ATEST_EN low, then up with ATEST_EN rising at the same time and down with it high, 100 ns each; code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V; overshoot, and the time until the envelope stays within 1% of its level extrapolated from the last 30 ns of each step |
 | detector | whole circuit in test mode, the tester's reading with EN low and at codes 0, 16 and 31, each at IREF of 85, 100 and 115 uA, fitted through zero |
 | pushing | whole circuit at codes 0, 16 and 31, frequency at VDD less and more 60 mV |
