@@ -16,7 +16,7 @@ The core is run without coil, bank or varactor: pair, tail, bias, detector, loop
 
 Every run starts from the node voltages at the end of the run before, given as initial conditions, so the bias and tail nodes and the detector's input nodes, which move by about a millivolt over tens of cycles, settle over the whole search rather than in each run. The compensation capacitor behind VCTRL (6 kohm with 2 pF, 12 ns) and the hold capacitor are left to the operating point, which puts them at the held voltages, because a charge carried over from another VCTRL reads as loop current. Only the first run of a fit starts from the operating point, and runs 40 cycles. Every other run is 24 cycles long, and its last 8 are analysed.
 
-A fit fails, and the bench with it, on any ngspice error, a missing or garbled result file, a C-V fit off by more than 5% of its top or a search that does not converge in 12 steps. With KLU, ngspice warns of a singular matrix at the noise node of a MOSFET in the operating point of the whole oscillator and then completes gmin stepping. That one warning is let through.
+A fit fails, and the bench with it, on any ngspice error, a missing or garbled result file, a C-V fit off by more than 5% of its top or a search that does not converge in 24 steps. With KLU, ngspice warns of a singular matrix at the noise node of a MOSFET in the operating point of the whole oscillator and then completes gmin stepping. That one warning is let through.
 
 ### 2.1 Loop time constants
 
