@@ -51,7 +51,7 @@ The table below gives the figures of one run of the CI script on a clean clone o
 | flow_violations | 0 | 0 | routed logic | flow |
 | flow_slack_slow, flow_slack_fast | 0 ns or more | 0.150 ns and 0.110 ns | routed logic | flow |
 
-The coil model gives 2.045 nH and a Q of 11.4 at 2.44 GHz and 25 C with the typical metal, and a Q of 7.6 at 125 C with the maximum metal ("valtank tank coil", section 4). The sign-off runs took 475.5 CPU-minutes against the simulation plan's 190, and the CI script 76 minutes on 8 cores. That budget stands in signoff/pending with the two targets, and `make check` prints the list.
+The coil model gives 2.045 nH and a Q of 11.4 at 2.44 GHz and 25 C with the typical metal, and a Q of 7.6 at 125 C with the maximum metal ("valtank tank coil", section 4). The sign-off runs took 475.5 CPU-minutes against the simulation plan's 190, and the CI script 76 minutes on 8 cores, in that run. The start-up, aac, tune and model benches have been shortened since (datasheet, section 10, with each bench's time per point), but the budget is still not met and stands in signoff/pending with the two targets and the bank with joined units, which signoff does not take in place of its extraction. `make check` prints the list.
 
 ## 2 Setup and test
 
@@ -62,7 +62,7 @@ python3 -m pip install pytest numpy klayout
 make check
 ```
 
-`make check` builds the netlists, the layouts and their extraction, the coil model, the Verilog-A model and the logic from source, runs the pytest suite, the logic testbenches and the project's own layout rule check, then runs `signoff run` on every configuration in signoff/ (valtank.toml and one for each drawn cell), prints signoff/pending and the CPU time of the sign-off runs together. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs the same commands through `.ci/run`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI, and writes the report "Crossings" (doc/crossings.md). `make plots` redraws the datasheet's plots in doc/plots from a finished sign-off run, and needs matplotlib (`python3 -m pip install matplotlib`).
+`make check` builds the netlists, the layouts and their extraction, the coil model, the Verilog-A model and the logic from source, runs the pytest suite, the logic testbenches and the project's own layout rule check, then runs `signoff run` on every configuration in signoff/ (valtank.toml and one for each drawn cell), prints signoff/pending and the CPU time of the sign-off runs together. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI runs the same commands through `.ci/run`. `make crossings` runs the shortest bench of each block at the crossings of the specification's ranges, outside CI, and writes the report "Crossings" (doc/crossings.md). `make crossings CROSSING_BENCHES=startup` reruns one bench and reports the others from their last runs. `make plots` redraws the datasheet's plots in doc/plots from a finished sign-off run, and needs matplotlib (`python3 -m pip install matplotlib`).
 
 ## 3 Repository
 

@@ -69,7 +69,7 @@ Every row is simulated at the five corners below. The slow corners are at 1.08 V
 | fast_cold | ff | 1.32 V | -40 C | bcs | 7.5, 15 mohm/sq |
 | fast_hot | ff | 1.08 V | 125 C | wcs | 14.5, 21 mohm/sq |
 
-The other crossings of these ranges were run once outside CI with `make crossings`, on the schematics before the core was drawn and with the coil at typical metal, and the report "Crossings" gives their figures. They have not been rerun on the present circuit.
+The other crossings of these ranges (slow and cold transistors at both supplies with both passive corners, fast and hot at 1.08 V with bcs passives, and typical with wcs and with bcs), each with the coil's metal at its passive corner, were run outside CI with `make crossings` on the extracted core, and the report "Crossings" gives their figures. Every row of the tune, gm, detector and startup benches held at each of them. The least start-up margin among them is 3.50 at slow_cold_wcs, above the target of 3.0, and the latest start is 99.5 ns, at the same crossing. The start from EN peaks at up to 1.34 V (slow_cold_high_wcs), above the project's target of 1.0 V, as at the locked corners.
 
 ## 4 Electrical characteristics
 
@@ -300,9 +300,11 @@ Magic gives each finger its own transistor. The extraction is simulated with ide
 
 Every figure of section 4 comes from one run of the CI script (`.ci/run`) on a clean clone of commit ebf3cb6 with an empty HOME, which built everything from source, ran the tests and then `signoff run` on each configuration. valtank.toml ended with SIGNOFF OPEN: every row of the specification was met, and of the project's rows startup_margin_target (2.74 at slow_hot against 3.0) and en_start_peak (1.33 V at fast_cold against 1.0 V) were not, and stand in signoff/pending with their reasons. The configurations of the drawn cells each ended with SIGNOFF PASS. Their rows, on the same extracted netlists, gave coverage_high of 2.668 GHz at fast_hot for vt_pair and vt_bank, and startup_time at code 0 of 57.5 ns (fast_cold) to 116.9 ns (slow_hot) for vt_tail.
 
+A CI run of commit 6e1dd69, which has the present benches and cells but a fit limited to 12 search steps, was started on a clean clone with an empty HOME and had not finished when this was written. By then it had run tune, amplitude, gm, startup, overlap and aac at every corner. Their figures agree with section 4 within the changes of the benches: coverage 2.156 GHz (slow_cold) and 2.668 GHz (fast_hot), amplitude 0.611 V to 0.750 V, startup_margin 2.74 at slow_hot, startup_time 52.4 ns to 116.0 ns, en_start_peak up to 1.32 V at fast_cold, aac overshoot up to 3.0% and settling up to 95.5 ns (slow_hot, code 0). The overlap bench gave no value at fast_hot and slow_cold, because the fit's search ran out of its 12 steps there (design failure note "Model fit's search ran out of steps at two corners"). The search now takes up to 24, and single `signoff sim` runs of the overlap bench at those corners at commit 02197ff gave 26.31 MHz and 41.87 MHz.
+
 The logic testbenches in tb/ (counter known answers up to 640 in the long window, test mode, reset, the latency of test mode and reset at five offsets from the reference edge, and band search with restarts on the edges of a count and of a window request) run in Icarus from `python3 benches/logic.py`, which prints failures and unknown_outputs. Every bench counts the output bits that are ever unknown once reset has reached the outputs. The flow script's parsers and its synchroniser check have known-answer tests on small cases (tests/cases/flow). Three slips that once passed every testbench (a one-stage vt_sync, test_mode reaching code without its synchroniser, and an edge counter saturating at 511) are now planted as faults (design failure note "Logic testbenches passed three RTL slips"). The model's fit has known-answer and bad-input tests (tests/cases/fit), and so has the calibration bench's reading of its runs (tests/cases/calibration). The coil generator, the envelope and figure scripts, the start-up kick, the extraction reduction, the project's layout rule check and the measurements written inside the decks have pytest suites in tests/. The deck tests run each deck's own measurement lines on ideal stand-ins with known answers (tests/cases/decks).
 
-Six planted faults are run by `signoff run`, and every one was caught in the run above.
+Nine planted faults are run by `signoff run`. The first six of the table below were caught in the run above. The three slips added since (one-stage vt_sync, test_mode unsynchronised, counter saturating at 511) were caught on scratch copies of the RTL with the patch applied (28, 15 and 24 failures of the logic bench), and have not yet been through a finished `signoff run`.
 
 | Fault | Where | Caught by |
 |---|---|---|
@@ -318,8 +320,28 @@ Six planted faults are run by `signoff run`, and every one was caught in the run
 
 The varactor fault was first tried with half the fingers, which left code_overlap at +3.8 MHz at slow_hot, so the fault that is kept uses one finger.
 
-The sign-off runs took 475.5 CPU-minutes together, and the whole CI script 76 minutes of wall time on 8 cores. That is against the 190 CPU-minutes and 30 minutes of the simulation plan, so the budget is not met, and the item stands in the pending list. The gm bench now runs both ends of VTUNE, and the startup bench a second start from EN, which add to the earlier 361.5 CPU-minutes (commit 0c0939e). Three attempts to cut the time are recorded (doc/attempts).
+The sign-off runs took 475.5 CPU-minutes together in that run, and the whole CI script 76 minutes of wall time on 8 cores, against the 190 CPU-minutes and 30 minutes of the simulation plan, so the budget is not met, and the item stands in the pending list. Since then the start-up bench holds its noise for 100 ps in place of 10 ps (the breakpoints of the 10 ps source tripled its time steps) and runs each start only until it has settled, the aac bench is 60 ns shorter, the tune bench checks its frequency from 75 ns, and the model's fit searches three unknowns and starts its transistor runs from the coil's current. Four attempts to cut the time are recorded (doc/attempts, cpu_budget-1 to -4).
 
-The crossings of the specification's ranges were run once outside CI (the report "Crossings", written by `make crossings`) on the schematics before the core was drawn, with the coil at typical metal and the earlier linear loop control, and every row of the tune, gm, detector and startup benches held at each of them. They have not been rerun on the present circuit. Mismatch was run for the amplitude rows with 10 fixed-seed samples at typ, and for code_overlap_mismatch through the bank's AC in the model's fit. The drawn cells' mismatch enters through the kit's models of their devices, and the merged fingers' mismatch scales with m.
+The table below gives each bench's points in valtank.toml and the CPU time of one point, measured with `signoff sim signoff/valtank.toml BENCH --corner C --at code=N --samples 0 -j 1` at the corner given, at commit da9e4f8 before the changes and on the present decks after them where a deck changed. Up to seven other simulations shared the 8 cores during these runs, which makes them up to about twice what an idle machine takes, so they rank the benches against the plan's budget per point rather than give the budget itself. The drawn cells' configurations add 5 tune points each for vt_bank and vt_pair (code 31 only) and 5 startup points at code 0 for vt_tail.
+
+| Bench | Points | Corner of the timed point | CPU per point, before (s) | CPU per point, now (s) | Plan per point (s) |
+|---|---|---|---|---|---|
+| amplitude | 160 + 20 samples | slow_hot, code 0 | 49 | 49 | 12 |
+| startup | 10 | slow_hot, code 0 | 954 | 322 | 120 |
+| aac | 10 | slow_hot, code 0 | 475 | 538 | 90 |
+| count | 5 | slow_hot | 728 | 728 | 150 |
+| tune | 5 | slow_hot | 471 | 471 | 60 |
+| detector | 5 | slow_hot | 779 | 779 | 180 |
+| pushing | 1 | typ | 996 | 996 | 120 |
+| power | 1 | typ | 140 | 140 | 60 |
+| gm | 5 | slow_hot | 108 | 108 | 20 |
+| phase_noise | 5 | slow_hot | 86 | 86 | 20 |
+| model | 5 | slow_hot | 537 | 320 | 120 |
+| overlap | 5 + 10 samples | slow_hot | 223 | 173 | 40 |
+| calibration | 5 | slow_hot | 294 | 246 | 60 |
+
+The aac point after the change ran under a heavier load than before, with 500 ns simulated in place of 560 ns. The tune point at slow_hot stops at the same time as before, because code 0 settles only at 175 ns there. The CI run of commit 6e1dd69 (above) was not finished when this was written, so no whole figure has been measured since the changes.
+
+The crossings of the specification's ranges were run outside CI (the report "Crossings", written by `make crossings`) on the extracted core with the coil's metal at each crossing's passive corner, the tune, gm and detector benches at commit 70a4494 and the startup bench at commit 79e52ff, whose cells are the same. Every row of the specification held at each of them, and en_start_peak missed its target at six of the eight, as at the locked corners. Mismatch was run for the amplitude rows with 10 fixed-seed samples at typ, and for code_overlap_mismatch through the bank's AC in the model's fit. The drawn cells' mismatch enters through the kit's models of their devices, and the merged fingers' mismatch scales with m.
 
 The amplitude loop settles within 1% of its extrapolated level in 97.1 ns or less after every step at every corner (row aac_settling), with least margin at slow_hot, code 0, where the tail regulates near its headroom. The earlier compensation's slow tail and the attempts that led to the present loop are in the design failure notes "Amplitude loop speed-up rings at slow_cold, code 31" and "Amplitude loop gain over the band". The start from EN overshoots at the fast corners (en_start_peak, 1.33 V at fast_cold), and the start-up margin at slow_hot with the maximum metal is 2.74 against the project's target of 3.0 (attempts in doc/attempts, startup_margin_target-1 to -3). Both stand in the pending list.
