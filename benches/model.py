@@ -140,8 +140,8 @@ def transistor_freqs(settings, folder, operating, l_coil):
         "xdut   vdd 0 iref en vtune c0 c1 c2 c3 c4 lop lon div8 aten atestp atestn cten ctest valtank",
         "ikick  xdut.outn xdut.outp pwl(0 {kick} 1p 0)",
         f".ic v(xdut.xcore.vctrl)={{vctrl_start}} v(vtune)={vdd / 2}",
-        "* KLU runs the extracted bank faster",
-        ".options klu",
+        "* The default solver, because KLU warned of a singular matrix at the",
+        "* buffer's bias node in the operating point at fast_cold",
         ".control",
         "set num_threads=1",
         "save xdut.outp xdut.outn"]
