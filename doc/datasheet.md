@@ -300,7 +300,7 @@ Magic gives each finger its own transistor. The extraction is simulated with ide
 
 Every figure of section 4 comes from one run of the CI script (`.ci/run`) on a clean clone of commit ebf3cb6 with an empty HOME, which built everything from source, ran the tests and then `signoff run` on each configuration. valtank.toml ended with SIGNOFF OPEN: every row of the specification was met, and of the project's rows startup_margin_target (2.74 at slow_hot against 3.0) and en_start_peak (1.33 V at fast_cold against 1.0 V) were not, and stand in signoff/pending with their reasons. The configurations of the drawn cells each ended with SIGNOFF PASS. Their rows, on the same extracted netlists, gave coverage_high of 2.668 GHz at fast_hot for vt_pair and vt_bank, and startup_time at code 0 of 57.5 ns (fast_cold) to 116.9 ns (slow_hot) for vt_tail.
 
-A CI run of commit 6e1dd69, which has the present benches and cells but a fit limited to 12 search steps, was started on a clean clone with an empty HOME and had not finished when this was written. By then it had run tune, amplitude, gm, startup, overlap and aac at every corner. Their figures agree with section 4 within the changes of the benches: coverage 2.156 GHz (slow_cold) and 2.668 GHz (fast_hot), amplitude 0.611 V to 0.750 V, startup_margin 2.74 at slow_hot, startup_time 52.4 ns to 116.0 ns, en_start_peak up to 1.32 V at fast_cold, aac overshoot up to 3.0% and settling up to 95.5 ns (slow_hot, code 0). The overlap bench gave no value at fast_hot and slow_cold, because the fit's search ran out of its 12 steps there (design failure note "Model fit's search ran out of steps at two corners"). The search now takes up to 24, and single `signoff sim` runs at those corners at commit 02197ff gave code_overlap of 26.31 MHz (fast_hot) and 41.87 MHz (slow_cold), model_agreement of 0.16% and 0.04%, and calibration of 0 codes at both.
+A CI run of commit 6e1dd69, which has the present benches and cells but a fit limited to 12 search steps, was started on a clean clone with an empty HOME and had not finished when this was written. By then it had run tune, amplitude, gm, startup, overlap and aac at every corner. Their figures agree with section 4 within the changes of the benches: coverage 2.156 GHz (slow_cold) and 2.668 GHz (fast_hot), amplitude 0.611 V to 0.750 V, startup_margin 2.74 at slow_hot, startup_time 52.4 ns to 116.0 ns, en_start_peak up to 1.32 V at fast_cold, aac overshoot up to 3.0% and settling up to 95.5 ns (slow_hot, code 0). The overlap bench gave no value at fast_hot and slow_cold, because the fit's search ran out of its 12 steps there (design failure note "Model fit's search ran out of steps at two corners"). The search now takes up to 24, and single `signoff sim` runs at those corners at commit 02197ff gave code_overlap of 26.31 MHz (fast_hot) and 41.87 MHz (slow_cold), model_agreement of 0.16% and 0.04%, and calibration of 0 codes at both. The model bench at fast_cold stopped in that run on a singular-matrix warning at the buffer's bias node, which KLU gave in the operating point of its transistor run. That run now uses the default solver, and a single run at fast_cold at commit 77b1a0a gave model_agreement of 0.27%.
 
 The logic testbenches in tb/ (counter known answers up to 640 in the long window, test mode, reset, the latency of test mode and reset at five offsets from the reference edge, and band search with restarts on the edges of a count and of a window request) run in Icarus from `python3 benches/logic.py`, which prints failures and unknown_outputs. Every bench counts the output bits that are ever unknown once reset has reached the outputs. The flow script's parsers and its synchroniser check have known-answer tests on small cases (tests/cases/flow). Three slips that once passed every testbench (a one-stage vt_sync, test_mode reaching code without its synchroniser, and an edge counter saturating at 511) are now planted as faults (design failure note "Logic testbenches passed three RTL slips"). The model's fit has known-answer and bad-input tests (tests/cases/fit), and so has the calibration bench's reading of its runs (tests/cases/calibration). The coil generator, the envelope and figure scripts, the start-up kick, the extraction reduction, the project's layout rule check and the measurements written inside the decks have pytest suites in tests/. The deck tests run each deck's own measurement lines on ideal stand-ins with known answers (tests/cases/decks).
 
