@@ -519,7 +519,7 @@ def half_turn_runs(half, geometry, stack, omit):
 
 
 def lead_run(geometry, stack, port):
-    """The lead from the outer turn's centreline to the core, in the
+    """The feed line from the outer turn's centreline to the core, in the
     direction of the winding: into the coil at P, out of it at N."""
     x = (-1 if port == "P" else 1) * geometry.lead_pitch / 2
     near = geometry.apothem(0)
@@ -830,7 +830,7 @@ def build_model(geometry, stack, omit=()):
         add("R", f"R{conductor['name']}", conductor["start"], conductor["middle"], resistance, note,
             "vt_coil_metal", terms)
         if conductor["kind"] == "lead":
-            note = "partial self of the lead"
+            note = "partial self of the feed line"
         else:
             note = f"partial self, turn {conductor['turn'] + 1} {conductor['side']} half"
         add("L", f"L{conductor['name']}", conductor["middle"], conductor["end"], partial[k, k], note)
@@ -970,7 +970,7 @@ def build_model(geometry, stack, omit=()):
             crowd_self.append(inductance)
             crowd_mutual.append(row)
     if leads and "lead_crowding" not in omit:
-        # The strip starts at the outer edge of the turn, where the lead leaves it.
+        # The strip starts at the outer edge of the turn, where the feed line leaves it.
         start = geometry.apothem(0) + geometry.width / 2
         for lead in (chain[0], chain[-1]):
             x = lead["runs"][0].points[0, 0]

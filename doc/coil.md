@@ -116,7 +116,7 @@ The items below are left out. Each is given with its estimated effect on L at 2.
 
 | Item | Effect on L | Estimate |
 |---|---|---|
-| corner where each lead meets the outer turn | within 0.18% | the lead is taken from the turn's centreline, and taking it from the turn's outer edge, 6 um shorter, lowers L by 0.18% |
+| corner where each feed line meets the outer turn | within 0.18% | the feed line is taken from the turn's centreline, and taking it from the turn's outer edge, 6 um shorter, lowers L by 0.18% |
 | skin loops away from 25 C | +0.12% at -40 C (bcs), -0.05% at 125 C (wcs) | each loop against the strip's own solution at that corner's sheet resistance |
 | vertical current in the TopVia2 arrays | +0.05% | two 5.3 um bars of 12 um by 12 um by Grover's formula, at right angles to every other conductor |
 | gap and crossover in the eddy and crowding loops | under 0.02% | the outer turn's crowding loop lowers L by 8 pH, and the gap cuts its flux by about 3% |
