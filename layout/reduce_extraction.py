@@ -1,19 +1,23 @@
 # ---------------------------------------------------------------------------
 #  reduce_extraction.py   merged fingers and decoupled small capacitors
 # ---------------------------------------------------------------------------
-"""Writes an extracted netlist with every set of identical parallel MOS
-fingers as one device with m, and every small capacitor between two inner
-nets split into one from each net to ground. Other lines stay as they were.
+"""Writes an extracted netlist with the parallel MOS fingers of each device
+as one device with m, and every small capacitor between two inner nets split
+into one from each net to ground. Other lines stay as they were.
 
     python3 layout/reduce_extraction.py build/extracted/vt_pair.spice -o build/merged/vt_pair.spice
 
 Magic gives each finger its own device, so the drawn pair, tail and bank
 would cost the kit's model one evaluation a finger in every bench. Fingers
-with the same nets and the same sizes, junction areas and perimeters become
-one device with m, which the kit's model multiplies exactly, and whose
-mismatch it scales with m. A multi-finger device with ng is not used: the
-model then spreads the junctions over the fingers in its own way, which gave
-a fifth less drain capacitance than the fingers it replaced.
+with the same nets, width, length and other parameters become one device
+with m, which the kit's model multiplies exactly, and whose mismatch it
+scales with m. They may differ in their junctions, since an end finger has
+a wider diffusion than an inner one: the device takes the mean junction
+areas and perimeters, so that m copies hold the fingers' sum, and a junction
+scales linearly with its area and perimeter. A multi-finger device with ng
+is not used: the model then spreads the junctions over the fingers in its
+own way, which gave a fifth less drain capacitance than the fingers it
+replaced.
 
 Several hundred capacitors of under 0.1 fF join inner nets of the bank and
 the tail, and their off-diagonal terms cost the solver more than the
@@ -42,6 +46,7 @@ SMALL_F = 1e-16
 GROUND = "VSS"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SIZES = ("w", "l", "ad", "as", "pd", "ps")
+JUNCTIONS = ("ad", "as", "pd", "ps")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
@@ -155,7 +160,7 @@ def reduce(lines, units=False):
     if units:
         lines = join_units(lines)
 
-    counts, names, output = {}, {}, []
+    counts, names, junctions, output = {}, {}, {}, []
     for line in lines:
         words = line.split()
         if len(words) >= 6 and line[0] in "Xx" and words[5] in MOS_MODELS:
@@ -172,14 +177,20 @@ def reduce(lines, units=False):
                 for first, second in (("ad", "as"), ("pd", "ps")):
                     if first in parameters or second in parameters:
                         parameters[first], parameters[second] = parameters.get(second, "0"), parameters.get(first, "0")
+            # Fingers of one device differ only in their junctions (the outer
+            # ones have wider diffusions), so they merge on the rest, and the
+            # junction areas and perimeters are summed.
             sizes = tuple(sorted((key, f"{value(text):.6g}" if key in SIZES else text)
-                                 for key, text in parameters.items()))
+                                 for key, text in parameters.items() if key not in JUNCTIONS))
             key = (model, drain, gate, source, bulk, sizes)
             if key not in counts:
                 counts[key] = 0
                 names[key] = name
+                junctions[key] = dict.fromkeys(JUNCTIONS, 0.0)
                 output.append(key)
             counts[key] += 1
+            for part in JUNCTIONS:
+                junctions[key][part] += value(parameters.get(part, "0"))
         else:
             output.append(line)
 
@@ -204,6 +215,10 @@ def reduce(lines, units=False):
         model, drain, gate, source, bulk, sizes = item
         words = [names[item], drain, gate, source, bulk, model]
         words += [f"{key}={text}" for key, text in sizes]
+        # The kit's model multiplies the given junctions by m, so each copy
+        # takes the mean and the device keeps the fingers' sum.
+        words += [f"{part}={junctions[item][part] / counts[item]:.6g}" for part in JUNCTIONS
+                  if junctions[item][part] > 0]
         words.append(f"m={counts[item]}")
         merged.append(" ".join(words))
     return merged

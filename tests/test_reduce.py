@@ -27,28 +27,29 @@ def merged():
     return reduce_extraction.reduce(CASE.read_text().splitlines())
 
 
-def test_identical_fingers_merged(merged):
+def test_fingers_of_one_device_merged(merged):
     found = devices(merged)
-    assert sorted(found) == ["X0", "X2", "X3", "X4"]
+    assert sorted(found) == ["X0", "X3", "X4"]
     nodes, parameters = found["X0"]
     assert nodes == ["A", "G", "VSS", "VSS"]
     assert float(parameters["w"]) == pytest.approx(5e-6)
-    assert parameters["m"] == "2"
+    assert parameters["m"] == "3"
     assert "ng" not in parameters
 
 
-def test_flipped_finger_keeps_its_areas(merged):
+def test_junctions_summed_over_the_fingers(merged):
+    # two inner fingers (one flipped) and the end finger, whose source is wider
     _, parameters = devices(merged)["X0"]
-    assert float(parameters["ad"]) == pytest.approx(0.95e-12)
-    assert float(parameters["as"]) == pytest.approx(0.5e-12)
-    assert float(parameters["pd"]) == pytest.approx(5.38e-6)
+    assert 3 * float(parameters["ad"]) == pytest.approx(3 * 0.95e-12)
+    assert 3 * float(parameters["as"]) == pytest.approx(0.5e-12 + 0.5e-12 + 1.7e-12)
+    assert 3 * float(parameters["pd"]) == pytest.approx(3 * 5.38e-6)
+    assert 3 * float(parameters["ps"]) == pytest.approx(3e-6 + 3e-6 + 10.68e-6)
 
 
 def test_other_geometry_stays_apart(merged):
     found = devices(merged)
-    assert float(found["X2"][1]["as"]) == pytest.approx(1.7e-12)
-    assert found["X2"][1]["m"] == "1"
     assert float(found["X3"][1]["l"]) == pytest.approx(0.3e-6)
+    assert found["X3"][1]["m"] == "1"
     assert found["X4"][0] == ["B", "G", "VSS", "VSS"]
 
 

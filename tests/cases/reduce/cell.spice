@@ -1,4 +1,4 @@
-* two inner fingers of one device (one flipped), an end finger, a finger of
+* two inner fingers of one device (one flipped), its end finger, a finger of
 * another length and a lone device on other nets, and capacitors on ports
 * and between the inner nets n1 and n2
 .subckt cell A B G VSS

@@ -288,7 +288,7 @@ The pair's fingers are painted rather than placed with the kit's generator, beca
 
 Each cell has its own configuration (signoff/vt_pair.toml, vt_tail.toml, vt_bank.toml) in which the kit's KLayout DRC deck, LVS by netgen and Magic's capacitance extraction run, and which holds its one row on the extracted cell (coverage_high for the pair and the bank, startup_time at code 0 for the tail). The project's own script (layout/rules.py) measures LU.b over every part of each N+ area and the wide-line spaces of Metal1 to TopMetal2 on the drawn GDS. It found no violation in any of the three cells.
 
-Magic gives each finger its own transistor. The extraction is simulated with identical parallel fingers merged into one device with m, which the kit's model multiplies exactly, and with each capacitor under 0.1 fF between two inner nets split into two to VSS (layout/reduce_extraction.py, design failure note "Extracted fingers slowed every bench, and ng changed their capacitance"). In a scratch AC run at fast_hot, on the layouts of commit dc20858, the merged netlists gave the same differential capacitance and conductance as Magic's own, and the split capacitors moved the tune bench at typ by 0.02 MHz. Even so, a point of the extracted core takes about 45% longer than the schematics did, and the transient benches solve it with KLU, which cut a point by a third. The drawn bank adds much more tank capacitance than its schematic estimated, 334 fF differential at code 31 against 126 fF (design failure note "The drawn bank carries four times the estimated tank wiring"), and the drawn pair adds about 111 fF of wiring to each tank node (a sum over Magic's extraction of the pair, made while it was drawn at commit dc20858).
+Magic gives each finger its own transistor. The extraction is simulated with the parallel fingers of each device (same nets, width and length) merged into one device with m, which the kit's model multiplies exactly, and whose junction areas and perimeters are the fingers' mean, so that the m copies keep their sum (an end finger has a wider diffusion than an inner one), and with each capacitor under 0.1 fF between two inner nets split into two to VSS (layout/reduce_extraction.py, design failure note "Extracted fingers slowed every bench, and ng changed their capacitance"). In a scratch AC run at fast_hot, on the layouts of commit dc20858, the merged netlists gave the same differential capacitance and conductance as Magic's own, and the split capacitors moved the tune bench at typ by 0.02 MHz. Even so, a point of the extracted core takes about 45% longer than the schematics did, and the transient benches solve it with KLU, which cut a point by a third. The drawn bank adds much more tank capacitance than its schematic estimated, 334 fF differential at code 31 against 126 fF (design failure note "The drawn bank carries four times the estimated tank wiring"), and the drawn pair adds about 111 fF of wiring to each tank node (a sum over Magic's extraction of the pair, made while it was drawn at commit dc20858).
 
 ![vt_pair](plots/layout_vt_pair.png)
 

@@ -14,6 +14,10 @@ layout/reduce_extraction.py merges only fingers that are identical in nets, widt
 
 With the fingers merged, the extracted core still ran about 1.6 times slower than the schematics (amplitude bench, 42 s a point against 26 s). Most of the bank's 1385 capacitors are under 0.1 fF and join two inner nets, and their off-diagonal terms cost the solver more than the devices. The reduction now splits each capacitor under 0.1 fF between two inner nets into two of the same value to VSS and keeps every capacitor on a port. On the tune bench at typ (scratch rerun of one point of a whole run) this gave 2.04732 and 2.89848 GHz against 2.04732 and 2.89850 GHz unreduced, in 217 s against 272 s of CPU time on a shared machine. Splitting the capacitors on the tank nodes too was faster still (169 s) but moved code 31 up by 2 MHz, so those stay.
 
+## End fingers
+
+The rule above left each device's end fingers apart, since an end finger's diffusion is wider than an inner one's: the bank kept 85 devices, the pair 8 and the tail 16. The fingers of one device now merge on nets, width, length and the other parameters alone, and the merged device takes the mean junction areas and perimeters, so that its m copies hold the sum of the fingers' junctions, to which the kit's junction model is linear. The bank becomes 52 devices, the pair 4 and the tail 11. The amplitude bench at typ, code 16 (`signoff sim` of the valtank configuration) printed 0.7049 V against 0.7048 V, with the same 7407 time points, and ngspice took 28.3 s against 36.7 s.
+
 ## Solver
 
 The default sparse solver spent most of each time step on the bank's matrix. With `.options klu` in the transient benches, one point of the amplitude bench at slow_hot, code 0, took 19.1 s of CPU time against 29.5 s and printed the same amplitude (0.7210 V). These were ngspice reruns of the deck that `signoff sim` wrote at commit 1fd762d. KLU stops on the small stand-in netlists of the deck tests, which keep the default solver. The phase-noise bench keeps it too, because ngspice refuses .noise with KLU.
