@@ -10,8 +10,11 @@ into one from each net to ground. Other lines stay as they were.
 Magic gives each finger its own device, so the drawn pair, tail and bank
 would cost the kit's model one evaluation a finger in every bench. Fingers
 with the same nets, width, length and other parameters become one device
-with m, which the kit's model multiplies exactly, and whose mismatch it
-scales with m. They may differ in their junctions, since an end finger has
+with m, which the kit's model multiplies exactly. Its threshold and
+mobility mismatch the kit scales as 1/sqrt(m W L), but it draws one width
+and one length deviation for all m copies, so a merged device carries the
+width and length mismatch of a single finger, more than the fingers apart
+would. They may differ in their junctions, since an end finger has
 a wider diffusion than an inner one: the device takes the mean junction
 areas and perimeters, so that m copies hold the fingers' sum, and a junction
 scales linearly with its area and perimeter. A multi-finger device with ng
@@ -29,7 +32,8 @@ switch between two nets that each reach a port through a MIM capacitor, and
 the units whose switches share a gate net are in parallel, apart from their
 own switch nodes. Those nodes are joined into one pair a bit, so the
 switches merge into a few devices with m, whose threshold mismatch the kit
-scales as 1/sqrt(m W L). The MIM capacitors stay one a unit, with their own
+scales as 1/sqrt(m W L) (their width and length deviations are drawn once
+for all m). The MIM capacitors stay one a unit, with their own
 mismatch draws, because the kit's cap_cmim scales its mismatch by area and
 not by m. Capacitors between the joined nets are summed, and those inside
 one bit dropped. signoff takes in place of an extraction only a netlist that

@@ -22,36 +22,36 @@ A complementary cross-coupled pair, fed by a PMOS tail under an amplitude loop, 
 
 ## 1 Results
 
-The table below gives the figures of one run of the CI script on a clean clone of commit ebf3cb6, with the pair, the tail and the bank drawn and extracted, the other cells simulated from their schematics, the coil at each corner's metal, and the model fitted to those netlists at each corner. Every row of the specification was met, and `signoff run signoff/valtank.toml` ended with SIGNOFF OPEN: the two project targets that were not met (startup_margin_target and en_start_peak) stand in signoff/pending with the CPU budget. Each figure is the worst over the five corners unless a corner is named. The datasheet (section 4) gives every row at every corner.
+The table below gives the figures of one run of the CI script on a clean clone of commit 297e42a, with the pair, the tail and the bank drawn and extracted, the other cells simulated from their schematics, the coil at each corner's metal, and the model fitted to those netlists at each corner. Every row of the specification was met, and `signoff run signoff/valtank.toml` ended with SIGNOFF OPEN: the two project targets that were not met (startup_margin_target and en_start_peak) stand in signoff/pending with the CPU budget. Each figure is the worst over the five corners unless a corner is named. The datasheet (section 4) gives every row at every corner.
 
 | Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
 | coverage_low, f at code 0 | 2.30 GHz or less | 2.156 GHz (slow_cold) | extracted core | tune |
 | coverage_high, f at code 31 | 2.60 GHz or more | 2.668 GHz (fast_hot) | extracted core | tune |
-| code_overlap | 0 MHz or more | 23.1 MHz (slow_hot) | model | overlap |
-| code_overlap_mismatch, 10 samples | 0 MHz or more | 35.2 MHz | model | overlap |
-| amplitude_min, amplitude_max | 0.4 V to 1.0 V | 0.611 V (slow_cold) to 0.749 V (fast_hot) | extracted core | amplitude |
-| amplitude with mismatch, codes 0 and 31, typ | 0.4 V to 1.0 V | 0.662 V to 0.767 V | extracted core | amplitude |
+| code_overlap | 0 MHz or more | 23.0 MHz (slow_hot) | model | overlap |
+| code_overlap_mismatch, 10 samples | 0 MHz or more | 36.3 MHz | model | overlap |
+| amplitude_min, amplitude_max | 0.4 V to 1.0 V | 0.611 V (slow_cold) to 0.750 V (fast_hot) | extracted core | amplitude |
+| amplitude with mismatch, codes 0 and 31, typ | 0.4 V to 1.0 V | 0.626 V to 0.836 V | extracted core | amplitude |
 | startup_margin, gm ratio, both VTUNE ends | 2.5 or more | 2.74 (slow_hot) | extracted core | gm |
-| startup_time, t90, supply ramp and EN | 150 ns or less | 116.9 ns (slow_hot, code 0) | extracted core | startup |
-| aac_stability, loop overshoot | 20% or less | 5.9% (fast_hot) | extracted core | aac |
+| startup_time, t90, supply ramp and EN | 150 ns or less | 116.0 ns (slow_hot, code 0) | extracted core | startup |
+| aac_stability, loop overshoot | 20% or less | 3.8% (fast_hot) | extracted core | aac |
 | detector_linearity | 10% or less | 4.6% (slow_cold) | extracted core | detector |
 | pushing, typ | 50 MHz/V or less | 43.5 MHz/V | extracted core | pushing |
 | power, typ | 10 mW or less | 5.87 mW | extracted core | power |
 | count_typ, count | 1 count or less | 0.70 (typ) | extracted core with logic | count |
-| model_agreement | 1.5% or less | 0.66% (fast_cold) | model against extracted core | model |
+| model_agreement | 1.5% or less | 0.27% (typ) | model against extracted core | model |
 | calibration | 1 code or less | 0 codes at every corner | model with logic | calibration |
 | div8_ratio (project row) | 0.995 to 1.005 | 1.0000 at every corner | extracted core | tune |
 | startup_margin_target (project row) | 3.0 or more | 2.74 (slow_hot), not met | extracted core | gm |
-| aac_overshoot_target (project row) | 10% or less | 5.9% (fast_hot) | extracted core | aac |
-| aac_settling (project row) | 100 ns or less | 97.1 ns (slow_hot, code 0) | extracted core | aac |
-| en_start_peak (project row) | 1.0 V or less | 1.33 V (fast_cold, code 31), not met | extracted core | startup |
+| aac_overshoot_target (project row) | 10% or less | 3.8% (fast_hot) | extracted core | aac |
+| aac_settling (project row) | 100 ns or less | 95.5 ns (slow_hot, code 0) | extracted core | aac |
+| en_start_peak (project row) | 1.0 V or less | 1.32 V (fast_cold, code 31), not met | extracted core | startup |
 | phase_noise (stretch, estimate) | -110 dBc/Hz or less | -118.2 dBc/Hz (fast_hot) | extracted core | phase_noise |
 | logic_bench, logic_reset | 0 | 0 and 0 | logic in Icarus | logic |
 | flow_violations | 0 | 0 | routed logic | flow |
 | flow_slack_slow, flow_slack_fast | 0 ns or more | 0.150 ns and 0.110 ns | routed logic | flow |
 
-The coil model gives 2.045 nH and a Q of 11.4 at 2.44 GHz and 25 C with the typical metal, and a Q of 7.6 at 125 C with the maximum metal ("valtank tank coil", section 4). The sign-off runs took 475.5 CPU-minutes against the simulation plan's 190, and the CI script 76 minutes on 8 cores, in that run. The start-up, aac, tune and model benches have been shortened since (datasheet, section 10, with each bench's time per point), but the budget is still not met and stands in signoff/pending with the two targets and the bank with joined units, which signoff does not take in place of its extraction. `make check` prints the list.
+The coil model gives 2.045 nH and a Q of 11.4 at 2.44 GHz and 25 C with the typical metal, and a Q of 7.6 at 125 C with the maximum metal ("valtank tank coil", section 4). The sign-off runs took 271.9 CPU-minutes against the simulation plan's 190, and the CI script 45 minutes on 8 cores, in that run (datasheet, section 10, with each bench's time per point), so the budget is not met, and a machine with two cores would take over two hours. It stands in signoff/pending with the two targets and the bank with joined units, which signoff does not take in place of its extraction. `make check` prints the list.
 
 ## 2 Setup and test
 

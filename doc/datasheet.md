@@ -73,38 +73,38 @@ The other crossings of these ranges (slow and cold transistors at both supplies 
 
 ## 4 Electrical characteristics
 
-The table below gives every row of the specification with its limit, and the project's target rows, with the figures of one whole `signoff run signoff/valtank.toml` at commit ebf3cb6 (the CI script on a clean clone), at each of the five corners with the coil at each corner's metal. The source column says what was simulated: the extracted core is the whole circuit with the pair, the tail and the bank extracted (section 9) and the other cells from their schematics with estimated wire loads, the model is vt_vco fitted to those netlists at the same corner (section 8), and the logic rows come from Icarus and from the stock OpenROAD flow. Where a row holds at one corner only, the other corners show a dash. Every row of the specification was met. Of the project's targets, startup_margin_target and en_start_peak were not, and they stand in signoff/pending.
+The table below gives every row of the specification with its limit, and the project's target rows, with the figures of one whole `signoff run signoff/valtank.toml` at commit 297e42a (the CI script on a clean clone), at each of the five corners with the coil at each corner's metal. The source column says what was simulated: the extracted core is the whole circuit with the pair, the tail and the bank extracted (section 9) and the other cells from their schematics with estimated wire loads, the model is vt_vco fitted to those netlists at the same corner (section 8), and the logic rows come from Icarus and from the stock OpenROAD flow. Where a row holds at one corner only, the other corners show a dash. Every row of the specification was met. Of the project's targets, startup_margin_target and en_start_peak were not, and they stand in signoff/pending.
 
 | Row | Limit | Source | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
 | coverage_low, f at code 0, VTUNE 0.1 V (GHz) | 2.30 GHz or less | extracted core | 2.023 | 1.958 | 2.156 | 2.078 | 1.896 |
-| coverage_high, f at code 31, VTUNE VDD - 0.1 V (GHz) | 2.60 GHz or more | extracted core | 2.855 | 2.839 | 3.011 | 2.855 | 2.668 |
+| coverage_high, f at code 31, VTUNE VDD - 0.1 V (GHz) | 2.60 GHz or more | extracted core | 2.855 | 2.841 | 3.011 | 2.855 | 2.668 |
 | coverage_low_wide (stretch, GHz) | 2.20 GHz or less | extracted core | 2.023 | - | - | - | - |
 | coverage_high_wide (stretch, GHz) | 2.70 GHz or more | extracted core | 2.855 | - | - | - | - |
-| code_overlap, least of adjacent codes (MHz) | 0 MHz or more | model | 37.8 | 23.1 | 41.4 | 52.4 | 26.1 |
-| code_overlap_mismatch, 10 samples (MHz) | 0 MHz or more | model | 35.2 to 39.4 | - | - | - | - |
-| amplitude_min, amplitude_max, over 32 codes (V) | 0.4 V to 1.0 V | extracted core | 0.699 to 0.712 | 0.679 to 0.716 | 0.611 to 0.627 | 0.666 to 0.678 | 0.696 to 0.749 |
-| amplitude_min_mismatch, amplitude_max_mismatch, codes 0 and 31, 10 samples (V) | 0.4 V to 1.0 V | extracted core | 0.662 to 0.767 | - | - | - | - |
+| code_overlap, least of adjacent codes (MHz) | 0 MHz or more | model | 37.9 | 23.0 | 41.9 | 52.3 | 26.3 |
+| code_overlap_mismatch, 10 samples (MHz) | 0 MHz or more | model | 36.3 to 38.7 | - | - | - | - |
+| amplitude_min, amplitude_max, over 32 codes (V) | 0.4 V to 1.0 V | extracted core | 0.699 to 0.713 | 0.680 to 0.716 | 0.611 to 0.628 | 0.666 to 0.679 | 0.696 to 0.750 |
+| amplitude_min_mismatch, amplitude_max_mismatch, codes 0 and 31, 10 samples (V) | 0.4 V to 1.0 V | extracted core | 0.626 to 0.836 | - | - | - | - |
 | startup_margin, gm ratio, worst code and VTUNE end | 2.5 or more | extracted core | 7.39 | 2.74 | 5.52 | 18.03 | 4.36 |
 | startup_margin_target (project row) | 3.0 or more | extracted core | 7.39 | 2.74 (open) | 5.52 | 18.03 | 4.36 |
-| startup_time, t90 at codes 0 and 31, later of the supply and EN starts (ns) | 150 ns or less | extracted core | 68.9 to 74.3 | 95.4 to 116.9 | 71.4 to 87.4 | 52.1 to 57.5 | 76.8 to 95.9 |
-| en_start_peak, envelope peak of the start from EN (project row, V) | 1.0 V or less | extracted core | 1.05 to 1.15 (open) | 0.76 to 0.93 | 1.04 to 1.11 (open) | 1.28 to 1.33 (open) | 0.77 to 0.92 |
-| aac_stability, worse of four steps at codes 0 and 31 (%) | 20% or less | extracted core | 0.6 to 4.5 | 2.3 to 5.3 | 2.0 to 4.2 | 1.4 to 4.0 | 1.5 to 5.9 |
-| aac_overshoot_target (project row, %) | 10% or less | extracted core | 0.6 to 4.5 | 2.3 to 5.3 | 2.0 to 4.2 | 1.4 to 4.0 | 1.5 to 5.9 |
-| aac_settling, within 1% after each step (project row, ns) | 100 ns or less | extracted core | 20.4 to 30.8 | 68.4 to 97.1 | 13.5 to 15.4 | 13.3 to 14.4 | 82.1 to 82.4 |
-| detector_linearity (%) | 10% or less | extracted core | 3.49 | 3.59 | 4.61 | 3.94 | 3.91 |
+| startup_time, t90 at codes 0 and 31, later of the supply and EN starts (ns) | 150 ns or less | extracted core | 69.0 to 74.3 | 95.1 to 116.0 | 71.7 to 89.2 | 52.4 to 57.0 | 80.6 to 91.8 |
+| en_start_peak, envelope peak of the start from EN (project row, V) | 1.0 V or less | extracted core | 1.06 to 1.15 (open) | 0.75 to 0.93 | 1.05 to 1.11 (open) | 1.28 to 1.32 (open) | 0.78 to 0.93 |
+| aac_stability, worse of four steps at codes 0 and 31 (%) | 20% or less | extracted core | 0.4 to 2.7 | 1.4 to 3.0 | 1.5 to 2.2 | 1.2 to 2.5 | 1.3 to 3.8 |
+| aac_overshoot_target (project row, %) | 10% or less | extracted core | 0.4 to 2.7 | 1.4 to 3.0 | 1.5 to 2.2 | 1.2 to 2.5 | 1.3 to 3.8 |
+| aac_settling, within 1% after each step (project row, ns) | 100 ns or less | extracted core | 37.2 to 39.7 | 60.5 to 95.5 | 40.3 to 41.3 | 18.4 to 32.1 | 71.5 to 80.6 |
+| detector_linearity (%) | 10% or less | extracted core | 3.48 | 3.59 | 4.61 | 3.93 | 3.92 |
 | pushing, worst of codes 0, 16, 31 (MHz/V) | 50 MHz/V or less | extracted core | 43.5 | - | - | - | - |
 | power, code 16 (mW) | 10 mW or less | extracted core | 5.87 | - | - | - | - |
 | phase_noise, estimate (stretch, dBc/Hz) | -110 dBc/Hz or less | extracted core | -120.7 | -118.7 | -122.3 | -121.9 | -118.2 |
 | count_typ, count (counts) | 1 count or less | extracted core with logic | 0.70 | 0.23 | 0.24 | 0.11 | 0.08 |
-| model_agreement, worst of codes 0, 16, 31 (%) | 1.5% or less | model against extracted core | 0.59 | 0.41 | 0.52 | 0.66 | 0.20 |
+| model_agreement, worst of codes 0, 16, 31 (%) | 1.5% or less | model against extracted core | 0.27 | 0.19 | 0.04 | 0.27 | 0.12 |
 | calibration, chosen against best code (codes) | 1 code or less | model with logic | 0 | 0 | 0 | 0 | 0 |
 | div8_ratio, DIV8 x 8 over the tank at code 31 (project row) | 0.995 to 1.005 | extracted core | 1.0000 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
 | logic_bench, logic_reset | 0 | logic in Icarus | 0, 0 | - | - | - | - |
 | flow_violations | 0 | routed logic | 0 | - | - | - | - |
 | flow_slack_slow, flow_slack_fast (ns) | 0 ns or more | routed logic | 0.150, 0.110 | - | - | - | - |
 
-The gm bench also prints the tail's Vds at full current, which is 0.127 V at typ, 0.089 V at slow_hot, 0.030 V at slow_cold, 0.207 V at fast_cold and 0.172 V at fast_hot, so at full current the tail runs in triode at every corner, and its current there is set by the headroom rather than by the mirror. The worst gm ratio is at code 0 with VTUNE at 0.1 V at every corner. The rows that come closest to their limits are pushing (43.5 MHz/V at typ, against 10.5 MHz/V with the earlier linear loop control at commit 0c0939e), coverage_high (2.668 GHz at fast_hot), startup_margin (2.74 at slow_hot), and among the targets aac_settling (97.1 ns at slow_hot, code 0, where the tail regulates near its headroom).
+The gm bench also prints the tail's Vds at full current, which is 0.127 V at typ, 0.089 V at slow_hot, 0.030 V at slow_cold, 0.207 V at fast_cold and 0.172 V at fast_hot, so at full current the tail runs in triode at every corner, and its current there is set by the headroom rather than by the mirror. The worst gm ratio is at code 0 with VTUNE at 0.1 V at every corner. The rows that come closest to their limits are pushing (43.5 MHz/V at typ, against 10.5 MHz/V with the earlier linear loop control at commit 0c0939e), coverage_high (2.668 GHz at fast_hot), startup_margin (2.74 at slow_hot), and among the targets aac_settling (95.5 ns at slow_hot, code 0, where the tail regulates near its headroom).
 
 The plots below come from the same run and from the coil model. They are written by `make plots` (doc/plots.py), which needs matplotlib, and each names its source in its lower corner.
 
@@ -183,7 +183,7 @@ The reset is released through a two-stage synchroniser (vt_sync), and cal_start,
 
 vt_ctrl is placed and routed by the kit's stock OpenROAD flow on ihp-sg13g2 with the slang front end (`make flow`, flow/flow.py). The constraints are clk_ref at 25 ns, div8 at 2.5 ns and a derate of 0.95 early and 1.05 late. The crossings between the two clocks are bounded to 2.5 ns with set_max_delay and have no hold check, and the inputs other than the clocks are bounded to 25 ns. The clock tree is built with clusters of at most 8 sinks and buffers every 100 um, because the Liberty fanout limit of 8 applies to the clock root too (in a scratch run without these settings it drove 16 loads). The script reads the routed database and its OpenRCX parasitics in a timing session of its own at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corner. It also checks on the synthesised netlist that the first flop of each of the six synchronisers drives only its second flop, on the same clock.
 
-The table below gives the figures of the flow bench in the run of section 4 (commit ebf3cb6), from the routed layout with extracted parasitics.
+The table below gives the figures of the flow bench in the run of section 4 (commit 297e42a), from the routed layout with extracted parasitics.
 
 | Figure | Value |
 |---|---|
@@ -229,7 +229,7 @@ Each output returns to vcm through r_cm, which sets the common mode at DC. The t
 
 The parameters come from block simulations at the corner being judged, through the same corner header and cell netlists that signoff gives every bench, so the drawn cells' extraction reaches the model. model/fit.py runs them and writes one card, `.model vt_vco_fit vt_vco (...)`. The coil is run in AC across the band, the bank in AC at each of its 32 codes, and the varactor in AC driven differentially at 33 biases. The core (pair, tail, bias, detector, loop, buffer and first divider, without coil, bank or varactor) is driven by a differential sine at the resonance of codes 0, 16 and 31, and a Newton search finds the amplitude, VCTRL and detector level at which the loop's output and the detector's hold node draw no current and the core's conductance cancels the tank's loss. The fundamental of the drive current gives the core's capacitance, and the mean of the outputs the common mode. The design note "valtank VCO model", section 2, gives the fit's details. v_sat (0.2 V), vth_w (0.01 V) and r_cm (10 kohm) are fixed. tau_env is the time constant of the detector's hold node after a step of the core's amplitude at code 0, and tau_loop is set so that the model's envelope settles within 1% after a step of its setpoint in the time that the transistors' loop takes for the same step, both from a run of the core at the corner. gm_max is twice the gain that the largest loss of codes 0, 16 and 31 needs through the model's limiter at the rest amplitude.
 
-The table below gives the main parameters that the model bench fitted at each corner in the run of section 4 (commit ebf3cb6, extracted core, coil at each corner's metal). The coil's figures are those of the coil model with its leads, seen from the core. The bank's 32 capacitances fall evenly from c0 to c31, and vth is half the corner's supply. The rows tau_env and tau_loop, and gm_max at typ and slow_hot, come from the model bench alone at those two corners at commit 8250f07 (extracted core), because the fit of the loop and the rule for gm_max are later than that run. The other corners of these rows have not been run since.
+The table below gives the main parameters that the model bench fitted at each corner in the run of section 4 (commit 297e42a, extracted core, coil at each corner's metal). The coil's figures are those of the coil model with its leads, seen from the core. The bank's 32 capacitances fall evenly from c0 to c31, and vth is half the corner's supply.
 
 | Parameter | Meaning | Unit | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
@@ -243,30 +243,30 @@ The table below gives the main parameters that the model bench fitted at each co
 | cv_max | varactor gate, greatest | fF | 788 | 755 | 774 | 823 | 801 |
 | cv_v0 | varactor C-V centre | V | -0.24 | -0.24 | -0.25 | -0.24 | -0.23 |
 | cv_w | varactor C-V width | V | 0.53 | 0.60 | 0.51 | 0.48 | 0.57 |
-| c_core0 | core at code 0 | fF | 926 | 900 | 789 | 978 | 1073 |
-| c_core31 | core at code 31 | fF | 960 | 924 | 825 | 1007 | 1113 |
-| c_core_a | core against amplitude | fF/V | 641 | 423 | 640 | 748 | 334 |
-| vcm0 | common mode at code 0 | V | 0.340 | 0.378 | 0.321 | 0.306 | 0.354 |
-| vcm31 | common mode at code 31 | V | 0.332 | 0.349 | 0.311 | 0.308 | 0.345 |
-| a_set0 | loop's amplitude at code 0 | V | 0.717 | 0.701 | 0.608 | 0.692 | 0.732 |
-| a_set31 | loop's amplitude at code 31 | V | 0.744 | 0.728 | 0.637 | 0.717 | 0.788 |
-| gm_max | gain at full loop output | mS | 25.4 | 39.5 | 8.6 | 8.3 | 21.3 |
-| tau_env | envelope time constant | ns | 3.6 | 3.5 | not run | not run | not run |
-| tau_loop | loop time constant | ns | 37.2 | 66.4 | not run | not run | not run |
+| c_core0 | core at code 0 | fF | 925 | 899 | 788 | 980 | 1073 |
+| c_core31 | core at code 31 | fF | 958 | 924 | 824 | 1006 | 1113 |
+| c_core_a | core against amplitude | fF/V | 637 | 425 | 640 | 742 | 337 |
+| vcm0 | common mode at code 0 | V | 0.340 | 0.379 | 0.321 | 0.307 | 0.353 |
+| vcm31 | common mode at code 31 | V | 0.331 | 0.349 | 0.311 | 0.308 | 0.344 |
+| a_set0 | loop's amplitude at code 0 | V | 0.717 | 0.700 | 0.606 | 0.694 | 0.731 |
+| a_set31 | loop's amplitude at code 31 | V | 0.741 | 0.728 | 0.635 | 0.717 | 0.787 |
+| gm_max | gain at full loop output | mS | 25.4 | 39.5 | 14.4 | 15.6 | 42.2 |
+| tau_env | envelope time constant | ns | 3.6 | 3.5 | 2.2 | 3.2 | 4.5 |
+| tau_loop | loop time constant | ns | 37.2 | 66.4 | 37.6 | 42.6 | 83.6 |
 
 ### 8.3 Agreement
 
-The model bench compares the model's frequency with that of the whole circuit on transistors (extracted core) at codes 0, 16 and 31 with VTUNE at VDD/2. The table below gives the model's error in the same run. The model runs low by up to 0.66%, more at the top of the band, against the 1.5% of model_agreement.
+The model bench compares the model's frequency with that of the whole circuit on transistors (extracted core) at codes 0, 16 and 31 with VTUNE at VDD/2. The table below gives the model's error in the same run. The model stays within 0.27% at every corner, against the 1.5% of model_agreement, and runs low at typ, slow_hot and fast_cold and slightly high at fast_hot.
 
 | Corner | Code 0 | Code 16 | Code 31 |
 |---|---|---|---|
-| typ | -0.27% | -0.44% | -0.59% |
-| slow_hot | -0.29% | -0.29% | -0.41% |
-| slow_cold | -0.02% | -0.20% | -0.52% |
-| fast_cold | -0.22% | -0.42% | -0.66% |
-| fast_hot | -0.09% | -0.16% | -0.20% |
+| typ | -0.14% | -0.15% | -0.27% |
+| slow_hot | -0.08% | -0.07% | -0.19% |
+| slow_cold | +0.04% | -0.03% | +0.03% |
+| fast_cold | -0.27% | -0.21% | -0.25% |
+| fast_hot | +0.09% | +0.11% | +0.12% |
 
-The model's ranges at each code overlap their neighbours by 23.1 MHz or more at every corner (overlap bench), so VTUNE can reach every frequency between the band's edges with some code. The tuning curves at typ are shown in section 4.
+The model's ranges at each code overlap their neighbours by 23.0 MHz or more at every corner (overlap bench), so VTUNE can reach every frequency between the band's edges with some code. The tuning curves at typ are shown in section 4.
 
 ### 8.4 Envelope after a step
 
@@ -298,13 +298,11 @@ Magic gives each finger its own transistor. The extraction is simulated with the
 
 ## 10 Verification status
 
-Every figure of section 4 comes from one run of the CI script (`.ci/run`) on a clean clone of commit ebf3cb6 with an empty HOME, which built everything from source, ran the tests and then `signoff run` on each configuration. valtank.toml ended with SIGNOFF OPEN: every row of the specification was met, and of the project's rows startup_margin_target (2.74 at slow_hot against 3.0) and en_start_peak (1.33 V at fast_cold against 1.0 V) were not, and stand in signoff/pending with their reasons. The configurations of the drawn cells each ended with SIGNOFF PASS. Their rows, on the same extracted netlists, gave coverage_high of 2.668 GHz at fast_hot for vt_pair and vt_bank, and startup_time at code 0 of 57.5 ns (fast_cold) to 116.9 ns (slow_hot) for vt_tail.
-
-A CI run of commit 6e1dd69, which has the present benches and cells but a fit limited to 12 search steps, was started on a clean clone with an empty HOME and had not finished when this was written. By then it had run tune, amplitude, gm, startup, overlap and aac at every corner. Their figures agree with section 4 within the changes of the benches: coverage 2.156 GHz (slow_cold) and 2.668 GHz (fast_hot), amplitude 0.611 V to 0.750 V, startup_margin 2.74 at slow_hot, startup_time 52.4 ns to 116.0 ns, en_start_peak up to 1.32 V at fast_cold, aac overshoot up to 3.0% and settling up to 95.5 ns (slow_hot, code 0). The overlap bench gave no value at fast_hot and slow_cold, because the fit's search ran out of its 12 steps there (design failure note "Model fit's search ran out of steps at two corners"). The search now takes up to 24, and single `signoff sim` runs at those corners at commit 02197ff gave code_overlap of 26.31 MHz (fast_hot) and 41.87 MHz (slow_cold), model_agreement of 0.16% and 0.04%, and calibration of 0 codes at both. The model bench at fast_cold stopped in that run on a singular-matrix warning at the buffer's bias node, which KLU gave in the operating point of its transistor run. That run now uses the default solver, and a single run at fast_cold at commit 77b1a0a gave model_agreement of 0.27%.
+Every figure of section 4 comes from one run of the CI script (`.ci/run`) on a clean clone of commit 297e42a with an empty HOME, which built everything from source, ran the tests and then `signoff run` on each configuration. valtank.toml ended with SIGNOFF OPEN: every row of the specification was met, and of the project's rows startup_margin_target (2.74 at slow_hot against 3.0) and en_start_peak (1.32 V at fast_cold against 1.0 V) were not, and stand in signoff/pending with their reasons. The configurations of the drawn cells each ended with SIGNOFF PASS. Their rows, on the same extracted netlists, gave coverage_high of 2.668 GHz at fast_hot for vt_pair and vt_bank, and startup_time at code 0 of 57.0 ns (fast_cold) to 116.0 ns (slow_hot) for vt_tail.
 
 The logic testbenches in tb/ (counter known answers up to 640 in the long window, test mode, reset, the latency of test mode and reset at five offsets from the reference edge, and band search with restarts on the edges of a count and of a window request) run in Icarus from `python3 benches/logic.py`, which prints failures and unknown_outputs. Every bench counts the output bits that are ever unknown once reset has reached the outputs. The flow script's parsers and its synchroniser check have known-answer tests on small cases (tests/cases/flow). Three slips that once passed every testbench (a one-stage vt_sync, test_mode reaching code without its synchroniser, and an edge counter saturating at 511) are now planted as faults (design failure note "Logic testbenches passed three RTL slips"). The model's fit has known-answer and bad-input tests (tests/cases/fit), and so has the calibration bench's reading of its runs (tests/cases/calibration). The coil generator, the envelope and figure scripts, the start-up kick, the extraction reduction, the project's layout rule check and the measurements written inside the decks have pytest suites in tests/. The deck tests run each deck's own measurement lines on ideal stand-ins with known answers (tests/cases/decks).
 
-Nine planted faults are run by `signoff run`. The first six of the table below were caught in the run above. The three slips added since (one-stage vt_sync, test_mode unsynchronised, counter saturating at 511) were caught on scratch copies of the RTL with the patch applied (28, 15 and 24 failures of the logic bench), and have not yet been through a finished `signoff run`.
+Nine planted faults are run by `signoff run`, and each was caught in the run above (eight in valtank.toml, the bank's in vt_bank.toml).
 
 | Fault | Where | Caught by |
 |---|---|---|
@@ -320,28 +318,27 @@ Nine planted faults are run by `signoff run`. The first six of the table below w
 
 The varactor fault was first tried with half the fingers, which left code_overlap at +3.8 MHz at slow_hot, so the fault that is kept uses one finger.
 
-The sign-off runs took 475.5 CPU-minutes together in that run, and the whole CI script 76 minutes of wall time on 8 cores, against the 190 CPU-minutes and 30 minutes of the simulation plan, so the budget is not met, and the item stands in the pending list. Since then the start-up bench holds its noise for 100 ps in place of 10 ps (the breakpoints of the 10 ps source tripled its time steps) and runs each start only until it has settled, the aac bench is 60 ns shorter, the tune bench checks its frequency from 75 ns, and the model's fit searches three unknowns and starts its transistor runs from the coil's current. Four attempts to cut the time are recorded (doc/attempts, cpu_budget-1 to -4).
+The sign-off runs took 271.9 CPU-minutes together in that run (the last line of `make check`), and the whole CI script 45 minutes of wall time on 8 cores, against the 190 CPU-minutes and 30 minutes of the plan ("valtank architecture", section 3.4), so the budget is not met, and the item stands in the pending list. The run before the latest changes, at commit ebf3cb6, took 475.5 CPU-minutes and 76 minutes. Since then the start-up bench holds its noise for 100 ps in place of 10 ps and runs each start only until it has settled, the aac bench is 60 ns shorter, the tune bench checks its frequency from 75 ns, the model's fit searches three unknowns and starts its transistor runs from the coil's current, and the extraction's merge takes each device's end fingers too, which cut a point of the amplitude bench by 23%. Five attempts to cut the time are recorded (doc/attempts, cpu_budget-1 to -5).
 
-The table below gives each bench's points in valtank.toml and the CPU time of one point, measured with `signoff sim signoff/valtank.toml BENCH --corner C --at code=N --samples 0 -j 1` at the corner given, at commit da9e4f8 before the changes and on the present decks after them where a deck changed. Up to seven other simulations shared the 8 cores during these runs, which makes them up to about twice what an idle machine takes, so they rank the benches against the plan's budget per point rather than give the budget itself. The drawn cells' configurations add 5 tune points each for vt_bank and vt_pair (code 31 only) and 5 startup points at code 0 for vt_tail.
+The table below gives each bench's points in that run and their time, taken for each point from the first to the last file written in its run folder, with eight simulations at a time on the 8 cores. The sum over every bench, the planted faults and the drawn cells' configurations is 274 minutes, against the 271.9 CPU-minutes that `make check` measured, so these times stand for CPU time. The drawn cells' configurations add 5 tune points each for vt_bank and vt_pair (code 31 only, 5.3 and 5.2 minutes) and 5 startup points at code 0 for vt_tail (12.6 minutes), and the two planted circuit faults take 3.3 minutes (tail) and 5.9 minutes (varactor).
 
-| Bench | Points | Corner of the timed point | CPU per point, before (s) | CPU per point, now (s) | Plan per point (s) |
+| Bench | Points | Mean per point (s) | Longest point (s) | All points (min) | Plan per point (s) |
 |---|---|---|---|---|---|
-| amplitude | 160 + 20 samples | slow_hot, code 0 | 49 | 49 | 12 |
-| startup | 10 | slow_hot, code 0 | 954 | 322 | 120 |
-| aac | 10 | slow_hot, code 0 | 475 | 538 | 90 |
-| count | 5 | slow_hot | 728 | 728 | 150 |
-| tune | 5 | slow_hot | 471 | 471 | 60 |
-| detector | 5 | slow_hot | 779 | 779 | 180 |
-| pushing | 1 | typ | 996 | 996 | 120 |
-| power | 1 | typ | 140 | 140 | 60 |
-| gm | 5 | slow_hot | 108 | 108 | 20 |
-| phase_noise | 5 | slow_hot | 86 | 86 | 20 |
-| model | 5 | slow_hot | 537 | 320 | 120 |
-| overlap | 5 + 10 samples | slow_hot | 223 | 173 | 40 |
-| calibration | 5 | slow_hot | 294 | 246 | 60 |
+| amplitude | 160 + 20 samples | 20 | 31 | 60.2 | 12 |
+| aac | 10 | 212 | 303 | 35.3 | 90 |
+| count | 5 | 389 | 515 | 32.4 | 150 |
+| startup | 10 | 158 | 257 | 26.3 | 120 |
+| detector | 5 | 295 | 405 | 24.6 | 180 |
+| overlap | 5 + 10 samples | 58 | 86 | 14.5 | 40 |
+| model | 5 | 161 | 189 | 13.4 | 120 |
+| tune | 5 | 125 | 175 | 10.4 | 60 |
+| calibration | 5 | 124 | 164 | 10.3 | 60 |
+| pushing | 1 | 336 | 336 | 5.6 | 120 |
+| gm | 5 | 38 | 45 | 3.2 | 20 |
+| phase_noise | 5 | 38 | 51 | 3.2 | 20 |
+| flow | 1 | 123 | 123 | 2.0 | |
+| power | 1 | 52 | 52 | 0.9 | 60 |
 
-The aac point after the change ran under a heavier load than before, with 500 ns simulated in place of 560 ns. The tune point at slow_hot stops at the same time as before, because code 0 settles only at 175 ns there. The CI run of commit 6e1dd69 (above) was not finished when this was written, so no whole figure has been measured since the changes.
-
-The crossings of the specification's ranges were run outside CI (the report "Crossings", written by `make crossings`) on the extracted core with the coil's metal at each crossing's passive corner, the tune, gm and detector benches at commit 70a4494 and the startup bench at commit 79e52ff, whose cells are the same. Every row of the specification held at each of them, and en_start_peak missed its target at six of the eight, as at the locked corners. Mismatch was run for the amplitude rows with 10 fixed-seed samples at typ, and for code_overlap_mismatch through the bank's AC in the model's fit. The drawn cells' mismatch enters through the kit's models of their devices, and the merged fingers' mismatch scales with m.
+The crossings of the specification's ranges were run outside CI (the report "Crossings", written by `make crossings`) on the extracted core with the coil's metal at each crossing's passive corner, the tune, gm and detector benches at commit 70a4494 and the startup bench at commit 79e52ff, whose cells are the same. Every row of the specification held at each of them, and en_start_peak missed its target at six of the eight, as at the locked corners. Mismatch was run for the amplitude rows with 10 fixed-seed samples at typ, and for code_overlap_mismatch through the bank's AC in the model's fit. The drawn cells' mismatch enters through the kit's models of their devices. For a device with m, the kit's model scales the threshold and mobility mismatch with 1/sqrt(m W L), but draws one width and one length deviation (4 nm and 2 nm) for all m copies, so the merged fingers carry the width and length mismatch of a single finger, more than the separate fingers of the layout would. The amplitude with mismatch spread from 0.626 V to 0.836 V in the run of section 4, against 0.662 V to 0.767 V at commit ebf3cb6, where each device's end fingers were still apart; the fixed seeds draw different values once the device count changes, so ten samples do not tell how much of the difference is the merge.
 
 The amplitude loop settles within 1% of its extrapolated level in 97.1 ns or less after every step at every corner (row aac_settling), with least margin at slow_hot, code 0, where the tail regulates near its headroom. The earlier compensation's slow tail and the attempts that led to the present loop are in the design failure notes "Amplitude loop speed-up rings at slow_cold, code 31" and "Amplitude loop gain over the band". The start from EN overshoots at the fast corners (en_start_peak, 1.33 V at fast_cold), and the start-up margin at slow_hot with the maximum metal is 2.74 against the project's target of 3.0 (attempts in doc/attempts, startup_margin_target-1 to -3). Both stand in the pending list.

@@ -8,7 +8,7 @@ The fingers of each device were merged into one transistor of the total width wi
 
 ## Fix
 
-layout/reduce_extraction.py merges only fingers that are identical in nets, width, length, junction areas and perimeters, into one device with m. The kit's model multiplies such a device exactly and scales its mismatch with m. The pair becomes 8 devices, the tail 15 and the bank 85. In the scratch AC run the merged netlists give the same differential capacitance and conductance as Magic's to the last digit printed (pair 980.2 fF and -38.30 mS, bank 334.2 fF at code 31), and the tune bench at fast_hot gives 1.9456 and 2.7290 GHz against 1.9459 and 2.7305 GHz (the unmerged run still had the schematic tail). That point took 4.8 minutes. Every configuration simulates the drawn cells from build/merged, which `make extract` writes from `signoff extract`, and signoff's own lvs and pex checks pass on it.
+layout/reduce_extraction.py merges only fingers that are identical in nets, width, length, junction areas and perimeters, into one device with m. The kit's model multiplies such a device exactly and scales its threshold and mobility mismatch with 1/sqrt(m W L); it draws the width and length deviations (4 nm and 2 nm) once for all m copies, so those of a merged device are a single finger's, larger than the layout's. The pair becomes 8 devices, the tail 15 and the bank 85. In the scratch AC run the merged netlists give the same differential capacitance and conductance as Magic's to the last digit printed (pair 980.2 fF and -38.30 mS, bank 334.2 fF at code 31), and the tune bench at fast_hot gives 1.9456 and 2.7290 GHz against 1.9459 and 2.7305 GHz (the unmerged run still had the schematic tail). That point took 4.8 minutes. Every configuration simulates the drawn cells from build/merged, which `make extract` writes from `signoff extract`, and signoff's own lvs and pex checks pass on it.
 
 ## Small capacitors
 
