@@ -270,7 +270,7 @@ The model's ranges at each code overlap their neighbours by 23.0 MHz or more at 
 
 ### 8.4 Envelope after a step
 
-IREF sets both the amplitude that the loop holds and the tail current. The model has no IREF input, so its setpoint a_set0 is stepped instead, by 8%, about the envelope's step after IREF's 10% in the aac bench. The model has no path for the tail current, which on the transistors raises the amplitude at once. The figure below gives the envelope at typ, code 0, VTUNE 0.1 V after the first IREF step of the aac bench on the extracted transistors (left) and after the setpoint step of the model fitted at typ (right), from the runs of `signoff sim signoff/valtank.toml aac --corner typ` at commit 7ea396a and `signoff sim signoff/valtank.toml model --corner typ` at commit 8250f07, whose aac bench and cells are the same. The transistors settled within 1% in 27.8 ns after that step, and the model in 70.9 ns, where the fit predicts 66.8 ns for the transistors' loop alone. A code change, as in the calibration's search, moves the tank's loss and not the tail current, so the loop alone settles it.
+IREF sets both the amplitude that the loop holds and the tail current. The model has no IREF input, so its setpoint a_set0 is stepped instead, by 8%, about the envelope's step after IREF's 10% in the aac bench. The model has no path for the tail current, which on the transistors raises the amplitude at once. The figure below gives the envelope at typ, code 0, VTUNE 0.1 V after the first IREF step of the aac bench on the extracted transistors (left) and after the setpoint step of the model fitted at typ (right), from the aac and model benches at typ in the run of section 4 (commit 297e42a). The transistors settled within 1% in 27.1 ns after that step, and the model in 70.6 ns, where the fit predicts 66.8 ns for the transistors' loop alone. A code change, as in the calibration's search, moves the tank's loss and not the tail current, so the loop alone settles it.
 
 ![Envelope after a step at typ, code 0: extracted transistors after IREF +10%, model after a_set0 +8%](plots/loop_step.png)
 
