@@ -104,6 +104,8 @@ The table below gives every row of the specification with its limit, and the pro
 | flow_violations | 0 | routed logic | 0 | - | - | - | - |
 | flow_slack_slow, flow_slack_fast (ns) | 0 ns or more | routed logic | 0.150, 0.110 | - | - | - | - |
 
+The amplitude rows are run with VTUNE at VDD/2. At the ends of the tuning range the startup bench gives the settled level of each start (code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V, extracted core, same run): 0.610 V (slow_cold, code 0) to 0.745 V (fast_hot, code 31), within the amplitude limits, though no row holds it.
+
 The gm bench also prints the tail's Vds at full current, which is 0.127 V at typ, 0.089 V at slow_hot, 0.030 V at slow_cold, 0.207 V at fast_cold and 0.172 V at fast_hot, so at full current the tail runs in triode at every corner, and its current there is set by the headroom rather than by the mirror. The worst gm ratio is at code 0 with VTUNE at 0.1 V at every corner. The rows that come closest to their limits are pushing (43.5 MHz/V at typ, against 10.5 MHz/V with the earlier linear loop control at commit 0c0939e), coverage_high (2.668 GHz at fast_hot), startup_margin (2.74 at slow_hot), and among the targets aac_settling (95.5 ns at slow_hot, code 0, where the tail regulates near its headroom).
 
 The plots below come from the same run and from the coil model. They are written by `make plots` (doc/plots.py), which needs matplotlib, and each names its source in its lower corner.
@@ -338,6 +340,8 @@ The table below gives each bench's points in that run and their time, taken for 
 | phase_noise | 5 | 38 | 51 | 3.2 | 20 |
 | flow | 1 | 123 | 123 | 2.0 | |
 | power | 1 | 52 | 52 | 0.9 | 60 |
+
+Some mode changes are not simulated on transistors. A change of bank code while the oscillator runs, as in a band search or on entering test mode, is run on the model only (calibration bench). The count bench enters test mode after the logic's reset with the oscillator running, so ATEST_EN and CTEST_EN rise under oscillation there, but its test code 16 equals the code after reset, so the bank does not switch. EN rising (startup bench) and ATEST_EN rising during an IREF step (aac bench) are run on the extracted core too.
 
 The crossings of the specification's ranges were run outside CI (the report "Crossings", written by `make crossings`) on the extracted core with the coil's metal at each crossing's passive corner, the tune, gm and detector benches at commit 70a4494 and the startup bench at commit 79e52ff, whose cells are the same. Every row of the specification held at each of them, and en_start_peak missed its target at six of the eight, as at the locked corners. Mismatch was run for the amplitude rows with 10 fixed-seed samples at typ, and for code_overlap_mismatch through the bank's AC in the model's fit. The drawn cells' mismatch enters through the kit's models of their devices. For a device with m, the kit's model scales the threshold and mobility mismatch with 1/sqrt(m W L), but draws one width and one length deviation (4 nm and 2 nm) for all m copies, so the merged fingers carry the width and length mismatch of a single finger, more than the separate fingers of the layout would. The amplitude with mismatch spread from 0.626 V to 0.836 V in the run of section 4, against 0.662 V to 0.767 V at commit ebf3cb6, where each device's end fingers were still apart; the fixed seeds draw different values once the device count changes, so ten samples do not tell how much of the difference is the merge.
 
