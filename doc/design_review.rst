@@ -12,7 +12,7 @@ design and the test or sign-off run that covers it. Findings R1 to R7 came
 from the first review, C1 to C3 from the second, V1 to V8 from the review of
 the first cut's results, D1 to D5 from the review of the changed plan
 (five corners, mismatch rows, the drawn cells' configurations and the new
-budget), and E1 to E7 with E3a from the review of the release at the true
+budget), and E1 to E8 with E3a from the review of the release at the true
 worst case.
 
 .. list-table::
@@ -341,3 +341,9 @@ worst case.
        met.
      - the CPU time that `make check` prints, against 190; pending rows
        cpu_budget and bank_units_joined
+   * - E8
+     - IREF's pin follows VDD, so a low-resistance reference moves IREF,
+       the amplitude and the frequency with the supply.
+     - pushing row depends on the reference
+     - The datasheet asks for 1 Mohm or more at IREF.
+     - pushing bench, IREF beside 1 Mohm

@@ -31,7 +31,7 @@ The top subcircuit valtank (spice/valtank.spice) has the ports below.
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
-| IREF | input | 100 uA drawn out of the pin by the reference |
+| IREF | input | 100 uA drawn out of the pin by a reference of 1 Mohm or more output resistance. The pin follows VDD, so a lower resistance lets IREF, the amplitude and the frequency move with the supply. |
 | EN | input | enables the tail, while the bias and detector stay on; while it is low the amplitude loop is held at its start level, so a rising EN starts the oscillator as a supply ramp does |
 | VTUNE | input | 0.1 V to VDD - 0.1 V |
 | CODE0 to CODE4 | input | bank code, 0 is the lowest frequency |
@@ -126,7 +126,7 @@ The bench behind each figure is listed below.
 | startup | whole circuit from a 20 ns ramp of VDD, IREF, EN and VTUNE, and again with the supply up and EN rising at 1 ns from an operating point with EN low, each with a seeded noise kick of 20 pA/rtHz and run until its envelope has settled or closes in as one exponential (at most 260 ns); code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V; final level from the last 30 ns; t90 is the later of the two starts |
 | aac | whole circuit, 10% steps of IREF up and down with ATEST_EN low, then up with ATEST_EN rising at the same time and down with it high, 100 ns each; code 0 at VTUNE 0.1 V and code 31 at VDD - 0.1 V; overshoot, and the time until the envelope stays within 1% of its level extrapolated from the last 30 ns of each step |
 | detector | whole circuit in test mode, the tester's reading with EN low and at codes 0, 16 and 31, each at IREF of 85, 100 and 115 uA, fitted through zero |
-| pushing | whole circuit at codes 0, 16 and 31, frequency at VDD less and more 60 mV |
+| pushing | whole circuit at codes 0, 16 and 31, VTUNE held at 0.6 V and IREF from 100 uA beside 1 Mohm, frequency at VDD less and more 60 mV |
 | power | whole circuit at code 16, supply current over a settled 40-cycle window |
 | phase_noise | Leeson estimate at code 16 from .noise at the regulated tail current and the loaded tank Q |
 | count | whole circuit with vt_ctrl in ngspice through d_cosim, test code 16, one 8-cycle window |
